@@ -1,0 +1,42 @@
+narcaz power-down supply current, with each block's share
+.include narcaz.inc
+.include ../spice/narcaz_analog.spice
+
+vavdd AVDD 0 {vdd}
+vdvdd DVDD 0 {vdd}
+
+vsource source 0 {vdd/2}
+rbridge source INP 1.5k
+cload OUT 0 20p
+rload OUT 0 100k
+
+* clock running, power-down held
+vclock clock_source 0 pulse(0 {vdd} 1u 2n 2n 2.498u 5u)
+rclock clock_source CLK 100
+vpd PD 0 {vdd}
+
+xdut AVDD 0 DVDD 0 INP OUT OUT CLK PD READY narcaz
+
+* each block alone in power-down, fed as the level above feeds it there
+vbias_supply bias_avdd 0 {vdd}
+xbias_alone bias_avdd 0 PD bias_vbn bias_vbp bias_vbnc bias_vbpc bias_vref bias
+vmain_supply main_avdd 0 {vdd}
+xmain_alone main_avdd 0 INP main_out 0 0 main_out 0 main_avdd PD main_amp
+cmain_load main_out 0 20p
+vnull_supply null_avdd 0 {vdd}
+xnull_alone null_avdd 0 INP null_inn 0 0 0 PD PD PD null_vcm null_vcmr null_vcn null_vcn 0 null_avdd 0 null_avdd null_core
+rnull_inn null_inn 0 100k
+
+.control
+save v(READY) v(DVDD) vavdd#branch vbias_supply#branch vmain_supply#branch vnull_supply#branch
+tran 10n 50u 0 100n
+let current = i(vavdd)
+let bias = i(vbias_supply)
+let main = i(vmain_supply)
+let null = i(vnull_supply)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata pd.txt current bias main null
+.endc
+.end

@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+"""Figures of the narcaz benches, computed from what the decks write with wrdata.
+
+Each bench's post step calls one subcommand, which prints `name = number` lines:
+    python3 scripts/measure.py loop  FILE [--prefix main] [--doublet]
+    python3 scripts/measure.py offset FILE
+    python3 scripts/measure.py wake  FILE
+    python3 scripts/measure.py track FILE --start T --stop T
+    python3 scripts/measure.py current FILE --name iavdd_ua --scale 1e6 --frames 2
+"""
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FRAME = 20e-6
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_table(path, columns):
+    """A wrdata file written with wr_vecnames and wr_singlescale, as a dict of the named columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} in header {' '.join(header)}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: expected {len(header)} columns and at least two rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not a number")
+    return {name: data[:, header.index(name)] for name in columns}
+
+
+# loop gain
+
+def tian(vx_voltage, iv_voltage, vx_current, iv_current):
+    """Loop gain from the two injections of Tian's method: a voltage source Vprobe from x to y
+    (AC 1, then 0) and a current source into x (AC 0, then 1). v is v(x), i is i(Vprobe)."""
+    denominator = 2 * (iv_voltage * vx_current - vx_voltage * iv_current) + vx_voltage + iv_current
+    return -1 / (1 - 1 / denominator)
+
+
+def unwrapped_phase(gain):
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    start = phase[0]
+    if abs(start) > 90:
+        phase -= 360 * round(start / 360)
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop phase at the lowest frequency is {phase[0]:.0f} deg: positive feedback at DC")
+    return phase
+
+
+def crossover(freq, gain):
+    """Unity-gain frequency (first fall of |T| through 1) and phase margin there."""
+    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
+    if freq.size < 3 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must rise and number at least three")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at the lowest frequency is below one")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to one in the swept range")
+    k = below[0]
+    logf = np.log10(freq[k - 1:k + 1])
+    logm = np.log10(magnitude[k - 1:k + 1])
+    fraction = logm[0] / (logm[0] - logm[1])
+    unity = 10 ** (logf[0] + fraction * (logf[1] - logf[0]))
+    phase = unwrapped_phase(gain)
+    at_unity = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    return unity, 180 + at_unity
+
+
+def doublet(freq, gain, low, high):
+    """Frequency of the null path's pole-zero doublet: where the loop phase rises through -135 deg
+    between `low` and `high`, which holds while the main amplifier's own phase sits near -90 deg."""
+    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
+    phase = unwrapped_phase(gain)
+    window = np.nonzero((freq >= low) & (freq <= high))[0]
+    for k in window[1:]:
+        if phase[k - 1] < -135 <= phase[k]:
+            fraction = (-135 - phase[k - 1]) / (phase[k] - phase[k - 1])
+            return 10 ** (math.log10(freq[k - 1]) + fraction * math.log10(freq[k] / freq[k - 1]))
+    raise MeasureError(f"loop phase does not rise through -135 deg between {low:g} and {high:g} Hz")
+
+
+def gain_at(freq, values, target):
+    freq = np.asarray(freq, float)
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasureError(f"{target:g} Hz is outside the sweep")
+    return float(np.interp(math.log10(target), np.log10(freq), np.abs(values)))
+
+
+# transient
+
+def crossing(time, signal, level, edge="rise", after=0.0):
+    """First time after `after` at which `signal` crosses `level` on the given edge."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    above = signal > level
+    if edge == "rise":
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(edge)
+    for k in hits:
+        at = time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
+        if at >= after:
+            return float(at)
+    raise MeasureError(f"no {edge} through {level:g} after {after:g} s")
+
+
+def average(time, signal, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run ({time[0]:g} to {time[-1]:g} s)")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def frame_averages(time, signal, start, frames):
+    return [average(time, signal, start + k * FRAME, start + (k + 1) * FRAME) for k in range(frames)]
+
+
+def largest_error(time, signal, start, stop):
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
+    inside = (time >= start) & (time <= stop)
+    return float(np.max(np.abs(signal[inside])))
+
+
+def wake_time(time, error, ready, pd_fall, limit, frames):
+    """Time from PD falling until READY is high and every later whole frame averages within
+    `limit`. Frames are counted from READY, which rises on a frame boundary."""
+    averages = frame_averages(time, error, ready, frames)
+    good = [abs(value) <= limit for value in averages]
+    settled = next((k for k in range(frames) if all(good[k:])), None)
+    if settled is None or not good[-1]:
+        raise MeasureError(f"frame averages never settle within {limit:g}: {', '.join(f'{v:.3g}' for v in averages)}")
+    return ready + settled * FRAME - pd_fall, averages
+
+
+# commands
+
+def _print(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+def command_loop(args):
+    columns = ["frequency"] + [f"{args.prefix}_{part}" for part in ("vx1r", "vx1i", "iv1r", "iv1i", "vx2r", "vx2i", "iv2r", "iv2i")]
+    table = read_table(args.file, columns)
+    part = {name[len(args.prefix) + 1:]: table[name] for name in columns[1:]}
+    gain = tian(part["vx1r"] + 1j * part["vx1i"], part["iv1r"] + 1j * part["iv1i"],
+                part["vx2r"] + 1j * part["vx2i"], part["iv2r"] + 1j * part["iv2i"])
+    unity, margin = crossover(table["frequency"], gain)
+    label = "" if args.prefix == "main" else f"_{args.prefix}"
+    _print(f"ugf{label}_mhz", unity / 1e6)
+    _print(f"pm{label}_deg", margin)
+    _print(f"dc_gain{label}_db", 20 * math.log10(abs(gain[0])))
+    if args.doublet:
+        _print("doublet_khz", doublet(table["frequency"], gain, 1e3, unity / 3) / 1e3)
+
+
+def _half_supply(table, name):
+    """A logic signal less half its supply, so that its crossings of zero are its logic edges."""
+    return table[name] - table["supply"] / 2
+
+
+def command_offset(args):
+    table = read_table(args.file, ["time", "error", "ready", "supply"])
+    ready = crossing(table["time"], _half_supply(table, "ready"), 0)
+    offset = average(table["time"], table["error"], ready, ready + 2 * FRAME)
+    _print("offset_uv", offset * 1e6)
+    _print("ready_us", ready * 1e6)
+
+
+def command_wake(args):
+    table = read_table(args.file, ["time", "error", "ready", "pd", "supply"])
+    pd_fall = crossing(table["time"], _half_supply(table, "pd"), 0, "fall")
+    ready = crossing(table["time"], _half_supply(table, "ready"), 0, after=pd_fall)
+    time, averages = wake_time(table["time"], table["error"], ready, pd_fall, args.limit, args.frames)
+    _print("time_us", time * 1e6)
+    _print("ready_us", (ready - pd_fall) * 1e6)
+    _print("first_frame_uv", averages[0] * 1e6)
+
+
+def command_track(args):
+    table = read_table(args.file, ["time", "error", "ready", "supply"])
+    ready = crossing(table["time"], _half_supply(table, "ready"), 0)
+    if ready > args.start:
+        raise MeasureError(f"READY rose at {ready * 1e6:.1f} us, after the window starts")
+    _print("error_mv", largest_error(table["time"], table["error"], args.start, args.stop) * 1e3)
+
+
+def command_current(args):
+    """Mean current drawn from a supply source (ngspice counts it negative), over a fixed window
+    or over whole frames from READY."""
+    if args.frames:
+        table = read_table(args.file, ["time", args.column, "ready", "supply"])
+        start = crossing(table["time"], _half_supply(table, "ready"), 0)
+        stop = start + args.frames * FRAME
+    else:
+        table = read_table(args.file, ["time", args.column])
+        start, stop = args.start, args.stop
+    _print(args.name, -average(table["time"], table[args.column], start, stop) * args.scale)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    sub = parser.add_subparsers(dest="command", required=True)
+    loop = sub.add_parser("loop")
+    loop.add_argument("file")
+    loop.add_argument("--prefix", default="main")
+    loop.add_argument("--doublet", action="store_true")
+    for name in ("offset", "wake", "track"):
+        one = sub.add_parser(name)
+        one.add_argument("file")
+    sub.choices["wake"].add_argument("--limit", type=float, default=100e-6)
+    sub.choices["wake"].add_argument("--frames", type=int, default=4)
+    sub.choices["track"].add_argument("--start", type=float, required=True)
+    sub.choices["track"].add_argument("--stop", type=float, required=True)
+    current = sub.add_parser("current")
+    current.add_argument("file")
+    current.add_argument("--name", required=True)
+    current.add_argument("--scale", type=float, required=True)
+    current.add_argument("--column", default="current")
+    window = current.add_mutually_exclusive_group(required=True)
+    window.add_argument("--frames", type=int)
+    window.add_argument("--start", type=float)
+    current.add_argument("--stop", type=float)
+    args = parser.parse_args(argv)
+    try:
+        globals()[f"command_{args.command}"](args)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,175 @@
+import numpy as np
+import pytest
+
+import measure
+from measure import MeasureError
+
+
+def probe_runs(gain, source, load):
+    """v(x) and i(Vprobe) of both Tian runs for a driver E = -gain * v(y) behind `source`,
+    loaded by `load`."""
+    runs = []
+    for voltage, current in ((1, 0), (0, 1)):
+        matrix = np.array([[-1 / source, -gain / source, -1], [0, 1 / load, -1], [1, -1, 0]], complex)
+        runs.append(np.linalg.solve(matrix, np.array([-current, 0, voltage], complex)))
+    return runs
+
+
+def test_tian_recovers_return_ratio():
+    gain, source, load = 50 + 10j, 1e3 + 200j, 5e3 - 1e3j
+    (vx1, _, iv1), (vx2, _, iv2) = probe_runs(gain, source, load)
+    assert measure.tian(vx1, iv1, vx2, iv2) == pytest.approx(gain * load / (load + source), rel=1e-9)
+
+
+def test_tian_sign_of_feedback():
+    (vx1, _, iv1), (vx2, _, iv2) = probe_runs(-20.0, 100.0, 1e6)
+    assert measure.tian(vx1, iv1, vx2, iv2).real == pytest.approx(-20 * 1e6 / (1e6 + 100), rel=1e-9)
+
+
+FREQ = np.logspace(-1, 9, 2001)
+
+
+def single_pole(gain=1e4, pole=100.0):
+    return gain / (1 + 1j * FREQ / pole)
+
+
+def test_crossover_single_pole():
+    unity, margin = measure.crossover(FREQ, single_pole())
+    assert unity == pytest.approx(1e6, rel=0.01)
+    assert margin == pytest.approx(90, abs=0.5)
+
+
+def test_crossover_two_poles():
+    second = 1.732e6
+    gain = single_pole() / (1 + 1j * FREQ / second)
+    unity, margin = measure.crossover(FREQ, gain)
+    # |T| = 1 where f * sqrt(1 + (f/p2)^2) = 1e6
+    expected = np.sqrt((-1 + np.sqrt(1 + 4 * (1e6 / second) ** 2)) / 2) * second
+    assert unity == pytest.approx(expected, rel=0.01)
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(expected / second)), abs=0.5)
+
+
+def test_crossover_rejects_positive_feedback():
+    with pytest.raises(MeasureError):
+        measure.crossover(FREQ, -single_pole())
+
+
+def test_crossover_rejects_no_crossing_and_low_gain():
+    with pytest.raises(MeasureError):
+        measure.crossover(FREQ, single_pole(gain=1e12, pole=1e6))
+    with pytest.raises(MeasureError):
+        measure.crossover(FREQ, single_pole(gain=0.5))
+
+
+def test_doublet():
+    main = 3000 / (1 + 1j * FREQ / 1333.0) / (1 + 1j * FREQ / 20e6)
+    null = 1e4 / (1 + 1j * FREQ / 15.0)
+    gain = main * (1 + null)
+    unity, _ = measure.crossover(FREQ, gain)
+    assert measure.doublet(FREQ, gain, 1e3, unity / 3) == pytest.approx(150e3, rel=0.05)
+    with pytest.raises(MeasureError):
+        measure.doublet(FREQ, single_pole(), 1e3, 1e6)
+
+
+TIME = np.linspace(0, 100e-6, 10001)
+
+
+def test_crossing_edges():
+    pulse = np.where((TIME > 20e-6) & (TIME < 60e-6), 1.0, 0.0)
+    assert measure.crossing(TIME, pulse - 0.5, 0, "rise") == pytest.approx(20e-6, abs=2e-8)
+    assert measure.crossing(TIME, pulse - 0.5, 0, "fall") == pytest.approx(60e-6, abs=2e-8)
+    with pytest.raises(MeasureError):
+        measure.crossing(TIME, pulse - 0.5, 0, "rise", after=30e-6)
+
+
+def test_average_known_signal():
+    signal = 3e-6 + 1e-3 * np.sin(2 * np.pi * TIME / 20e-6)
+    assert measure.average(TIME, signal, 10e-6, 50e-6) == pytest.approx(3e-6, abs=1e-8)
+    assert measure.average(TIME, TIME, 0, 100e-6) == pytest.approx(50e-6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.average(TIME, signal, 90e-6, 110e-6)
+
+
+def test_largest_error_both_orders():
+    first = np.where(TIME < 50e-6, 2e-4, -5e-4)
+    second = np.where(TIME < 50e-6, -5e-4, 2e-4)
+    assert measure.largest_error(TIME, first, 0, 100e-6) == pytest.approx(5e-4)
+    assert measure.largest_error(TIME, second, 0, 100e-6) == pytest.approx(5e-4)
+
+
+def test_wake_time():
+    time = np.linspace(0, 200e-6, 20001)
+    error = np.where(time < 100e-6, 500e-6, 20e-6)
+    wake, averages = measure.wake_time(time, error, 60e-6, 2e-6, 100e-6, 6)
+    assert wake == pytest.approx(100e-6 - 2e-6, abs=1e-8)
+    assert averages[0] == pytest.approx(500e-6)
+    settled = np.full_like(time, -30e-6)
+    assert measure.wake_time(time, settled, 60e-6, 2e-6, 100e-6, 6)[0] == pytest.approx(58e-6, abs=1e-8)
+    with pytest.raises(MeasureError):
+        measure.wake_time(time, np.where(time < 100e-6, 20e-6, 500e-6), 60e-6, 2e-6, 100e-6, 6)
+
+
+def write(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def test_offset_command(tmp_path, capsys):
+    time = np.linspace(0, 120e-6, 12001)
+    ready = np.where(time > 60e-6, 1.8, 0.0)
+    error = np.where(time > 60e-6, 12e-6, 3e-3)
+    write(tmp_path / "offset.txt", ["time", "error", "ready", "supply"],
+          np.column_stack([time, error, ready, np.full_like(time, 1.8)]))
+    assert measure.main(["offset", str(tmp_path / "offset.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "offset_uv = 12" in out
+    assert "ready_us = 60" in out
+
+
+def test_commands_fail_on_bad_input(tmp_path):
+    assert measure.main(["offset", str(tmp_path / "absent.txt")]) == 1
+    (tmp_path / "garbled.txt").write_text("time error ready supply\n0 1 2 x\n1 1 2 3\n")
+    assert measure.main(["offset", str(tmp_path / "garbled.txt")]) == 1
+    (tmp_path / "columns.txt").write_text("time error\n0 1\n1 1\n")
+    assert measure.main(["offset", str(tmp_path / "columns.txt")]) == 1
+    time = np.linspace(0, 50e-6, 101)
+    write(tmp_path / "short.txt", ["time", "error", "ready", "supply"],
+          np.column_stack([time, time * 0, np.where(time > 40e-6, 1.8, 0), time * 0 + 1.8]))
+    assert measure.main(["offset", str(tmp_path / "short.txt")]) == 1
+
+
+def test_current_command(tmp_path, capsys):
+    time = np.linspace(0, 40e-6, 401)
+    write(tmp_path / "current.txt", ["time", "current"], np.column_stack([time, np.full_like(time, -180e-6)]))
+    assert measure.main(["current", str(tmp_path / "current.txt"), "--name", "iavdd_ua", "--scale", "1e6",
+                         "--start", "0", "--stop", "40e-6"]) == 0
+    assert "iavdd_ua = 180" in capsys.readouterr().out
+
+
+def test_tian_deck_known_loop(tmp_path, capsys):
+    """The loop benches' probe and AC runs, on a two-pole loop whose answer is known in closed form."""
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    deck = Path(__file__).parent / "cases" / "tian_loop.sp"
+    shutil.copy(deck, tmp_path)
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    assert measure.main(["loop", str(tmp_path / "loop.txt")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(figures["ugf_mhz"]) == pytest.approx(0.1442, rel=0.01)
+    assert float(figures["pm_deg"]) == pytest.approx(85.3, abs=0.5)
+    assert float(figures["dc_gain_db"]) == pytest.approx(80.0, abs=0.2)
+
+
+def test_current_over_frames_from_ready(tmp_path, capsys):
+    time = np.linspace(0, 120e-6, 12001)
+    ready = np.where(time > 50e-6, 1.62, 0.0)
+    current = np.where(time > 50e-6, -200e-6, -20e-6)
+    write(tmp_path / "supply.txt", ["time", "current", "ready", "supply"],
+          np.column_stack([time, current, ready, np.full_like(time, 1.62)]))
+    assert measure.main(["current", str(tmp_path / "supply.txt"), "--name", "iavdd_ua", "--scale", "1e6",
+                         "--frames", "2"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(200, rel=1e-3)
+    assert measure.main(["current", str(tmp_path / "supply.txt"), "--name", "iavdd_ua", "--scale", "1e6",
+                         "--frames", "4"]) == 1
