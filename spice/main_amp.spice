@@ -1,0 +1,37 @@
+.subckt main_amp avdd avss inp inn auxp auxn out vbn vbp pd
+
+* main pair
+xm1 n1 inp tm avss sky130_fd_pr__nfet_01v8_lvt w=200 l=4 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5 $ gm/id 23, 8.6 uA, 1/f area
+xm2 nd inn tm avss sky130_fd_pr__nfet_01v8_lvt w=200 l=4 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5 $ gm/id 23, 8.6 uA, 1/f area
+xm3 tm vbn avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 16 uA
+
+* aux pair
+* the source resistors set gm_aux/gm_main near 0.1 and keep it linear over +-80 mV
+* at a lower gate voltage than a strong-inversion pair would need
+xm4 n1 auxp sp avss sky130_fd_pr__nfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm/id 20, 2 uA
+xm5 nd auxn sn avss sky130_fd_pr__nfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm/id 20, 2 uA
+xr1 sp ta avss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 kohm
+xr2 sn ta avss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 kohm
+xm6 ta vbn avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA
+
+* mirror load
+xm7 nd nd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ gm/id 11, 10.6 uA, 1/f area
+xm8 n1 nd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ gm/id 11, 10.6 uA, 1/f area
+
+* output stage
+* xm9 has 12 times the w/l of xm8 so n1 sits at the mirror gate voltage with no input offset
+xm9 out n1 ns avdd sky130_fd_pr__pfet_01v8_lvt w=360 l=1.5 nf=18 ad=52.2 as=58 pd=365.2 ps=405.8 $ gm/id 11, 130 uA
+xm10 ns pd avdd avdd sky130_fd_pr__pfet_01v8_hvt w=320 l=0.35 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2 $ triode, 3 mV drop
+* wide vbn sinks run about 10 percent above 1 uA/um, so w is 108 for 120 uA
+xm11 out vbn avss avss sky130_fd_pr__nfet_01v8 w=108 l=2 nf=27 ad=16.24 as=16.24 pd=120.1 ps=120.1 $ 120 uA
+
+* compensation
+xr3 n1 nc avss sky130_fd_pr__res_high_po_0p35 l=3.5 $ 4.4 kohm, zero near the output pole
+xc1 nc out sky130_fd_pr__cap_mim_m3_1 w=66 l=66 $ 8.8 pF, 3.9 MHz unity gain
+* wire estimate on the first-stage output
+cw_n1 n1 avss 30f
+
+* power-down clamp
+xm12 out pd avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends main_amp
