@@ -2,9 +2,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/narcaz.toml
 
-.PHONY: all rtl gmid track test signoff clean
+.PHONY: all deps rtl gmid track test check clean
 
 all: rtl gmid
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 rtl: build/rtl/narcaz_cosim.vvp
 
@@ -15,14 +18,15 @@ build/rtl/narcaz_cosim.vvp: rtl/narcaz_cosim.sv rtl/sequencer.sv
 gmid:
 	$(PYTHON) scripts/gmid.py build
 
-track: rtl
+track: deps rtl
 	$(SIGNOFF) sim $(CONFIG) track --corner tt
 	$(PYTHON) scripts/plot.py track build/signoff/narcaz.sim.track/spec/track/tt doc/track_tt.png
 
-test: rtl
+test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+check: test gmid
+	mkdir -p build
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -22,11 +22,13 @@ rpd pd_source PD 100
 
 xdut AVDD 0 DVDD 0 INP OUT OUT CLK PD READY narcaz
 
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear
+.options reltol=1e-4 trtol=7 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear
 
 .control
 save v(OUT) v(source) v(READY) v(DVDD)
 tran 5n 110u 0 20n
+rusage totaltime
+rusage tranpoints
 let error = v(OUT) - v(source)
 let ready = v(READY)
 let supply = v(DVDD)

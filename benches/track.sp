@@ -19,17 +19,21 @@ rpd pd_source PD 100
 
 xdut AVDD 0 DVDD 0 INP OUT OUT CLK PD READY narcaz
 
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear
+.options reltol=1e-4 trtol=7 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear
 
 .control
 save v(OUT) v(source) v(READY) v(DVDD)
 tran 10n 1085u 0 50n
+rusage totaltime
+rusage tranpoints
 let error = v(OUT) - v(source)
 let ready = v(READY)
 let supply = v(DVDD)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata track.txt error ready supply
+let out = v(OUT)
+let source = v(source)
+wrdata track.txt error ready supply source out
 .endc
 .end

@@ -21,11 +21,13 @@ xdut AVDD 0 DVDD 0 INP OUT OUT CLK PD READY narcaz
 .ic v(xdut.xanalog.xcore.vcm)=0 v(xdut.xanalog.xcore.vcmr)=0 v(xdut.xanalog.vcn)=0
 + v(xdut.xanalog.xcore.xnull.vcnr)=0
 
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear
+.options reltol=1e-4 trtol=7 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear
 
 .control
 save v(OUT) v(source) v(READY) v(DVDD) v(PD)
 tran 5n 150u 0 20n
+rusage totaltime
+rusage tranpoints
 let error = v(OUT) - v(source)
 let ready = v(READY)
 let supply = v(DVDD)
