@@ -1,0 +1,100 @@
+.subckt null_core avdd avss inp inn vref ph1 ph2 rstn hold pd vcm vcmr vcn naux vbn vbp vbnc vbpc
+
+* switch drivers
+xdrive_ph1 ph1 ph1_buf ph1_bar avdd avss null_core_driver
+xdrive_ph2 ph2 ph2_buf ph2_bar avdd avss null_core_driver
+xdrive_rstn rstn rstn_bar avdd avss null_core_inverter
+xdrive_hold hold hold_bar avdd avss null_core_inverter
+
+* input switching
+xsinp inp np ph2_buf ph2_bar avdd avss null_core_tgate
+xsinn inn np ph2_bar ph2_buf avdd avss null_core_tgate
+
+* output sampling and twins
+xsn no vcn ph1_buf ph1_bar avdd avss null_core_tgate
+xsnr twin_n vcnr ph1_buf ph1_bar avdd avss null_core_tgate
+xsm no vcm ph2_buf ph2_bar avdd avss null_core_tgate
+xsmr twin_m vcmr ph2_buf ph2_bar avdd avss null_core_tgate
+
+* the twins reach vref through 150 kOhm so that, during the switching edge, their outer node is
+* a few fF like no. fed straight from vref they take a different share of the channel charge.
+xtwn vref twin_n avss sky130_fd_pr__res_high_po_0p35 l=150 $ 150 kOhm, 0.5 us refresh of vcnr
+xtwm vref twin_m avss sky130_fd_pr__res_high_po_0p35 l=150 $ 150 kOhm, 0.8 us refresh of vcmr
+
+* wire estimates, twin nodes routed like no
+cw_no no avss 5f
+cw_twin_n twin_n avss 5f
+cw_twin_m twin_m avss 5f
+
+* reset and hold to vref
+xrn vref vcn rstn rstn_bar avdd avss null_core_reset
+xrnr vref vcnr rstn rstn_bar avdd avss null_core_reset
+xrm vref vcm hold hold_bar avdd avss null_core_reset
+xrmr vref vcmr hold hold_bar avdd avss null_core_reset
+
+* power-down shorts
+xpdn vcn pd vcnr avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes 0 V, vref is off
+xpdm vcm pd vcmr avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes 0 V, vref is off
+
+* storage
+xcn vcn avss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3.07 pF, phase-1 loop at 340 kHz
+xcnr vcnr avss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3.07 pF, twin of cn
+xcm vcm avss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5.03 pF, fz 177 kHz at 56 uS
+xcmr vcmr avss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5.03 pF, twin of cm
+
+* tails
+* sinks and sources repeat the reference units of the bias block (nfet w=2, pfet w=4), because
+* the models carry a different current per um at other widths.
+xtail1 tail vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit, 8 uA in all
+xtail2 tail vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit, 8 uA in all
+xtail3 tail vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit, 8 uA in all
+xtail4 tail vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit, 8 uA in all
+xtaila tail_aux vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit
+
+* main pair
+xinp fold_p np tail avss sky130_fd_pr__nfet_01v8_lvt w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/id 14.5, 3.9 uA, 56 uS
+xinn fold_n inn tail avss sky130_fd_pr__nfet_01v8_lvt w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/id 14.5, 3.9 uA, 56 uS
+
+* aux pair
+xauxp fold_p vcnr tail_aux avss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 7.4, 0.9 uA, linear to 80 mV
+xauxn fold_n naux tail_aux avss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 7.4, 0.9 uA, linear to 80 mV
+
+* fold sources
+xfoldp1 fold_p vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit, 1.1 uA left for the branch
+xfoldp2 fold_p vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit, 1.1 uA left for the branch
+xfoldp3 fold_p vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit, 1.1 uA left for the branch
+xfoldn1 fold_n vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit, 1.1 uA left for the branch
+xfoldn2 fold_n vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit, 1.1 uA left for the branch
+xfoldn3 fold_n vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit, 1.1 uA left for the branch
+
+* pmos cascodes
+xcasp mirror vbpc fold_p avdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/id 16, 1.1 uA, fold at 0.33 V
+xcasn no vbpc fold_n avdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/id 16, 1.1 uA, fold at 0.33 V
+
+* low-voltage cascode mirror
+xmcp mirror vbnc sink_p avss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/id 20, 1.1 uA
+xmcn no vbnc sink_n avss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/id 20, 1.1 uA
+xmsp sink_p mirror avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 13.5, 1.1 uA, long for ro
+xmsn sink_n mirror avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 13.5, 1.1 uA, long for ro
+
+.ends null_core
+
+.subckt null_core_inverter in out avdd avss
+xp out in avdd avdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ edges under 0.4 ns
+xn out in avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ edges under 0.4 ns
+.ends null_core_inverter
+
+.subckt null_core_driver in buf bar avdd avss
+xfirst in bar avdd avss null_core_inverter
+xsecond bar buf avdd avss null_core_inverter
+.ends null_core_driver
+
+.subckt null_core_tgate a b on off avdd avss
+xn a on b avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 52 kOhm with xp at ss 1.62 V -40 C
+xp a off b avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size for charge injection
+.ends null_core_tgate
+
+.subckt null_core_reset a b on off avdd avss
+xn a on b avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes 0 V in power-down
+xp a off b avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 26 kOhm at ss 0.9 V, where the nfet is nearly off
+.ends null_core_reset
