@@ -25,7 +25,44 @@ to 1.98 V and -40 to 125 C with a 200 kHz clock, and powers down between measure
  sequencer (rtl/sequencer.sv) ── CLK, PD in; PH1 PH2 RSTN HOLD READY out
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from transistor-level schematics (bias, main_amp and null_core as SPICE, the
+sequencer as RTL in d_cosim, its output buffers as sky130_fd_sc_hd cells), with no layout extracted
+yet. The tt column is from `signoff sim signoff/narcaz.toml BENCH --corner tt`; the worst case is
+from the whole run `signoff run signoff/narcaz.toml`, which ended in SIGNOFF OPEN (spec/table.md
+and spec/values.csv under build/signoff/narcaz/). Corners are tt (1.8 V, 27 C), ss (1.62 V,
+-40 C, high R and C) and ff (1.98 V, 125 C, low R and C).
+
+| Row | Limit | tt | Worst, where | Status |
+|---|---|---|---|---|
+| offset, 10 mismatch samples at 1.62 and 1.98 V | within 60 uV | -2.2 to 3.5 uV | 3.6 uV, ff 1.98 V sample 2 | met |
+| unity-gain frequency, phase 2 | at least 2 MHz at ss, 125 C | 2.85 MHz (at 125 C) | 2.65 MHz, ss 125 C | met |
+| phase margin, phase 1 | at least 55 deg | 74.1 deg | 64.1 deg, ff | met |
+| phase margin, null self-loop in phase 1 | at least 55 deg | 89.0 deg | 88.9 deg, ff | met |
+| phase margin, phase 2 | at least 55 deg | 72.2 deg | 61.4 deg, ff | met |
+| doublet fz, phase 2 | reported; project row at least 100 kHz | 164 kHz | 144 kHz, ss | met |
+| A_null, NP to NO (project row) | at least 80 dB | 87.9 dB | 85.9 dB, ff | met |
+| wake to READY, offset within 100 uV, 8 samples | at most 100 us at ss | 59.0 us | 59.0 us, ss | met |
+| power-down analog current | at most 500 nA at ff | 0.088 nA | 5.3 nA, ff | met |
+| active analog current | at most 220 uA at tt | 176 uA | | met |
+| tracking error, 0.2 Vpp 1 kHz, typical | at most 0.5 mV at tt | 0.065 mV | | met |
+| tracking error, 0.2 Vpp 1 kHz, every corner | at most 1 mV | 0.065 mV | 0.074 mV, ff | met |
+| bias start-up after PD falls or a supply ramp | at most 10 us | 0.82 us | 0.99 us, ff | met |
+| input noise at 100 Hz, phase 1 (stretch, .noise estimate) | at most 60 nV/rtHz | 61.5 nV/rtHz | 67.4 nV/rtHz, ff | missed |
+| input noise at 100 Hz, phase 2 (stretch, .noise estimate) | at most 60 nV/rtHz | 654 nV/rtHz | 711 nV/rtHz, ff | missed |
+| model agreement, ripple, logic bench, reset test, flow | see signoff/pending | | | not built |
+
+The noise rows are .noise estimates with the switches held, so they omit auto-zero folding. In
+phase 2 the held estimate is dominated by the flicker noise of the small null-amplifier input
+pair. Auto-zeroing is expected to suppress that part in a running frame, but no simulation here
+shows it.
+
+One offset run (110 us of the whole circuit at the tolerances of doc/notes/offset-convergence.md)
+takes 10.9 s of CPU time at tt. The whole sign-off run spends about 200 s in its spec check on 8
+cores.
+
+![tracking at tt](doc/track_tt.png)
 
 ## Set-up
 
