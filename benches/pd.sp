@@ -1,21 +1,12 @@
 narcaz power-down supply current, with each block's share
 .include narcaz.inc
 .include ../spice/narcaz_analog.spice
-
-vavdd AVDD 0 {vdd}
-vdvdd DVDD 0 {vdd}
+.include stimulus.inc
 
 vsource source 0 {vdd/2}
-rbridge source INP 1.5k
-cload OUT 0 20p
-rload OUT 0 100k
 
 * clock running, power-down held
-vclock clock_source 0 pulse(0 {vdd} 1u 2n 2n 2.498u 5u)
-rclock clock_source CLK 100
-vpd PD 0 {vdd}
-
-xdut AVDD 0 DVDD 0 INP OUT OUT CLK PD READY narcaz
+vpd pd_source 0 {vdd}
 
 * each block alone in power-down, fed as the level above feeds it there
 vbias_supply bias_avdd 0 {vdd}

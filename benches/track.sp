@@ -1,23 +1,12 @@
 narcaz tracking bench, 0.2 Vpp 1 kHz sine after READY in unity gain
 .include narcaz.inc
 .include ../spice/narcaz_analog.spice
-
-vavdd AVDD 0 {vdd}
-vdvdd DVDD 0 {vdd}
+.include stimulus.inc
 
 * bridge source, sine from 80 us
 vsource source 0 dc {vdd/2} sin({vdd/2} 0.1 1k 80u)
-rbridge source INP 1.5k
 
-cload OUT 0 20p
-rload OUT 0 100k
-
-vclock clock_source 0 pulse(0 {vdd} 1u 2n 2n 2.498u 5u)
-rclock clock_source CLK 100
 vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
-rpd pd_source PD 100
-
-xdut AVDD 0 DVDD 0 INP OUT OUT CLK PD READY narcaz
 
 .options reltol=1e-4 trtol=7 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear
 

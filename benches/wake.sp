@@ -1,21 +1,11 @@
 narcaz wake-up bench, from power-down with the storage nodes at AVSS
 .include narcaz.inc
 .include ../spice/narcaz_analog.spice
-
-vavdd AVDD 0 {vdd}
-vdvdd DVDD 0 {vdd}
+.include stimulus.inc
 
 vsource source 0 {vdd/2}
-rbridge source INP 1.5k
-cload OUT 0 20p
-rload OUT 0 100k
 
-vclock clock_source 0 pulse(0 {vdd} 1u 2n 2n 2.498u 5u)
-rclock clock_source CLK 100
 vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
-rpd pd_source PD 100
-
-xdut AVDD 0 DVDD 0 INP OUT OUT CLK PD READY narcaz
 
 * storage discharged, as after a long power-down when hot
 .ic v(xdut.xanalog.xcore.vcm)=0 v(xdut.xanalog.xcore.vcmr)=0 v(xdut.xanalog.vcn)=0
