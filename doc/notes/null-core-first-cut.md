@@ -15,3 +15,14 @@ landed (plain ngspice decks outside the project).
   three corners. The layout must load the twin nodes as it loads NO.
 - Refreshing vcnr through 300 kOhm slowed the first phase-1 settling to 4.3 us at tt. 150 kOhm gives
   3.75 us.
+
+Known weak points of this cut, seen in plain ngspice runs with the bias that landed and not yet
+mended: the 2 uA aux tail sits at about 0.08 V at ss, 1.62 V and -40 C, so it runs in triode and
+light; the folded branches carry 1.1 uA each; and the amplifier draws 11.7 uA against the 25 uA
+that the budget allows. None of these moves a row at the three corners of the sign-off run.
+
+Operating point at ss, 1.62 V and -40 C in phase 2 (loop2 deck of the sign-off run, rerun with an
+.op and the node voltages printed): main tail 0.28 V, main pair drains 0.83 V, output-stage switch
+drop 4 mV, null tail 0.19 V, null aux tail 0.085 V, fold nodes 1.32 V (0.30 V below AVDD), and vbpc
+at 0.081 V. The PMOS cascode bias is within 81 mV of AVSS there, so a colder or lower supply, or a
+bad mismatch sample, would take fold headroom away first. This is to be checked in the crossings.
