@@ -26,7 +26,6 @@ test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 check: test gmid
-	mkdir -p build
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -36,60 +36,20 @@ lservo fixture_vcm fixture_naux 1e12
 cservo fixture_naux 0 1e3
 
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
 save OUT VCN fixture_vcm vprobe_main#branch vprobe_null#branch
 
-alter @vprobe_main[acmag] = 1
-ac dec 20 0.01 1g
-let main_vx1r = real(v(OUT))
-let main_vx1i = imag(v(OUT))
-let main_iv1r = real(i(vprobe_main))
-let main_iv1i = imag(i(vprobe_main))
-alter @vprobe_main[acmag] = 0
-alter @iprobe_main[acmag] = 1
-ac dec 20 0.01 1g
-let main_vx2r = real(v(OUT))
-let main_vx2i = imag(v(OUT))
-let main_iv2r = real(i(vprobe_main))
-let main_iv2i = imag(i(vprobe_main))
-alter @iprobe_main[acmag] = 0
+set probe = main
+set node = OUT
+.include tian.inc
 
-alter @vprobe_null[acmag] = 1
-ac dec 20 0.01 1g
-let null_vx1r = real(v(VCN))
-let null_vx1i = imag(v(VCN))
-let null_iv1r = real(i(vprobe_null))
-let null_iv1i = imag(i(vprobe_null))
-alter @vprobe_null[acmag] = 0
-alter @iprobe_null[acmag] = 1
-ac dec 20 0.01 1g
-let null_vx2r = real(v(VCN))
-let null_vx2i = imag(v(VCN))
-let null_iv2r = real(i(vprobe_null))
-let null_iv2i = imag(i(vprobe_null))
-alter @iprobe_null[acmag] = 0
+set probe = null
+set node = VCN
+.include tian.inc
 
 alter @vfixture_inp[acmag] = 1
 ac dec 20 0.01 1g
 let a_null = vdb(fixture_vcm)
 let a_null_db = a_null[0]
 echo "a_null_db = $&a_null_db"
-
-setplot ac4
-let main_vx1r = ac1.main_vx1r
-let main_vx1i = ac1.main_vx1i
-let main_iv1r = ac1.main_iv1r
-let main_iv1i = ac1.main_iv1i
-let main_vx2r = ac2.main_vx2r
-let main_vx2i = ac2.main_vx2i
-let main_iv2r = ac2.main_iv2r
-let main_iv2i = ac2.main_iv2i
-let null_vx1r = ac3.null_vx1r
-let null_vx1i = ac3.null_vx1i
-let null_iv1r = ac3.null_iv1r
-let null_iv1i = ac3.null_iv1i
-wrdata loop.txt main_vx1r main_vx1i main_iv1r main_iv1i main_vx2r main_vx2i main_iv2r main_iv2i null_vx1r null_vx1i null_iv1r null_iv1i null_vx2r null_vx2i null_iv2r null_iv2i
 .endc
 .end

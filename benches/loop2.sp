@@ -22,28 +22,10 @@ iprobe_main 0 OUT dc 0 ac 0
 xdut AVDD 0 INP INN OUT PH1 PH2 RSTN HOLD PD narcaz_analog
 
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
 save OUT vprobe_main#branch
 
-alter @vprobe_main[acmag] = 1
-ac dec 20 0.01 1g
-let main_vx1r = real(v(OUT))
-let main_vx1i = imag(v(OUT))
-let main_iv1r = real(i(vprobe_main))
-let main_iv1i = imag(i(vprobe_main))
-alter @vprobe_main[acmag] = 0
-alter @iprobe_main[acmag] = 1
-ac dec 20 0.01 1g
-let main_vx2r = real(v(OUT))
-let main_vx2i = imag(v(OUT))
-let main_iv2r = real(i(vprobe_main))
-let main_iv2i = imag(i(vprobe_main))
-let main_vx1r = ac1.main_vx1r
-let main_vx1i = ac1.main_vx1i
-let main_iv1r = ac1.main_iv1r
-let main_iv1i = ac1.main_iv1i
-wrdata loop.txt main_vx1r main_vx1i main_iv1r main_iv1i main_vx2r main_vx2i main_iv2r main_iv2i
+set probe = main
+set node = OUT
+.include tian.inc
 .endc
 .end

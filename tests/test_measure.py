@@ -146,16 +146,15 @@ def test_current_command(tmp_path, capsys):
 
 
 def test_tian_deck_known_loop(tmp_path, capsys):
-    """The loop benches' probe and AC runs, on a two-pole loop whose answer is known in closed form."""
+    """benches/tian.inc, which the loop benches run, on a two-pole loop whose answer is known in closed form."""
     import shutil
     import subprocess
     from pathlib import Path
 
     deck = Path(__file__).parent / "cases" / "tian_loop.sp"
-    shutil.copy(deck, tmp_path)
     assert shutil.which("ngspice"), "ngspice is needed for this test"
-    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True, timeout=120)
-    assert measure.main(["loop", str(tmp_path / "loop.txt")]) == 0
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    assert measure.main(["loop", str(tmp_path / "loop_main.txt")]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
     assert float(figures["ugf_mhz"]) == pytest.approx(0.1442, rel=0.01)
     assert float(figures["pm_deg"]) == pytest.approx(85.3, abs=0.5)

@@ -59,8 +59,8 @@ pair. Auto-zeroing is expected to suppress that part in a running frame, but no 
 shows it.
 
 One offset run (110 us of the whole circuit at the tolerances of doc/notes/offset-convergence.md)
-takes 10.9 s of CPU time at tt. The whole sign-off run spends about 200 s in its spec check on 8
-cores.
+takes 10.9 s of CPU time at tt. In the whole sign-off run of `.ci/run` on a fresh clone, the
+spec check took 213 s on 8 cores.
 
 ![tracking at tt](doc/track_tt.png)
 
