@@ -6,7 +6,7 @@ vavdd AVDD 0 {vdd}
 * phase 1 held, main storage pinned to vref by hold
 vph1 PH1 0 {vdd}
 vph2 PH2 0 0
-vrstn RSTN 0 0
+vclear CLEAR 0 0
 vhold HOLD 0 {vdd}
 vpd PD 0 0
 
@@ -23,7 +23,7 @@ iprobe_main 0 OUT dc 0 ac 0
 vprobe_null VCN NAUX dc 0 ac 0
 iprobe_null 0 VCN dc 0 ac 0
 
-xdut AVDD 0 INP INN OUT PH1 PH2 RSTN HOLD PD VCN NAUX narcaz_analog_open
+xdut AVDD 0 INP INN OUT PH1 PH2 CLEAR HOLD PD VCN NAUX narcaz_analog_open
 
 * null amplifier gain fixture: phase 2 with the output held at its level by a slow servo onto
 * its own aux input, so that the gain from NP to NO is taken with the aux pair and switches on

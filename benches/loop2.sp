@@ -3,10 +3,10 @@ narcaz phase-2 loop, switches held, by Tian's method
 
 vavdd AVDD 0 {vdd}
 
-* phase 2 held, null storage pinned to vref by rstn
+* phase 2 held, null storage pinned to vref by clear
 vph1 PH1 0 0
 vph2 PH2 0 {vdd}
-vrstn RSTN 0 {vdd}
+vclear CLEAR 0 {vdd}
 vhold HOLD 0 0
 vpd PD 0 0
 
@@ -19,7 +19,7 @@ rload OUT 0 100k
 vprobe_main OUT INN dc 0 ac 0
 iprobe_main 0 OUT dc 0 ac 0
 
-xdut AVDD 0 INP INN OUT PH1 PH2 RSTN HOLD PD narcaz_analog
+xdut AVDD 0 INP INN OUT PH1 PH2 CLEAR HOLD PD narcaz_analog
 
 .control
 save OUT vprobe_main#branch

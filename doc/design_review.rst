@@ -25,7 +25,7 @@ case that the review could show, and the plan was changed for it. No limit was e
      - After a long hot power-down the four storage nodes leak to AVSS. In the first phase 2 the
        null amplifier must slew VCM by 0.8 V, and the offset is still near 1 mV when READY rises.
      - high
-     - RSTN and HOLD tie all four storage nodes to VREF during the bias window. VREF has at most
+     - CLEAR and HOLD tie all four storage nodes to VREF during the bias window. VREF has at most
        100 kOhm Thevenin resistance and settles to 0.1 percent in 10 us with the storage attached.
      - The wake bench, which starts with the storage nodes at AVSS.
    * - R3

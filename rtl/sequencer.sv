@@ -5,7 +5,7 @@ module sequencer (
     input  logic pd,
     output logic ph1,
     output logic ph2,
-    output logic rstn,
+    output logic clear,
     output logic hold,
     output logic ready
 );
@@ -31,14 +31,14 @@ module sequencer (
         if (pd) begin
             period <= 2'd2;
             active <= 1'b0;
-            rstn   <= 1'b1;
+            clear  <= 1'b1;
             frames <= 2'd0;
             ready  <= 1'b0;
         end else if (run) begin
             period <= period + 2'd1;
             if (wrap) begin
                 active <= 1'b1;
-                rstn   <= 1'b0;
+                clear  <= 1'b0;
                 if (active && frames != 2'd2) frames <= frames + 2'd1;
                 if (active && frames == 2'd1) ready <= 1'b1;
             end

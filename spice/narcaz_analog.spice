@@ -1,12 +1,12 @@
-.subckt narcaz_analog AVDD AVSS INP INN OUT PH1 PH2 RSTN HOLD PD
-xcore AVDD AVSS INP INN OUT PH1 PH2 RSTN HOLD PD vcn vcn narcaz_analog_open
+.subckt narcaz_analog AVDD AVSS INP INN OUT PH1 PH2 CLEAR HOLD PD
+xcore AVDD AVSS INP INN OUT PH1 PH2 CLEAR HOLD PD vcn vcn narcaz_analog_open
 .ends narcaz_analog
 
 * the null self-loop brought out, so that a loop probe can sit between vcn and naux
-.subckt narcaz_analog_open AVDD AVSS INP INN OUT PH1 PH2 RSTN HOLD PD VCN NAUX
+.subckt narcaz_analog_open AVDD AVSS INP INN OUT PH1 PH2 CLEAR HOLD PD VCN NAUX
 xbias AVDD AVSS PD vbn vbp vbnc vbpc vref bias
 xmain AVDD AVSS INP INN vcm vcmr OUT vbn vbp PD main_amp
-xnull AVDD AVSS INP INN vref PH1 PH2 RSTN HOLD PD vcm vcmr VCN NAUX vbn vbp vbnc vbpc null_core
+xnull AVDD AVSS INP INN vref PH1 PH2 CLEAR HOLD PD vcm vcmr VCN NAUX vbn vbp vbnc vbpc null_core
 
 * wire estimates
 cw_vcm vcm AVSS 15f

@@ -1,9 +1,9 @@
-.subckt null_core avdd avss inp inn vref ph1 ph2 rstn hold pd vcm vcmr vcn naux vbn vbp vbnc vbpc
+.subckt null_core avdd avss inp inn vref ph1 ph2 clear hold pd vcm vcmr vcn naux vbn vbp vbnc vbpc
 
 * switch drivers
 xdrive_ph1 ph1 ph1_buf ph1_bar avdd avss null_core_driver
 xdrive_ph2 ph2 ph2_buf ph2_bar avdd avss null_core_driver
-xdrive_rstn rstn rstn_bar avdd avss null_core_inverter
+xdrive_clear clear clear_bar avdd avss null_core_inverter
 xdrive_hold hold hold_bar avdd avss null_core_inverter
 
 * input switching
@@ -27,8 +27,8 @@ cw_twin_n twin_n avss 5f
 cw_twin_m twin_m avss 5f
 
 * reset and hold to vref
-xrn vref vcn rstn rstn_bar avdd avss null_core_reset
-xrnr vref vcnr rstn rstn_bar avdd avss null_core_reset
+xrn vref vcn clear clear_bar avdd avss null_core_reset
+xrnr vref vcnr clear clear_bar avdd avss null_core_reset
 xrm vref vcm hold hold_bar avdd avss null_core_reset
 xrmr vref vcmr hold hold_bar avdd avss null_core_reset
 

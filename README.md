@@ -22,7 +22,7 @@ to 1.98 V and -40 to 125 C with a 200 kHz clock, and powers down between measure
  │                                          VREF ─S(PH2)─ VCMR ─ Cmr         │
  └───────────────────────────────────────────────────────────────────────────┘
  bias: beta multiplier, start-up, power-down ── VBN VBP VBNC VBPC VREF
- sequencer (rtl/sequencer.sv) ── CLK, PD in; PH1 PH2 RSTN HOLD READY out
+ sequencer (rtl/sequencer.sv) ── CLK, PD in; PH1 PH2 CLEAR HOLD READY out
 ```
 
 ## Results

@@ -11,5 +11,5 @@ Fix: benches/narcaz.inc gives the input bridge one threshold at half the supply
 (`in_low = in_high = vdd/2`), so that every edge passes from one level straight to the other.
 
 The ports of a d_cosim vector are also taken most significant bit first, so the instance lists
-`[pd clk]` for `digital_in[1:0]` and `[ready hold rstn ph2 ph1]` for `digital_out[4:0]`. This was
+`[pd clk]` for `digital_in[1:0]` and `[ready hold clear ph2 ph1]` for `digital_out[4:0]`. This was
 checked with a one-module deck in which each output bit had a known value.
