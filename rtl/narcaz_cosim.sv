@@ -11,7 +11,7 @@ module narcaz_cosim (
         .pd   (digital_in[1]),
         .ph1  (digital_out[0]),
         .ph2  (digital_out[1]),
-        .clear (digital_out[2]),
+        .clear(digital_out[2]),
         .hold (digital_out[3]),
         .ready(digital_out[4])
     );
