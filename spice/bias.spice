@@ -5,13 +5,17 @@ xm1 pdb pd avdd avdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 nf=1 ad=0.1218 as
 xm2 pdb pd avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic only, minimum
 
 * beta multiplier
-* xm4 is drawn at l=8 against l=2 for xm3. the lower threshold of the long device offsets most of the
-* ptat drift of a plain beta multiplier, which holds the reference within about 10 percent over corners.
-xm3 vbn vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 14, 2 uA sets 1 uA/um on vbn
-xm4 vbp vbn degen avss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm/id 16, 2 uA, w/l 1.5 times xm3
-xr1 degen avss avss sky130_fd_pr__res_high_po_0p35 l=24 $ 24 kohm, 50 mV across it at 2 uA
-xm5 vbn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/id 10.5, 2 uA
+* the core devices are nfet_01v8_lvt at the main pair's length and current density, so that the
+* main pair's gm tracks the 1/R of this loop over process and temperature
+xm3 core_n core_n avss avss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 0.05 uA/um as in the main pair, gm/id 23
+xm4 vbp core_n degen avss sky130_fd_pr__nfet_01v8_lvt w=160 l=4 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ k = 4, weak inversion
+xr1 degen avss avss sky130_fd_pr__res_high_po_0p35 l=22 $ 22 kohm, n ut ln 4 across it at 2 uA
+xm5 core_n vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/id 10.5, 2 uA
 xm6 vbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/id 10.5, 2 uA sets 0.5 uA/um on vbp
+
+* vbn reference, a copy of the core current into the nfet_01v8 unit that every sink repeats
+xm25 vbn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit
+xm26 vbn vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 14, 2 uA sets 1 uA/um on vbn
 
 * start-up
 * the kick pull-up is gated by vbnc, so it turns itself off once the bias is up.
@@ -29,13 +33,14 @@ xm13 vbnc vbnc drop_n avss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 
 xr2 drop_n avss avss sky130_fd_pr__res_high_po_0p35 l=320 $ 320 kohm, 0.3 V at 0.95 uA
 
 * p cascode bias
-xr3 avdd drop_p avss sky130_fd_pr__res_high_po_0p35 l=380 $ 380 kohm, 0.34 V at 0.9 uA for 0.3 V of headroom
-xm14 vbpc vbpc drop_p avdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 13, 0.5 uA/um as in the cascodes
+xr3 avdd drop_p avss sky130_fd_pr__res_high_po_0p35 l=330 $ 380 kohm, 0.34 V at 0.9 uA for 0.3 V of headroom
+xm14 vbpc vbpc drop_p avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ gm/id 13, 0.5 uA/um as in the cascodes
 xm15 vbpc vbn stack_n avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of xm3 in series, gm/id 14, 1 uA
 xm16 stack_n vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of xm3 in series, gm/id 14, 1 uA
 
 * power-down clamps
 xm17 vbn pd avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds a gate node
+xm27 core_n pd avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds a gate node
 xm18 vbnc pd avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds a gate node
 xm19 kick pd avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds a gate node
 xm20 vbp pdb avdd avdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum hvt, holds a gate node
@@ -44,8 +49,8 @@ xm21 vbpc pdb avdd avdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 nf=1 ad=0.1218
 * vref divider
 * vref is held at avss in power-down, so every wake-up starts the storage capacitors from the same 0 V.
 xm22 divider_top pd avdd avdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.4 kohm on, matches xm23
-xr4 divider_top vref avss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, 50 kohm thevenin
-xr5 vref divider_bottom avss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, 50 kohm thevenin
+xr4 divider_top vref avss sky130_fd_pr__res_high_po_0p35 l=90 $ 90 kohm, 50 kohm thevenin
+xr5 vref divider_bottom avss sky130_fd_pr__res_high_po_0p35 l=110 $ 110 kohm, vref at 0.55 avdd
 xm23 divider_bottom pdb avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.4 kohm on, matches xm22
 xm24 vref pd avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xc1 vref avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, small beside the 16 pF load to keep settling fast

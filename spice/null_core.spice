@@ -21,10 +21,14 @@ xsmr twin_m vcmr ph2_buf ph2_bar avdd avss null_core_tgate
 xtwn vref twin_n avss sky130_fd_pr__res_high_po_0p35 l=150 $ 150 kOhm, 0.5 us refresh of vcnr
 xtwm vref twin_m avss sky130_fd_pr__res_high_po_0p35 l=150 $ 150 kOhm, 0.8 us refresh of vcmr
 
-* wire estimates, twin nodes routed like no
-cw_no no avss 5f
-cw_twin_n twin_n avss 5f
-cw_twin_m twin_m avss 5f
+* dummy drains, so that each twin node carries the device loading of no
+* (the output cascode, the mirror cascode and the other phase's switch, held off)
+xdcn_p twin_n avdd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ copies xcasn
+xdcn_n twin_n avss avss avss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copies xmcn
+xdcn_s twin_n vref avss avdd avdd avss null_core_tgate
+xdcm_p twin_m avdd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ copies xcasn
+xdcm_n twin_m avss avss avss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copies xmcn
+xdcm_s twin_m vref avss avdd avdd avss null_core_tgate
 
 * reset and hold to vref
 xrn vref vcn clear clear_bar avdd avss null_core_reset
@@ -49,15 +53,19 @@ xtail1 tail vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 p
 xtail2 tail vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit, 8 uA in all
 xtail3 tail vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit, 8 uA in all
 xtail4 tail vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit, 8 uA in all
-xtaila tail_aux vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit
+* the aux tail is two units in series, 1 uA, so that the aux pair's gate-source voltage leaves
+* the tail in saturation at ss, 1.62 V and -40 C
+xtaila1 tail_aux vbn aux_stack avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain-side unit
+xtaila2 aux_stack vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source-side unit, triode
 
 * main pair
-xinp fold_p np tail avss sky130_fd_pr__nfet_01v8_lvt w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/id 14.5, 3.9 uA, 56 uS
-xinn fold_n inn tail avss sky130_fd_pr__nfet_01v8_lvt w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/id 14.5, 3.9 uA, 56 uS
+xinp fold_p np tail avss sky130_fd_pr__nfet_01v8_lvt w=9 l=4 nf=4 ad=1.305 as=1.9575 pd=10.16 ps=15.24 $ gm/id 14.5, 3.9 uA, 56 uS
+xinn fold_n inn tail avss sky130_fd_pr__nfet_01v8_lvt w=9 l=4 nf=4 ad=1.305 as=1.9575 pd=10.16 ps=15.24 $ gm/id 14.5, 3.9 uA, 56 uS
 
 * aux pair
-xauxp fold_p vcnr tail_aux avss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 7.4, 0.9 uA, linear to 80 mV
-xauxn fold_n naux tail_aux avss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 7.4, 0.9 uA, linear to 80 mV
+* four 0.5 um fingers each, since the common-centroid split must not go below the model's 0.42 um
+xauxp fold_p vcnr tail_aux avss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74 $ gm/id 7.4, 0.9 uA, linear to 80 mV
+xauxn fold_n naux tail_aux avss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74 $ gm/id 7.4, 0.9 uA, linear to 80 mV
 
 * fold sources
 xfoldp1 fold_p vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit, 1.1 uA left for the branch
@@ -68,8 +76,8 @@ xfoldn2 fold_n vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.1
 xfoldn3 fold_n vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit, 1.1 uA left for the branch
 
 * pmos cascodes
-xcasp mirror vbpc fold_p avdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/id 16, 1.1 uA, fold at 0.33 V
-xcasn no vbpc fold_n avdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/id 16, 1.1 uA, fold at 0.33 V
+xcasp mirror vbpc fold_p avdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ gm/id 16, 1.1 uA, fold at 0.33 V
+xcasn no vbpc fold_n avdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ gm/id 16, 1.1 uA, fold at 0.33 V
 
 * low-voltage cascode mirror
 xmcp mirror vbnc sink_p avss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/id 20, 1.1 uA
