@@ -7,6 +7,7 @@ Each bench's post step calls one subcommand, which prints `name = number` lines:
     python3 scripts/measure.py wake  FILE
     python3 scripts/measure.py track FILE --start T --stop T
     python3 scripts/measure.py current FILE --name iavdd_ua --scale 1e6 --frames 2
+    python3 scripts/measure.py steps FILE [--frames 2]
 """
 import argparse
 import math
@@ -122,6 +123,42 @@ def crossing(time, signal, level, edge="rise", after=0.0):
     raise MeasureError(f"no {edge} through {level:g} after {after:g} s")
 
 
+def edges(time, signal, level, edge, start, stop):
+    """Every crossing of `level` on the given edge between `start` and `stop`."""
+    found = []
+    after = start
+    while True:
+        try:
+            at = crossing(time, signal, level, edge, after)
+        except MeasureError:
+            break
+        if at > stop:
+            break
+        found.append(at)
+        after = at + 1e-12
+    return found
+
+
+def steps(time, signal, times, before, after):
+    """Change of `signal` across each event: its value `after` the event less its value `before` it."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if not times:
+        raise MeasureError("no event to measure a step at")
+    result = []
+    for at in times:
+        if at - before < time[0] or at + after > time[-1]:
+            raise MeasureError(f"the step at {at:g} s reaches outside the run")
+        result.append(float(np.interp(at + after, time, signal) - np.interp(at - before, time, signal)))
+    return result
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise MeasureError("no value to pick a largest from")
+    return max(values, key=abs)
+
+
 def average(time, signal, start, stop):
     """Time average of a piecewise-linear waveform over [start, stop]."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)
@@ -209,6 +246,20 @@ def command_track(args):
     _print("error_mv", largest_error(table["time"], table["error"], args.start, args.stop) * 1e3)
 
 
+def command_steps(args):
+    """Step of each storage pair's difference as its switches open: vcn - vcnr at every PH1 fall
+    and vcm - vcmr at every PH2 fall, over whole frames from READY."""
+    table = read_table(args.file, ["time", "ready", "supply", "ph1", "ph2", "vcn", "vcnr", "vcm", "vcmr"])
+    ready = crossing(table["time"], _half_supply(table, "ready"), 0)
+    stop = ready + args.frames * FRAME
+    if stop > table["time"][-1]:
+        raise MeasureError(f"the run ends before {args.frames} frames after READY")
+    for name, phase, node, twin in (("null", "ph1", "vcn", "vcnr"), ("main", "ph2", "vcm", "vcmr")):
+        falls = edges(table["time"], _half_supply(table, phase), 0, "fall", ready, stop)
+        change = steps(table["time"], table[node] - table[twin], falls, args.before, args.after)
+        _print(f"step_{name}_uv", largest(change) * 1e6)
+
+
 def command_current(args):
     """Mean current drawn from a supply source (ngspice counts it negative), over a fixed window
     or over whole frames from READY."""
@@ -236,6 +287,11 @@ def main(argv=None):
     sub.choices["wake"].add_argument("--frames", type=int, default=4)
     sub.choices["track"].add_argument("--start", type=float, required=True)
     sub.choices["track"].add_argument("--stop", type=float, required=True)
+    step = sub.add_parser("steps")
+    step.add_argument("file")
+    step.add_argument("--frames", type=int, default=2)
+    step.add_argument("--before", type=float, default=50e-9)
+    step.add_argument("--after", type=float, default=1e-6)
     current = sub.add_parser("current")
     current.add_argument("file")
     current.add_argument("--name", required=True)

@@ -172,3 +172,49 @@ def test_current_over_frames_from_ready(tmp_path, capsys):
     assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(200, rel=1e-3)
     assert measure.main(["current", str(tmp_path / "supply.txt"), "--name", "iavdd_ua", "--scale", "1e6",
                          "--frames", "4"]) == 1
+
+
+def test_steps_known_answer_both_orders():
+    time = np.linspace(0, 40e-6, 40001)
+    signal = np.where(time > 10e-6, 30e-6, 0.0) + np.where(time > 30e-6, -50e-6, 0.0)
+    change = measure.steps(time, signal, [10e-6, 30e-6], 50e-9, 1e-6)
+    assert change == pytest.approx([30e-6, -50e-6], abs=1e-9)
+    assert measure.largest(change) == pytest.approx(-50e-6)
+    assert measure.largest(change[::-1]) == pytest.approx(-50e-6)
+    assert measure.largest([-20e-6, 40e-6]) == pytest.approx(40e-6)
+    with pytest.raises(MeasureError):
+        measure.steps(time, signal, [], 50e-9, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.steps(time, signal, [39.5e-6], 50e-9, 1e-6)
+
+
+def test_edges_finds_every_fall_in_window():
+    time = np.linspace(0, 100e-6, 100001)
+    clock = np.where((time % 20e-6) < 10e-6, 1.0, 0.0)
+    assert measure.edges(time, clock - 0.5, 0, "fall", 15e-6, 75e-6) == pytest.approx([30e-6, 50e-6, 70e-6], abs=2e-9)
+    assert measure.edges(time, clock - 0.5, 0, "rise", 15e-6, 75e-6) == pytest.approx([20e-6, 40e-6, 60e-6], abs=2e-9)
+
+
+def test_steps_command(tmp_path, capsys):
+    time = np.linspace(0, 120e-6, 120001)
+    supply = np.full_like(time, 1.8)
+    ready = np.where(time > 60e-6, 1.8, 0.0)
+    position = (time % 20e-6) / 2.5e-6
+    ph1 = np.where(position < 3, 1.8, 0.0)
+    ph2 = np.where((position >= 4) & (position < 7), 1.8, 0.0)
+    # vcn - vcnr jumps by +25 uV at each PH1 fall; vcm - vcmr by -40 uV, then -15 uV
+    falls_1 = [67.5e-6, 87.5e-6]
+    falls_2 = [77.5e-6, 97.5e-6]
+    vcn = 1.0 + sum(np.where(time > at, 25e-6, 0.0) for at in falls_1)
+    vcm = 1.0 + np.where(time > falls_2[0], -40e-6, 0.0) + np.where(time > falls_2[1], -15e-6, 0.0)
+    base = np.full_like(time, 1.0)
+    write(tmp_path / "steps.txt", ["time", "ready", "supply", "ph1", "ph2", "vcn", "vcnr", "vcm", "vcmr"],
+          np.column_stack([time, ready, supply, ph1, ph2, vcn, base, vcm, base]))
+    assert measure.main(["steps", str(tmp_path / "steps.txt")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(figures["step_null_uv"]) == pytest.approx(25, abs=0.1)
+    assert float(figures["step_main_uv"]) == pytest.approx(-40, abs=0.1)
+    write(tmp_path / "short.txt", ["time", "ready", "supply", "ph1", "ph2", "vcn", "vcnr", "vcm"],
+          np.column_stack([time, ready, supply, ph1, ph2, vcn, base, vcm]))
+    assert measure.main(["steps", str(tmp_path / "short.txt")]) == 1
+    assert measure.main(["steps", str(tmp_path / "absent.txt")]) == 1
