@@ -8,6 +8,7 @@ Each bench's post step calls one subcommand, which prints `name = number` lines:
     python3 scripts/measure.py track FILE --start T --stop T
     python3 scripts/measure.py current FILE --name iavdd_ua --scale 1e6 --frames 2
     python3 scripts/measure.py steps FILE [--frames 2]
+    python3 scripts/measure.py wiring NETLIST --cell null_core --nets no twin_n twin_m
 """
 import argparse
 import math
@@ -192,6 +193,60 @@ def wake_time(time, error, ready, pd_fall, limit, frames):
     return ready + settled * FRAME - pd_fall, averages
 
 
+# extracted netlists
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+
+
+def spice_value(word):
+    text = word.lower()
+    for suffix, factor in SCALE.items():
+        if text.endswith(suffix) and text[:-1]:
+            return float(text[:-1]) * factor
+    return float(text)
+
+
+def wiring(path, cell, nets):
+    """Capacitance of each net to every other net, summed over the capacitors of one subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = []
+    for line in path.read_text().split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    total = {net: 0.0 for net in nets}
+    found = {net: 0 for net in nets}
+    inside = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("c"):
+            if len(words) < 4:
+                raise MeasureError(f"{path}: unparsed capacitor line '{line}'")
+            try:
+                value = spice_value(words[3])
+            except ValueError:
+                raise MeasureError(f"{path}: unparsed capacitor value in '{line}'") from None
+            first, second = words[1], words[2]
+            for net in nets:
+                if (first == net) != (second == net):
+                    total[net] += value
+                    found[net] += 1
+    missing = [net for net in nets if not found[net]]
+    if missing:
+        raise MeasureError(f"{path}: no capacitor on {', '.join(missing)} in subcircuit {cell}")
+    return total
+
+
 # commands
 
 def _print(name, value):
@@ -260,6 +315,11 @@ def command_steps(args):
         _print(f"step_{name}_uv", largest(change) * 1e6)
 
 
+def command_wiring(args):
+    for net, value in wiring(args.file, args.cell, args.nets).items():
+        _print(f"wiring_{net}_ff", value * 1e15)
+
+
 def command_current(args):
     """Mean current drawn from a supply source (ngspice counts it negative), over a fixed window
     or over whole frames from READY."""
@@ -292,6 +352,10 @@ def main(argv=None):
     step.add_argument("--frames", type=int, default=2)
     step.add_argument("--before", type=float, default=50e-9)
     step.add_argument("--after", type=float, default=1e-6)
+    wire = sub.add_parser("wiring")
+    wire.add_argument("file")
+    wire.add_argument("--cell", required=True)
+    wire.add_argument("--nets", nargs="+", required=True)
     current = sub.add_parser("current")
     current.add_argument("file")
     current.add_argument("--name", required=True)

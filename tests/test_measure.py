@@ -218,3 +218,20 @@ def test_steps_command(tmp_path, capsys):
           np.column_stack([time, ready, supply, ph1, ph2, vcn, base, vcm]))
     assert measure.main(["steps", str(tmp_path / "short.txt")]) == 1
     assert measure.main(["steps", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_wiring_known_netlist(tmp_path, capsys):
+    from pathlib import Path
+
+    netlist = Path(__file__).parent / "cases" / "wiring.spice"
+    totals = measure.wiring(netlist, "null_core", ["no", "twin_n", "avdd"])
+    assert totals["no"] == pytest.approx(3.0e-15)
+    assert totals["twin_n"] == pytest.approx(1.75e-15)
+    assert totals["avdd"] == pytest.approx(7e-15)
+    assert measure.main(["wiring", str(netlist), "--cell", "null_core", "--nets", "no", "twin_n"]) == 0
+    assert "wiring_no_ff = 3" in capsys.readouterr().out
+    assert measure.main(["wiring", str(netlist), "--cell", "null_core", "--nets", "twin_m"]) == 1
+    assert measure.main(["wiring", str(netlist), "--cell", "absent", "--nets", "no"]) == 1
+    assert measure.main(["wiring", str(tmp_path / "absent.spice"), "--cell", "null_core", "--nets", "no"]) == 1
+    (tmp_path / "garbled.spice").write_text(".subckt null_core no\nC0 no avss 2..5f\n.ends\n")
+    assert measure.main(["wiring", str(tmp_path / "garbled.spice"), "--cell", "null_core", "--nets", "no"]) == 1
