@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/narcaz.toml
 
-.PHONY: all deps rtl gmid track test check clean
+.PHONY: all deps rtl gmid track montecarlo test check clean
 
 all: rtl gmid
 
@@ -21,6 +21,18 @@ gmid:
 track: deps rtl
 	$(SIGNOFF) sim $(CONFIG) track --corner tt
 	$(PYTHON) scripts/plot.py track build/signoff/narcaz.sim.track/spec/track/tt doc/track_tt.png
+
+# mismatch runs too long for CI, recorded in doc/notes/montecarlo.md
+montecarlo: deps rtl
+	mkdir -p build/montecarlo
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 200 --at vdd=1.62
+	cp build/signoff/narcaz.sim.offset/spec/values.csv build/montecarlo/tt.csv
+	for corner in ss ff; do \
+		$(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 50 --at vdd=1.62 && \
+		cp build/signoff/narcaz.sim.offset/spec/values.csv build/montecarlo/$$corner.csv || exit 1; \
+	done
+	$(PYTHON) scripts/montecarlo.py build/montecarlo/tt.csv build/montecarlo/ss.csv build/montecarlo/ff.csv \
+		--plot doc/offset_histogram.png | tee build/montecarlo/summary.md
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
