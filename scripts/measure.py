@@ -7,9 +7,11 @@ Each bench's post step calls one subcommand, which prints `name = number` lines:
     python3 scripts/measure.py wake  FILE
     python3 scripts/measure.py track FILE --start T --stop T
     python3 scripts/measure.py current FILE --name iavdd_ua --scale 1e6 --frames 2
+    python3 scripts/measure.py log   RUNLOG [NAME ...]
 """
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -155,6 +157,53 @@ def wake_time(time, error, ready, pd_fall, limit, frames):
     return ready + settled * FRAME - pd_fall, averages
 
 
+# ngspice log
+
+TROUBLE = (
+    ("Transient op started", "ngspice took a transient operating point"),
+    ("operating point could not be simulated", "the operating point failed"),
+    ("operating point failed", "the operating point failed"),
+    ("simulation(s) aborted", "an analysis was aborted"),
+    ("iteration limit reached", "an analysis ran out of iterations"),
+    ("timestep too small", "a transient stopped on its time step"),
+)
+
+FIGURE = re.compile(r"^figure\s+(\S+)\s+(\S+)\s*$")
+
+
+def log_trouble(text):
+    """What in an ngspice run log makes its figures worthless: a failed or transient operating
+    point, an aborted analysis, an error line, or an analysis started and never finished."""
+    lower = text.lower()
+    found = [reason for marker, reason in TROUBLE if marker.lower() in lower]
+    found += [line.strip() for line in text.split("\n") if line.strip().lower().startswith("error")]
+    started = len(re.findall(r"^Doing analysis at TEMP", text, re.MULTILINE))
+    finished = len(re.findall(r"^No\. of Data Rows", text, re.MULTILINE))
+    if started == 0:
+        found.append("no analysis ran")
+    elif finished < started:
+        found.append(f"{started} analyses started and {finished} finished")
+    return list(dict.fromkeys(found))
+
+
+def logged_figures(text, names):
+    """The values that a deck logged as `figure NAME VALUE`, for each of `names` exactly once."""
+    values = {}
+    for line in text.split("\n"):
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in values:
+                raise MeasureError(f"{match.group(1)} is logged twice")
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{match.group(1)} is logged as {match.group(2)!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"no figure {', '.join(missing)} in the log")
+    return values
+
+
 # commands
 
 def _print(name, value):
@@ -222,6 +271,21 @@ def command_current(args):
     _print(args.name, -average(table["time"], table[args.column], start, stop) * args.scale)
 
 
+def command_log(args):
+    """Refuses a run whose log shows a failed or transient operating point, then prints the
+    figures that the deck logged."""
+    path = Path(args.file)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    trouble = log_trouble(text)
+    if trouble:
+        raise MeasureError(f"{path}: {'; '.join(trouble)}")
+    values = logged_figures(text, args.names)
+    for name in args.names:
+        _print(name, values[name])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     sub = parser.add_subparsers(dest="command", required=True)
@@ -236,6 +300,9 @@ def main(argv=None):
     sub.choices["wake"].add_argument("--frames", type=int, default=4)
     sub.choices["track"].add_argument("--start", type=float, required=True)
     sub.choices["track"].add_argument("--stop", type=float, required=True)
+    log = sub.add_parser("log")
+    log.add_argument("file")
+    log.add_argument("names", nargs="*")
     current = sub.add_parser("current")
     current.add_argument("file")
     current.add_argument("--name", required=True)

@@ -1,3 +1,7 @@
+import shutil
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -172,3 +176,73 @@ def test_current_over_frames_from_ready(tmp_path, capsys):
     assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(200, rel=1e-3)
     assert measure.main(["current", str(tmp_path / "supply.txt"), "--name", "iavdd_ua", "--scale", "1e6",
                          "--frames", "4"]) == 1
+
+
+CLEAN_LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 221
+figure a_null_db 86.7708
+figure pm_deg -12.5
+Note: Simulation executed from .control section
+"""
+
+
+def test_log_command_prints_logged_figures(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    assert measure.main(["log", str(tmp_path / "run.log"), "a_null_db", "pm_deg"]) == 0
+    assert capsys.readouterr().out == "a_null_db = 86.7708\npm_deg = -12.5\n"
+    assert measure.main(["log", str(tmp_path / "run.log")]) == 0
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    CLEAN_LOG.replace("Note: Dynamic gmin stepping completed", "Note: Transient op started\nNote: Transient op finished successfully"),
+    CLEAN_LOG.replace("No. of Data Rows : 221", "AC operating point failed -"),
+    CLEAN_LOG + "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n",
+    CLEAN_LOG + "Error: no such vector fixture_vcm\n",
+    CLEAN_LOG.replace("figure a_null_db 86.7708", "figure a_null_db"),
+    CLEAN_LOG.replace("figure a_null_db 86.7708", "figure a_null_db 8x.77"),
+    CLEAN_LOG.replace("figure a_null_db 86.7708", "figure a_null_db nan"),
+    CLEAN_LOG + "figure a_null_db 10.4\n",
+    b"\x00\x81\xfe garbled \xff",
+])
+def test_log_command_refuses(tmp_path, capsys, text):
+    if isinstance(text, bytes):
+        (tmp_path / "run.log").write_bytes(text)
+    else:
+        (tmp_path / "run.log").write_text(text)
+    assert measure.main(["log", str(tmp_path / "run.log"), "a_null_db"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_log_command_refuses_missing_log(tmp_path, capsys):
+    assert measure.main(["log", str(tmp_path / "absent.log"), "a_null_db"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def run_case(tmp_path, name):
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    deck = Path(__file__).parent / "cases" / name
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    (tmp_path / "run.log").write_text(done.stdout + done.stderr)
+    return done.returncode, done.stdout + done.stderr
+
+
+def test_failed_operating_point_is_refused(tmp_path, capsys):
+    """benches/no_optran.inc and the log check, as the loop, headroom and noise benches use them,
+    on a deck whose operating point gmin and source stepping cannot find."""
+    returncode, text = run_case(tmp_path, "op_refused.sp")
+    assert "source stepping failed" in text
+    assert "Transient op started" not in text
+    assert returncode != 0
+    assert measure.main(["log", str(tmp_path / "run.log"), "gain"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_found_operating_point_passes(tmp_path, capsys):
+    returncode, _ = run_case(tmp_path, "op_found.sp")
+    assert returncode == 0
+    assert measure.main(["log", str(tmp_path / "run.log"), "gain"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(0.5, rel=1e-3)
