@@ -14,6 +14,8 @@ rload OUT 0 100k
 xdut AVDD 0 INP OUT OUT PH1 PH2 CLEAR HOLD PD narcaz_analog
 
 .control
+.include no_optran.inc
+
 * a stacked pair of units is judged by its drain-side device, because the source-side one
 * runs in triode by design
 let supply = @vavdd[dc]
@@ -85,7 +87,7 @@ foreach phase 1 2
   end
 end
 
-echo "phase1_mv = $&worst_phase1"
-echo "phase2_mv = $&worst_phase2"
+echo "figure phase1_mv $&worst_phase1"
+echo "figure phase2_mv $&worst_phase2"
 .endc
 .end

@@ -36,6 +36,7 @@ lservo fixture_vcm fixture_naux 1e12
 cservo fixture_naux 0 1e3
 
 .control
+.include no_optran.inc
 save OUT VCN fixture_vcm vprobe_main#branch vprobe_null#branch
 
 set probe = main
@@ -50,6 +51,6 @@ alter @vfixture_inp[acmag] = 1
 ac dec 20 0.01 1g
 let a_null = vdb(fixture_vcm)
 let a_null_db = a_null[0]
-echo "a_null_db = $&a_null_db"
+echo "figure a_null_db $&a_null_db"
 .endc
 .end

@@ -18,10 +18,11 @@ rload OUT 0 100k
 xdut AVDD 0 INP OUT OUT PH1 PH2 CLEAR HOLD PD narcaz_analog
 
 .control
+.include no_optran.inc
 noise v(OUT) vsource dec 1 100 1000
 setplot previous
 let phase1 = inoise_spectrum[0] * 1e9
-echo "phase1_nv = $&phase1"
+echo "figure phase1_nv $&phase1"
 
 * phase 2, with the null storage pinned by clear instead of the main storage by hold
 let supply = @vavdd[dc]
@@ -32,6 +33,6 @@ alter vhold dc = 0
 noise v(OUT) vsource dec 1 100 1000
 setplot previous
 let phase2 = inoise_spectrum[0] * 1e9
-echo "phase2_nv = $&phase2"
+echo "figure phase2_nv $&phase2"
 .endc
 .end
