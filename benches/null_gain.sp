@@ -1,0 +1,48 @@
+null amplifier gain from NP to NO alone, phase 2 held, biased from fixture sources
+
+vavdd AVDD 0 {vdd}
+
+* phase 2 held, null storage pinned to vref by clear
+vph1 PH1 0 0
+vph2 PH2 0 {vdd}
+vclear CLEAR 0 {vdd}
+vhold HOLD 0 0
+vpd PD 0 0
+
+vinp INP 0 dc {vdd/2} ac 1
+vinn INN 0 dc {vdd/2}
+
+* null_core stands first, so that its mismatch draws do not move when the fixture's devices change
+xnull AVDD 0 INP INN VREF PH1 PH2 CLEAR HOLD PD VCM VCMR VCN NAUX vbn vbp vbnc vbpc null_core
+
+* output held at its level by a slow servo onto its own aux input
+lservo VCM NAUX 1e12
+cservo NAUX 0 1e3
+
+* bias units at the currents of the bias block at tt
+ivbn AVDD vbn 2u
+xdiode_vbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ivbp vbp 0 2u
+xdiode_vbp vbp vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cascode biases
+ivbnc AVDD vbnc 1u
+xdiode_vbnc vbnc vbnc drop_n 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrop_n drop_n 0 0 sky130_fd_pr__res_high_po_0p35 l=320
+xdrop_p AVDD drop_p 0 sky130_fd_pr__res_high_po_0p35 l=330
+xdiode_vbpc vbpc vbpc drop_p AVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+ivbpc vbpc 0 1u
+
+* vref at 0.55 avdd behind 49.5 kOhm
+rvref_top AVDD VREF 90k
+rvref_bottom VREF 0 110k
+
+.control
+.include no_optran.inc
+save VCM
+ac dec 10 0.01 1
+let a_null = vdb(VCM)
+let a_null_db = a_null[0]
+echo "a_null_db = $&a_null_db"
+.endc
+.end
