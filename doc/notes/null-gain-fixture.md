@@ -109,6 +109,9 @@ The same runs show A_null below 80 dB away from the corners of the sign-off rows
 - With the transient fallback left on, op_refused.sp run through a bench entry printed a gain
   of 0.5 with no warning in the sign-off output. Turning the fallback off made ngspice report
   the failed operating point, and the log check refuses the run either way.
+- A copy of loop1 forced onto the transient operating point (`optran 0 0 0 100n 10u 0`) at
+  ss_rlow logged an A_null of -96.2 dB. Its post step exited with 1, so the bench gave no
+  figure.
 - A run deck that signoff wrote, rerun by hand with plain ngspice, gave 87.48 dB at ss_rlow
   instead of 86.77 dB, because no compatibility mode was selected. The kit's models need
   `set ngbehavior=hsa` in a .spiceinit next to the deck to reproduce a run.
