@@ -13,15 +13,18 @@ vinp INP 0 dc {vdd/2} ac 1
 vinn INN 0 dc {vdd/2}
 
 * null_core stands first, so that its mismatch draws do not move when the fixture's devices change
-xnull AVDD 0 INP INN VREF PH1 PH2 CLEAR HOLD PD VCM VCMR VCN NAUX vbn vbp vbnc vbpc null_core
+xnull AVDD 0 INP INN VREF PH1 PH2 CLEAR HOLD PD VCM VCMR VCN NAUX vbnt vbp vbnc vbpc null_core
 
 * output held at its level by a slow servo onto its own aux input
 lservo VCM NAUX 1e12
 cservo NAUX 0 1e3
 
 * bias units at the currents of the bias block at tt
-ivbn AVDD vbn 2u
-xdiode_vbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ivbnt AVDD vbnt 2u
+xdiode_vbnt1 vbnt vbnt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_vbnt2 vbnt vbnt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_vbnt3 vbnt vbnt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_vbnt4 vbnt vbnt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ivbp vbp 0 2u
 xdiode_vbp vbp vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -29,13 +32,13 @@ xdiode_vbp vbp vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.1
 ivbnc AVDD vbnc 1u
 xdiode_vbnc vbnc vbnc drop_n 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrop_n drop_n 0 0 sky130_fd_pr__res_high_po_0p35 l=320
-xdrop_p AVDD drop_p 0 sky130_fd_pr__res_high_po_0p35 l=330
-xdiode_vbpc vbpc vbpc drop_p AVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-ivbpc vbpc 0 1u
+xdrop_p AVDD drop_p 0 sky130_fd_pr__res_high_po_0p35 l=135
+xdiode_vbpc vbpc vbpc drop_p AVDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+ivbpc vbpc 0 2u
 
-* vref at 0.55 avdd behind 49.5 kOhm
-rvref_top AVDD VREF 90k
-rvref_bottom VREF 0 110k
+* vref at 0.57 avdd behind 49 kOhm
+rvref_top AVDD VREF 86k
+rvref_bottom VREF 0 114k
 
 .control
 .include no_optran.inc

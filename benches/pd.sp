@@ -10,7 +10,7 @@ vpd pd_source 0 {vdd}
 
 * each block alone in power-down, fed as the level above feeds it there
 vbias_supply bias_avdd 0 {vdd}
-xbias_alone bias_avdd 0 PD bias_vbn bias_vbp bias_vbnc bias_vbpc bias_vref bias
+xbias_alone bias_avdd 0 PD bias_vbn bias_vbnt bias_vbp bias_vbnc bias_vbpc bias_vref bias
 vmain_supply main_avdd 0 {vdd}
 xmain_alone main_avdd 0 INP main_out 0 0 main_out 0 main_avdd PD main_amp
 cmain_load main_out 0 20p
