@@ -1,49 +1,65 @@
-# Constant-gm bias, lvt cascodes and VREF at 0.55 AVDD
+# Constant-gm bias, lvt cascodes, tail line and VREF at 0.57 AVDD
 
 The first bias held its current within about 10 percent over the corners, but the main pair runs
 in weak inversion, where gm is the current over n times the thermal voltage. The phase-2
 unity-gain frequency therefore fell with temperature and with the resistor corner, from 7.1 MHz at
 ss_rlow (-40 C) to 2.01 MHz at ff_rhigh (125 C), against the 2 MHz limit.
 
-## Change to the bias
+## Bias
 
-The beta-multiplier core is now a pair of nfet_01v8_lvt devices at L = 4 um and the main pair's
-current density (W = 40 and 160 um, K = 4), with a 22 kOhm res_high_po in the source of the wide
-one. In weak inversion this loop sets gm of the core device to ln(K)/R, and every lvt device at the
-same length and density takes the same gm per unit of current, so the main pair's gm follows 1/R
-alone. vbn is no longer the core's diode: a pfet_01v8 unit copies the core current into an
-nfet_01v8 W = 2, L = 2 um diode, so that every sink keeps the reference unit it already repeats.
-The current is now proportional to absolute temperature over R, which the output stage and the
-null amplifier follow.
+The beta-multiplier core is a pair of nfet_01v8_lvt devices at L = 4 um and the main pair's
+current density (W = 40 and 160 um, K = 4), with 22 kOhm of res_high_po in the source of the wide
+one. In weak inversion this loop sets gm of the core device near ln(K)/(nR), and every lvt device
+at the same length and density takes the same gm per unit of current, so the main pair's gm
+follows 1/R. The current is proportional to absolute temperature over R, and every block follows
+it.
 
-## Changes for headroom
+| Line | Reference | Used by |
+|---|---|---|
+| vbp | pfet_01v8 W = 4, L = 2 um diode at 2 uA | fold sources, mirror copies in bias |
+| vbn | nfet_01v8 W = 2, L = 2 um diode at 2 uA, a copy of the core current | main tail, main aux tail, output sink, vbpc sink, start-up sense |
+| vbnt | four nfet_01v8 W = 2, L = 2 um diodes in parallel at 2 uA | the null amplifier's tails |
+| vbnc | nfet_01v8 W = 1, L = 1 um diode on 320 kOhm at 1 uA | null mirror cascodes |
+| vbpc | pfet_01v8_lvt W = 32, L = 8 um diode under 135 kOhm at 2 uA | null PMOS cascodes |
+| vref | 86 and 114 kOhm divider, 0.57 AVDD, 49 kOhm Thevenin | all four storage nodes and both aux pairs |
 
-At ss, 1.62 V and -40 C a pfet_01v8 has a threshold near 1.17 V, so its cascode gate had to sit
-76 mV above AVSS. The null amplifier's PMOS cascodes are now pfet_01v8_lvt at W = 48, L = 8 um
-(the lvt PMOS reaches the pfet_01v8's intrinsic gain only at long channel), and vbpc comes from a
-pfet_01v8_lvt diode of the same length (W = 16, L = 8 um) with 330 kOhm above it.
+The bias and VREF draw about 20 uA at tt, against the 15 uA of the first budget, and the whole
+analog current is 187.1 uA against the 220 uA limit.
 
-The null aux pair's tail sat in triode because the aux gates sit on VREF and the aux pair, sized
-for its linear range, needs 0.74 V of gate-source voltage when cold. VREF is now 0.55 AVDD (a
-90 and 110 kOhm divider, 50 kOhm Thevenin), and the aux tail is two units in series (1 uA), which
-lowers that voltage by about 60 mV. The null storage, the main storage, both aux pairs and the
-reset switches all sit at VREF, so nothing else moves with it.
+## Null amplifier
 
-## Figures after the change
+| Devices | Size | Reason |
+|---|---|---|
+| input pair | nfet_01v8_lvt W = 18, L = 4 um, four fingers | low gate-source voltage, so the tail saturates at the low end of the input range |
+| tail | 16 units on vbnt, 8 uA | vdsat about 0.1 V when hot |
+| aux pair | nfet_01v8_lvt W = 2, L = 16 um, four 0.5 um fingers | linear range, and fingers the model bins |
+| aux tail | 2 units on vbnt, 1 uA | the aux gate-source voltage leaves the tail saturated at VREF |
+| fold sources | 6 stacks of two pfet_01v8 units a side | output resistance of the fold node when hot |
+| PMOS cascodes | pfet_01v8_lvt W = 48, L = 8 um | a pfet_01v8 cascode gate would sit at AVSS when cold |
+| mirror cascodes | nfet_01v8 W = 6, L = 2 um | gain |
 
-From `signoff sim signoff/narcaz.toml BENCH --corner C` on the schematics, nominal sample:
+## Figures
 
-| Corner | loop2 ugf (MHz, 125 C where the corner is hot) | pm phase 2 (deg) | A_null (dB) | least headroom (mV) |
-|---|---|---|---|---|
-| tt | 3.64 at 125 C, 3.94 at 27 C | 72.9 | 88.1 | 170.6 |
-| ss | 3.18 at 125 C | 80.4 | 87.8 | |
-| ff | 4.20 | 64.3 | 86.4 | |
-| ss_rlow | 4.58 at 125 C, 5.45 at -40 C | 65.3 | 86.8 | 68.9 |
-| ff_rhigh | 2.90 | 79.3 | 88.1 | 125.6 |
+The whole sign-off run of this state on the schematics (`signoff run signoff/narcaz.toml
+--only faults`, whose clean copy runs every row at the five corners, commit 0c57c48) met every
+row that is built:
 
-The active current at tt is 184.4 uA (`supply`), and the power-down current at ff is 41.8 nA
-(`pd`). The offset at tt over 20 runs lies within -1.9 to 2.7 uV (`offset`), and the wake time at
-ss is 59.0 us over 8 samples (`wake`).
+| Row | Worst | Where |
+|---|---|---|
+| ugf_phase2 | 3.14 MHz | ss, 125 C |
+| ugf_crossings | 2.86 MHz | ff_rhigh |
+| pm_phase1, pm_phase2 | 63.7, 64.5 deg | ff |
+| pm_null_phase1 | 83.5 deg | ff |
+| a_null | 90.7 dB | ff |
+| headroom_phase1, headroom_phase2 | 69.0 mV | ss_rlow |
+| offset, 60 samples | 2.67 uV | ff, 1.62 V |
+| offset_crossings, 20 samples | 1.42 uV | ss_rlow |
+| wake, 8 samples | 59.0 us | ss |
+| active_current | 187.1 uA | tt |
+| pd_current | 42.1 nA | ff |
+| startup | 1.33 us | ss |
+
+The crossings outside CI are in doc/notes/crossings.md.
 
 ## Failures met on the way
 
@@ -51,6 +67,14 @@ ss is 59.0 us over 8 samples (`wake`).
   tables give that device a gm/gds of 53 at L = 1 and 129 at L = 2 um, against 361 and 522 for
   pfet_01v8. L = 8 um gives about 500.
 - A longer null input pair (L = 8 um) did not raise A_null, because nfet_01v8_lvt's gm/gds stops
-  near 170 beyond L = 4 um in these models. The pair stays at L = 4 um.
+  near 170 beyond L = 4 um in these models.
 - VREF at 0.6 AVDD freed the aux tail but left the PMOS cascode 0.26 V across it at ff, where its
-  gm/gds fell to 79. 0.55 AVDD with the halved aux tail leaves both in saturation.
+  gm/gds fell to 79.
+- At ff, 1.62 V, 125 C A_null was 77 to 79 dB whatever the split of the PMOS headroom, because
+  three single fold units gave the fold node 0.75 uS. Stacks of two units at the same current
+  and L = 2 um mirror cascodes bring it to 81.5 dB there.
+- Once the headroom bench ran at both ends of the input range, the null input tail was in triode
+  at 0.71 V input at every corner with a 1.62 V supply (-46 mV at ss, 125 C, low R). The vbnt line
+  and the wider input pair bring the least margin to 69 mV.
+- The bias bench loaded vbpc with a small pfet_01v8, which hid the slow slew of the 2 pF of lvt
+  cascode gates; the bench now loads each line with the gate area that it drives.
