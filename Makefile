@@ -1,8 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/narcaz.toml
+# klayout's Python module lives in the EDA tree's interpreter
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps rtl gmid track montecarlo test check clean
+.PHONY: all deps rtl gmid layout layout-plot layout-signoff track montecarlo test check clean
 
 all: rtl gmid
 
@@ -17,6 +19,15 @@ build/rtl/narcaz_cosim.vvp: rtl/narcaz_cosim.sv rtl/sequencer.sv
 
 gmid:
 	$(PYTHON) scripts/gmid.py build
+
+layout: deps
+	$(PYTHON) layout/null_core.py --out build/gds/null_core.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/null_core.gds doc/null_core_layout.png
+
+layout-signoff: layout
+	$(SIGNOFF) run signoff/null_core.toml
 
 track: deps rtl
 	$(SIGNOFF) sim $(CONFIG) track --corner tt
@@ -37,7 +48,7 @@ montecarlo: deps rtl
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test gmid
+check: test gmid layout
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

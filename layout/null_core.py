@@ -1,0 +1,1135 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "null_core"
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44),
+    "rpm": (86, 20), "polyres": (66, 13), "boundary": (235, 4),
+}
+LABEL = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+
+NMOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"}
+PMOS = {"sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt"}
+RES = "sky130_fd_pr__res_high_po_0p35"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+# the 0.42 um bound is the model's for the lvt pair and the kit's for the others
+MIN_FINGER = {model: 0.42 for model in NMOS | PMOS}
+MIN_LENGTH = {
+    "sky130_fd_pr__nfet_01v8": 0.15, "sky130_fd_pr__nfet_01v8_lvt": 0.15,
+    "sky130_fd_pr__pfet_01v8": 0.15, "sky130_fd_pr__pfet_01v8_hvt": 0.15,
+    "sky130_fd_pr__pfet_01v8_lvt": 0.35,
+}
+RES_WIDTH = 0.35
+RES_HEAD = 2.08
+
+
+class LayoutError(Exception):
+    pass
+
+
+class Schematic(dict):
+    def __missing__(self, name):
+        raise LayoutError(f"{name} is placed but is not in the schematic")
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+# schematic
+
+def parse_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.lower())
+    if not match:
+        raise LayoutError(f"cannot read the value {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_subcircuits(path):
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    subcircuits, current = {}, None
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            current = {"ports": [w.lower() for w in words[2:]], "elements": []}
+            subcircuits[words[1].lower()] = current
+        elif key == ".ends":
+            current = None
+        elif current is not None and key[0] == "x":
+            nodes, params = [], {}
+            for word in words[1:]:
+                if "=" in word:
+                    name, value = word.split("=", 1)
+                    params[name.lower()] = parse_value(value)
+                else:
+                    nodes.append(word.lower())
+            current["elements"].append({"name": key, "cell": nodes[-1], "nodes": nodes[:-1], "params": params})
+    return subcircuits
+
+
+def flatten(subcircuits, top):
+    devices = Schematic()
+
+    def walk(cell, prefix, netmap):
+        for element in subcircuits[cell]["elements"]:
+            nodes = [netmap.get(node, prefix + node) for node in element["nodes"]]
+            name = prefix + element["name"]
+            if element["cell"] in subcircuits:
+                inner = subcircuits[element["cell"]]
+                walk(element["cell"], name + ".", dict(zip(inner["ports"], nodes)))
+                continue
+            model, params = element["cell"], element["params"]
+            if model in NMOS | PMOS:
+                device = {"model": model, "d": nodes[0], "g": nodes[1], "s": nodes[2], "b": nodes[3],
+                          "w": params["w"], "l": params["l"], "nf": int(params.get("nf", 1)),
+                          "m": int(params.get("m", 1))}
+                device["wf"] = device["w"] / device["nf"]
+                if device["wf"] < MIN_FINGER[model] - 1e-9:
+                    raise LayoutError(f"{name}: a finger of {device['wf']:.3f} um is under the "
+                                      f"{MIN_FINGER[model]} um minimum of {model}")
+                if device["l"] < MIN_LENGTH[model] - 1e-9:
+                    raise LayoutError(f"{name}: L = {device['l']} um is under the minimum of {model}")
+            elif model == RES:
+                device = {"model": model, "p": nodes[0], "n": nodes[1], "b": nodes[2], "l": params["l"],
+                          "w": RES_WIDTH}
+            elif model == MIM:
+                device = {"model": model, "p": nodes[0], "n": nodes[1], "w": params["w"], "l": params["l"]}
+            else:
+                raise LayoutError(f"{name}: no layout for the model {model}")
+            if device.get("m", 1) != 1:
+                raise LayoutError(f"{name}: m = {device['m']} has no place in the floorplan")
+            devices[name] = device
+
+    walk(top, "", {port: port for port in subcircuits[top]["ports"]})
+    return Schematic(devices)
+
+
+# drawing
+
+class Canvas:
+    def __init__(self, devices):
+        self.cell = gdstk.Cell(TOP)
+        self.devices = devices
+        self.fingers = {name: 0 for name in devices}
+        self.placed = set()
+        self.cuts = set()
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 < 1e-6 or y1 - y0 < 1e-6:
+            return
+        number, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+    def cut(self, layer, x, y, size):
+        key = (layer, snap(x), snap(y))
+        if key in self.cuts:
+            return
+        self.cuts.add(key)
+        half = size / 2
+        self.rect(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, text, layer, x, y, size=0.3):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        number, texttype = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+    def place(self, name):
+        if name in self.placed:
+            raise LayoutError(f"{name} is placed twice")
+        self.placed.add(name)
+
+    def device(self, name):
+        if name not in self.devices:
+            raise LayoutError(f"{name} is placed but is not in the schematic")
+        return self.devices[name]
+
+    # contacts and vias, each with square pads on both sides
+    def mcon(self, x, y):
+        self.cut("mcon", x, y, 0.17)
+        self.rect("li", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.rect("m1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def via1(self, x, y):
+        self.cut("via1", x, y, 0.15)
+        for layer in ("m1", "m2"):
+            self.rect(layer, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def via2(self, x, y):
+        self.cut("via2", x, y, 0.2)
+        for layer in ("m2", "m3"):
+            self.rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def via3(self, x, y):
+        self.cut("via3", x, y, 0.2)
+        for layer in ("m3", "m4"):
+            self.rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def stack(self, x, y, low, high):
+        order = ["li", "m1", "m2", "m3", "m4"]
+        for layer in order[order.index(low):order.index(high)]:
+            {"li": self.mcon, "m1": self.via1, "m2": self.via2, "m3": self.via3}[layer](x, y)
+
+    # wires: horizontal and vertical runs of a given width
+    def hwire(self, layer, y, x0, x1, width):
+        self.rect(layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
+
+    def vwire(self, layer, x, y0, y1, width):
+        self.rect(layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
+
+    def check_complete(self):
+        problems = []
+        for name, device in self.devices.items():
+            if device["model"] in NMOS | PMOS:
+                if self.fingers[name] == 0:
+                    problems.append(f"{name} has no place in the floorplan")
+                elif self.fingers[name] != device["nf"]:
+                    problems.append(f"{name} has {self.fingers[name]} fingers drawn, nf = {device['nf']}")
+            elif name not in self.placed:
+                problems.append(f"{name} has no place in the floorplan")
+        if problems:
+            raise LayoutError("; ".join(problems))
+
+
+SD = 0.29
+ENDCAP = 0.13
+WIDTH_M1 = 0.3
+WIDTH_M2 = 0.3
+WIDTH_M3 = 0.4
+PITCH = 0.7
+
+
+class Mos:
+    """One diffusion island with its gates; every gate is a finger of a schematic device or a dummy."""
+
+    def __init__(self, canvas, x, y, fingers, regions, head="top", like=None):
+        self.canvas = canvas
+        names = [f for f in fingers if f is not None] or [like]
+        first = canvas.device(like or names[0])
+        self.model = first["model"]
+        self.wf = first["wf"]
+        self.lengths = []
+        self.gate_nets = []
+        if len(regions) != len(fingers) + 1:
+            raise LayoutError(f"{names[0]}: {len(regions)} regions for {len(fingers)} gates")
+        bulk = "avss" if self.model in NMOS else "avdd"
+        for index, name in enumerate(fingers):
+            left, right = regions[index], regions[index + 1]
+            if name is None:
+                if left != bulk or right != bulk:
+                    raise LayoutError(f"a dummy beside {names[0]} must have both sides on {bulk}")
+                self.lengths.append(first["l"])
+                self.gate_nets.append(bulk)
+                continue
+            device = canvas.device(name)
+            if device["model"] != self.model or abs(device["wf"] - self.wf) > 1e-9:
+                raise LayoutError(f"{name} cannot share a diffusion with {names[0]}")
+            if {left, right} != {device["d"], device["s"]} or (left == right and device["d"] != device["s"]):
+                raise LayoutError(f"{name}: the regions {left} and {right} are not its drain and source")
+            if device["b"] != bulk:
+                raise LayoutError(f"{name}: its bulk {device['b']} is not {bulk}")
+            canvas.fingers[name] += 1
+            self.lengths.append(device["l"])
+            self.gate_nets.append(device["g"])
+        self.regions = regions
+        self.x0, self.y0 = snap(x), snap(y)
+        self.y1 = snap(y + self.wf)
+        self.head = head
+        self.sd, self.gates = [], []
+        cursor = self.x0
+        for length in self.lengths:
+            self.sd.append(snap(cursor + SD / 2))
+            self.gates.append(snap(cursor + SD + length / 2))
+            cursor += SD + length
+        self.sd.append(snap(cursor + SD / 2))
+        self.x1 = snap(cursor + SD)
+        self.draw()
+
+    def draw(self):
+        c = self.canvas
+        c.rect("diff", self.x0, self.y0, self.x1, self.y1)
+        count = max(1, int((self.wf - 0.12 - 0.17) / 0.34 + 1e-9) + 1)
+        start = self.y0 + (self.wf - 0.17 - 0.34 * (count - 1)) / 2
+        self.contacts = [snap(start + 0.085 + 0.34 * k) for k in range(count)]
+        for x in self.sd:
+            for y in self.contacts:
+                c.cut("licon", x, y, 0.17)
+            c.rect("li", x - 0.085, self.contacts[0] - 0.165, x + 0.085, self.contacts[-1] + 0.165)
+        for x, length in zip(self.gates, self.lengths):
+            if self.head == "through":
+                continue
+            top = self.y1 + (0.5 if self.head in ("top", "both") else ENDCAP)
+            bottom = self.y0 - (0.5 if self.head in ("bottom", "both") else ENDCAP)
+            c.rect("poly", x - length / 2, bottom, x + length / 2, top)
+            for side in ("top", "bottom"):
+                if self.head not in (side, "both"):
+                    continue
+                sign = 1 if side == "top" else -1
+                edge = self.y1 if side == "top" else self.y0
+                centre = edge + sign * 0.335
+                half = max(length / 2, 0.135)
+                c.rect("poly", x - half, edge + sign * 0.17, x + half, edge + sign * 0.5)
+                c.cut("licon", x, centre, 0.17)
+                c.rect("li", x - 0.165, centre - 0.125, x + 0.165, centre + 0.125)
+        for side in ("top", "bottom"):
+            if self.head not in (side, "both"):
+                continue
+            sign = 1 if side == "top" else -1
+            edge = self.y1 if side == "top" else self.y0
+            c.rect("npc", self.gates[0] - 0.185, edge + sign * 0.15, self.gates[-1] + 0.185, edge + sign * 0.52)
+
+    def head_y(self, side=None):
+        side = side or ("top" if self.head in ("top", "both") else "bottom")
+        return snap(self.y1 + 0.335) if side == "top" else snap(self.y0 - 0.335)
+
+    def sd_to(self, index, y, contact=True):
+        """Runs the li strip of one source or drain region to height y, with an mcon there."""
+        x = self.sd[index]
+        low = min(y - 0.085, self.contacts[0] - 0.165)
+        high = max(y + 0.085, self.contacts[-1] + 0.165)
+        self.canvas.rect("li", x - 0.085, low, x + 0.085, high)
+        if contact:
+            self.canvas.mcon(x, y)
+
+    def gate_to(self, index, y, contact=True, side=None):
+        x = self.gates[index]
+        start = self.head_y(side)
+        self.canvas.rect("li", x - 0.085, min(start, y - 0.085), x + 0.085, max(start, y + 0.085))
+        if contact:
+            self.canvas.mcon(x, y)
+
+    def strap(self, index, top=True):
+        """An mcon column and a met1 strip over one source or drain region."""
+        x = self.sd[index]
+        low, high = self.contacts[0], self.contacts[-1]
+        count = max(1, int((high - low) / 0.36 + 1e-9) + 1)
+        start = (low + high) / 2 - 0.36 * (count - 1) / 2
+        for k in range(count):
+            self.canvas.cut("mcon", x, start + 0.36 * k, 0.17)
+        self.canvas.rect("m1", x - 0.145, low - 0.145, x + 0.145, high + 0.145)
+
+    def net(self, index):
+        return self.regions[index]
+
+
+def implant(canvas, layer, islands, margin, extra=0.0):
+    x0 = min(i.x0 for i in islands) - margin
+    x1 = max(i.x1 for i in islands) + margin
+    y0 = min(i.y0 for i in islands) - margin - extra
+    y1 = max(i.y1 for i in islands) + margin + extra
+    canvas.rect(layer, x0, y0, x1, y1)
+    return x0, y0, x1, y1
+
+
+def tap_strip(canvas, x0, y0, x1, y1, kind, contacts=True, skip=()):
+    """A p+ or n+ tap with licons along its length and li over it."""
+    canvas.rect("tap", x0, y0, x1, y1)
+    canvas.rect("li", x0, y0, x1, y1)
+    canvas.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if not contacts:
+        return
+    horizontal = (x1 - x0) >= (y1 - y0)
+    length = (x1 - x0) if horizontal else (y1 - y0)
+    count = max(1, int((length - 0.24 - 0.17) / 0.34) + 1)
+    start = (x0 if horizontal else y0) + (length - 0.17 - 0.34 * (count - 1)) / 2 + 0.085
+    for k in range(count):
+        position = start + 0.34 * k
+        if any(low <= position <= high for low, high in skip):
+            continue
+        if horizontal:
+            canvas.cut("licon", position, (y0 + y1) / 2, 0.17)
+        else:
+            canvas.cut("licon", (x0 + x1) / 2, position, 0.17)
+
+
+def ring(canvas, x0, y0, x1, y1, width=0.41):
+    """A p+ substrate ring whose inner edge is the given box."""
+    tap_strip(canvas, x0 - width, y0 - width, x1 + width, y0, "p")
+    tap_strip(canvas, x0 - width, y1, x1 + width, y1 + width, "p")
+    tap_strip(canvas, x0 - width, y0, x0, y1, "p", skip=[(-1e9, y0 + 0.2), (y1 - 0.2, 1e9)])
+    tap_strip(canvas, x1, y0, x1 + width, y1, "p", skip=[(-1e9, y0 + 0.2), (y1 - 0.2, 1e9)])
+
+
+def mim(canvas, name, x, y):
+    """One capm square of the schematic's size, its met3 bottom plate and its met4 top plate."""
+    device = canvas.device(name)
+    canvas.place(name)
+    width, length = device["w"], device["l"]
+    canvas.rect("capm", x, y, x + width, y + length)
+    # a surround wider than Magic's 1.34 um capm.11 distance, so that tabs on it are not unrelated metal3
+    canvas.rect("m3", x - 1.4, y - 1.4, x + width + 1.4, y + length + 1.4)
+    canvas.rect("m4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
+    pitch = 1.2
+    count_x = int((width - 0.8) / pitch) + 1
+    count_y = int((length - 0.8) / pitch) + 1
+    start_x = x + (width - pitch * (count_x - 1)) / 2
+    start_y = y + (length - pitch * (count_y - 1)) / 2
+    for i in range(count_x):
+        for j in range(count_y):
+            canvas.cut("via3", start_x + i * pitch, start_y + j * pitch, 0.2)
+    return {"x0": x, "y0": y, "x1": x + width, "y1": y + length, "top": device["p"], "bottom": device["n"]}
+
+
+def resistor(canvas, name, x, y, segments, pitch=1.0):
+    """A res_high_po_0p35 as vertical segments in series, joined in li at alternate ends.
+    Returns the (x, y) of its head, on the p terminal, and of its tail, on the n terminal."""
+    device = canvas.device(name)
+    canvas.place(name)
+    body = snap(device["l"] / segments)
+    if abs(body * segments - device["l"]) > 1e-6:
+        raise LayoutError(f"{name}: l = {device['l']} does not split into {segments} segments on the grid")
+    half = RES_WIDTH / 2
+    top = y + body + 2 * RES_HEAD
+    for k in range(segments):
+        cx = x + k * pitch
+        right = cx + pitch if pitch > 0 else cx
+        left = cx if pitch > 0 else cx + pitch
+        canvas.rect("poly", cx - half, y, cx + half, top)
+        canvas.rect("polyres", cx - half, y + RES_HEAD, cx + half, y + RES_HEAD + body)
+        for low in (y + 0.08, y + RES_HEAD + body):
+            canvas.rect("licon", cx - 0.095, low, cx + 0.095, low + 2.0)
+            canvas.rect("li", cx - half, low - 0.08, cx + half, low + 2.08)
+        # alternate segments meet at the bottom and at the top
+        if k + 1 < segments:
+            low = y + 0.0 if k % 2 == 0 else top - 0.5
+            canvas.rect("li", left - half, low, right + half, low + 0.5)
+    x_last = x + (segments - 1) * pitch
+    low_x, high_x = min(x, x_last), max(x, x_last)
+    canvas.rect("rpm", low_x - 0.635, y - 0.2, high_x + 0.635, top + 0.2)
+    canvas.rect("psdm", low_x - 0.285, y - 0.11, high_x + 0.285, top + 0.11)
+    canvas.rect("npc", low_x - 0.27, y - 0.095, high_x + 0.27, top + 0.095)
+    head = (x, top - 1.0)
+    tail = (x_last, top - 1.0 if segments % 2 == 0 else y + 1.0)
+    return head, tail
+
+
+# blocks
+
+def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss"):
+    """Two cross-coupled rows, ABAB over BABA, with a dummy at each row end, in a substrate ring.
+    x0, y0 is the outer lower-left corner of the ring."""
+    a, b = c.device(device_a), c.device(device_b)
+    if a["nf"] != b["nf"] or a["nf"] % 2 or abs(a["wf"] - b["wf"]) > 1e-9 or a["l"] != b["l"]:
+        raise LayoutError(f"{device_a} and {device_b} are not a matched pair with an even nf")
+    if a["s"] != b["s"]:
+        raise LayoutError(f"{device_a} and {device_b} do not share a source")
+    wf, length, islands = a["wf"], a["l"], a["nf"] // 2
+    ring_width, gap, margin = 0.41, 0.6, 0.5
+    dummy_width = 2 * SD + length
+    island_width = 3 * SD + 2 * length
+    inner_width = 2 * margin + 2 * dummy_width + islands * island_width + (islands + 1) * gap
+    bx0, by0 = x0 + ring_width, y0 + ring_width
+    bx1 = bx0 + inner_width
+
+    track = {}
+    track["ga_low"] = by0 + 0.55
+    track["gb_low"] = by0 + 1.25
+    y_low = snap(track["gb_low"] + 0.9)
+    base = y_low + wf + 0.6
+    for k, name in enumerate(["da_low", "db_low", "tail", "db_high", "da_high"]):
+        track[name] = snap(base + k * PITCH)
+    y_high = snap(track["da_high"] + 0.6)
+    track["gb_high"] = y_high + wf + 0.9
+    track["ga_high"] = track["gb_high"] + PITCH
+    by1 = snap(track["ga_high"] + 0.55)
+    ring(c, bx0, by0, bx1, by1, ring_width)
+
+    rows = []
+    for row, (y, order, head) in enumerate([(y_high, "ab", "top"), (y_low, "ba", "bottom")]):
+        x = bx0 + margin
+        dummy = Mos(c, x, y, [None], [dummy_net, dummy_net], head=head, like=device_a)
+        cells = [dummy]
+        x = dummy.x1 + gap
+        for k in range(islands):
+            first, second = (a, b) if order == "ab" else (b, a)
+            names = (device_a, device_b) if order == "ab" else (device_b, device_a)
+            island = Mos(c, x, y, list(names), [first["d"], a["s"], second["d"]], head=head)
+            cells.append(island)
+            x = island.x1 + gap
+        cells.append(Mos(c, x, y, [None], [dummy_net, dummy_net], head=head, like=device_a))
+        rows.append(cells)
+
+    # dummies straight to the ring
+    for row, edge in ((rows[0], by1 + 0.2), (rows[1], by0 - 0.2)):
+        for dummy in (row[0], row[-1]):
+            dummy.sd_to(0, edge, contact=False)
+            dummy.sd_to(1, edge, contact=False)
+            dummy.gate_to(0, edge, contact=False)
+
+    # sources and drains into the middle channel, gates to their tracks
+    for row, level in ((rows[0], "high"), (rows[1], "low")):
+        for island in row[1:-1]:
+            for index, net in enumerate(island.regions):
+                key = "tail" if net == a["s"] else ("da_" if net == a["d"] else "db_") + level
+                island.sd_to(index, track[key])
+            for index, net in enumerate(island.gate_nets):
+                island.gate_to(index, track[("ga_" if net == a["g"] else "gb_") + level])
+
+    # the tail tap at the centroid: both rows' source strips meet on one track
+    centre = snap((bx0 + bx1) / 2)
+    first_island, last_island = rows[0][1], rows[0][-2]
+    left = first_island.x0
+    right = last_island.x1
+    c.hwire("m1", track["tail"], first_island.sd[1], last_island.sd[1], WIDTH_M1)
+    c.via1(centre, track["tail"])
+
+    # by default the drain tracks leave on the right and the gate tracks on the left
+    ring_left, ring_right = bx0 - ring_width, bx1 + ring_width
+    exits = exits or {"ga": -0.7, "gb": -1.4, "da": 0.7, "db": 1.4}
+    exits = {key: snap(ring_left + offset if offset < 0 else ring_right + offset)
+             for key, offset in exits.items()}
+    for level in ("low", "high"):
+        for key in exits:
+            inner = (left + SD / 2) if exits[key] > ring_right else (right - SD / 2)
+            c.hwire("m1", track[f"{key}_{level}"], inner, exits[key], WIDTH_M1)
+            c.via1(exits[key], track[f"{key}_{level}"])
+    for key in exits:
+        c.vwire("m2", exits[key], track[f"{key}_low"], track[f"{key}_high"], WIDTH_M2)
+
+    # ring to avss in met1 along its top and bottom sides
+    for y in (by0 - ring_width / 2, by1 + ring_width / 2):
+        c.hwire("m1", y, bx0 + 0.3, bx1 - 0.3, 0.23)
+        x = bx0 + 0.5
+        while x < bx1 - 0.4:
+            c.cut("mcon", x, y, 0.17)
+            x += 0.7
+
+    islands_all = rows[0] + rows[1]
+    implant(c, "nsdm", islands_all, 0.125)
+    if a["model"].endswith("_lvt"):
+        implant(c, "lvtn", islands_all, 0.18)
+    return {"x0": x0, "y0": y0, "x1": ring_right, "y1": by1 + ring_width, "centre": centre,
+            "exits": exits, "track": track, "ring_y": (by0 - ring_width / 2, by1 + ring_width / 2),
+            "nets": {"ga": a["g"], "gb": b["g"], "da": a["d"], "db": b["d"], "tail": a["s"]}}
+
+
+def tgate_cell(c, x, y_p, y_n, prefix, reset=False):
+    """The n and p halves of a transmission gate, one above the other, with a and b joined in li
+    across the channel between them. Returns the x of a and of b on the n side."""
+    n = Mos(c, x, y_n, [prefix + ".xn"], [c.device(prefix + ".xn")["d"], c.device(prefix + ".xn")["s"]],
+            head="top")
+    wf_p = c.device(prefix + ".xp")["wf"]
+    p = Mos(c, x, y_p - wf_p, [prefix + ".xp"], [c.device(prefix + ".xp")["d"], c.device(prefix + ".xp")["s"]],
+            head="bottom")
+    if n.regions != p.regions:
+        raise LayoutError(f"{prefix}: the n and p halves do not join the same nodes")
+    for index in (0, 1):
+        if abs(n.sd[index] - p.sd[index]) < 1e-6:
+            c.rect("li", n.sd[index] - 0.085, p.contacts[-1], n.sd[index] + 0.085, n.contacts[0])
+        else:
+            # unequal lengths: the b strips meet with a jog in the channel
+            jog = snap((y_p + y_n) / 2 - 0.1)
+            c.rect("li", n.sd[index] - 0.085, jog - 0.085, n.sd[index] + 0.085, n.contacts[0])
+            c.rect("li", p.sd[index] - 0.085, p.contacts[-1], p.sd[index] + 0.085, jog + 0.085)
+            c.rect("li", min(n.sd[index], p.sd[index]) - 0.085, jog - 0.085,
+                   max(n.sd[index], p.sd[index]) + 0.085, jog + 0.085)
+    return n, p
+
+
+def inverter_cell(c, x, y_p, y_n, prefix, y_pad):
+    n_name, p_name = prefix + ".xn", prefix + ".xp"
+    nd, pd_ = c.device(n_name), c.device(p_name)
+    if nd["l"] != pd_["l"]:
+        raise LayoutError(f"{prefix}: the inverter halves must share one gate length")
+    n = Mos(c, x, y_n, [n_name], [nd["s"], nd["d"]], head="through")
+    p = Mos(c, x, y_p - pd_["wf"], [p_name], [pd_["s"], pd_["d"]], head="through")
+    gx, half = n.gates[0], nd["l"] / 2
+    c.rect("poly", gx - half, p.y0 - ENDCAP, gx + half, n.y1 + ENDCAP)
+    c.rect("poly", gx - 0.435, y_pad - 0.165, gx - half + 0.01, y_pad + 0.165)
+    c.cut("licon", gx - 0.3, y_pad, 0.17)
+    c.rect("npc", gx - 0.485, y_pad - 0.185, gx - 0.115, y_pad + 0.185)
+    c.rect("li", gx - 0.385, y_pad - 0.165, gx - 0.215, y_pad + 0.165)
+    c.rect("li", n.sd[1] - 0.085, p.contacts[-1], n.sd[1] + 0.085, n.contacts[0])
+    return n, p, snap(gx - 0.3)
+
+
+def build(c, args):
+    dev = c.devices
+    for first, second in (("xcn", "xcnr"), ("xcm", "xcmr")):
+        if (dev[first]["w"], dev[first]["l"]) != (dev[second]["w"], dev[second]["l"]):
+            raise LayoutError(f"{first} and {second} must be twins of one size")
+    width_n, width_m = dev["xcn"]["w"], dev["xcm"]["w"]
+    if width_m < width_n + 6:
+        raise LayoutError("the vcmr route passes left of xcn, so xcm must be at least 6 um wider than xcn")
+
+    # columns: no in the middle, twin_n to the right and twin_m to the left by the capacitor pitches
+    gap_n = 6.0
+    pitch_n, pitch_m = snap(width_n + gap_n), snap(width_m + 1.0)
+    col_no = 64.0
+    col_tn = snap(col_no + pitch_n)
+    col_tm = snap(col_no - pitch_m)
+    col_mirror = 31.5
+    columns = {"no": col_no, "twin_n": col_tn, "twin_m": col_tm, "mirror": col_mirror}
+    cas = dev["xcasn"]
+    if cas["nf"] % 2:
+        raise LayoutError("the cascodes are drawn as stacked pairs of fingers, so nf must be even")
+    cas_width = snap(2 * cas["l"] + 3 * SD)
+    drain_dx = snap(SD + cas["l"] + SD / 2)
+    trunk = {name: snap(x + drain_dx) for name, x in columns.items()}
+    if col_mirror + cas_width + 2.5 > 51.0 or col_tm + cas_width + 1.3 > col_mirror:
+        raise LayoutError("the mirror column does not fit between twin_m and the input verticals")
+
+    spine_avss = 0.4
+    results = {}
+
+    # input pairs and tails
+    x_main = 52.6
+    aux = dev["xauxp"]
+    y = 0.0
+    main_inner = 2 * 0.5 + 2 * (2 * SD + dev["xinp"]["l"]) + dev["xinp"]["nf"] // 2 * (3 * SD + 2 * dev["xinp"]["l"]) \
+        + (dev["xinp"]["nf"] // 2 + 1) * 0.6
+    centre_main = snap(x_main + 0.41 + main_inner / 2)
+    main_tail = [n for n, d in dev.items() if d.get("d") == dev["xinp"]["s"] and d["model"] in NMOS]
+    aux_tail = [n for n, d in dev.items() if d.get("d") == dev["xauxp"]["s"] and d["model"] in NMOS]
+    for group in (main_tail, aux_tail):
+        if len(group) % 2 or len({(dev[n]["g"], dev[n]["s"], dev[n]["wf"], dev[n]["l"]) for n in group}) != 1:
+            raise LayoutError("the tail units must be an even number of equal devices in parallel")
+    tail_unit = dev[main_tail[0]]
+    sink = tail_unit["s"]
+    half = len(main_tail) // 2
+    side_width = half * tail_unit["l"] + (half + 1) * SD
+    aux_width = len(aux_tail) * dev[aux_tail[0]]["l"] + (len(aux_tail) + 1) * SD
+    # the aux tail sits in the middle of the row, under both centroids
+    t2_x = snap(centre_main - aux_width / 2)
+    t1a_x = snap(t2_x - 0.8 - side_width)
+    t1b_x = snap(t2_x + aux_width + 0.8)
+    aux_inner = 2 * 0.5 + 2 * (2 * SD + aux["l"]) + aux["nf"] // 2 * (3 * SD + 2 * aux["l"]) + (aux["nf"] // 2 + 1) * 0.6
+    x_aux = snap(centre_main - aux_inner / 2 - 0.41)
+    block_aux = pair_block(c, x_aux, y, "xauxp", "xauxn", exits={"da": 0.7, "db": 1.4, "ga": 8.0, "gb": 8.7})
+    y_top_aux = block_aux["y1"]
+
+    def alternate(names, drain):
+        regions = [sink]
+        for k in range(len(names)):
+            regions.append(drain if k % 2 == 0 else sink)
+        return regions
+
+    y_tail_aux = snap(y_top_aux + 0.6)
+    y_vbn = snap(y_tail_aux + PITCH)
+    y_t = snap(y_vbn + 0.9)
+    tails = [Mos(c, t1a_x, y_t, main_tail[:half], alternate(main_tail[:half], dev["xinp"]["s"]), head="bottom"),
+             Mos(c, t2_x, y_t, aux_tail, alternate(aux_tail, dev["xauxp"]["s"]), head="bottom"),
+             Mos(c, t1b_x, y_t, main_tail[half:], alternate(main_tail[half:], dev["xinp"]["s"]), head="bottom")]
+    y_tail_sink = snap(max(t.y1 for t in tails) + 0.6)
+    y_tail = snap(y_tail_sink + PITCH)
+    x_main_ring = snap(y_tail + 0.6)
+    block_main = pair_block(c, x_main, x_main_ring, "xinp", "xinn")
+    for mos in tails:
+        for index, net in enumerate(mos.regions):
+            if net == sink:
+                mos.sd_to(index, y_tail_sink)
+            elif net == dev["xinp"]["s"]:
+                mos.sd_to(index, y_tail)
+            else:
+                mos.sd_to(index, y_tail_aux)
+        for index in range(len(mos.gates)):
+            mos.gate_to(index, y_vbn)
+    implant(c, "nsdm", tails, 0.125)
+    c.hwire("m1", y_tail, tails[0].sd[1], tails[2].sd[-2], WIDTH_M1)
+    c.hwire("m1", y_tail_sink, spine_avss, tails[2].sd[-1], WIDTH_M1)
+    c.hwire("m1", y_vbn, spine_avss + 1.0, tails[2].gates[-1], WIDTH_M1)
+    c.hwire("m1", y_tail_aux, min(tails[1].sd[1], block_aux["centre"]), max(tails[1].sd[-2], block_aux["centre"]),
+            WIDTH_M1)
+    c.label(tail_unit["g"], "m1", spine_avss + 1.3, y_vbn)
+    c.via1(block_main["centre"], y_tail)
+    c.vwire("m2", block_main["centre"], y_tail, block_main["track"]["tail"], WIDTH_M2)
+    c.via1(block_aux["centre"], y_tail_aux)
+    c.vwire("m2", block_aux["centre"], block_aux["track"]["tail"], y_tail_aux, WIDTH_M2)
+    results["blocks"] = (block_aux, block_main)
+
+    # mirror row: low-voltage cascodes under their columns, the sinks beside the mirror column
+    y_mrow = snap(block_main["y1"] + 0.6)
+    track_m = {"avss_low": y_mrow, "mirror": snap(y_mrow + PITCH), "vbnc": snap(y_mrow + 2 * PITCH)}
+    mc = dev["xmcn"]
+    y_mc = snap(track_m["vbnc"] + 0.9)
+    ms = dev["xmsn"]
+    mirror_row = {}
+    for name, column in (("xdcm_n", col_tm), ("xmcp", col_mirror), ("xmcn", col_no), ("xdcn_n", col_tn)):
+        d = dev[name]
+        x = snap(trunk[[k for k, v in columns.items() if v == column][0]] - SD - d["l"] - SD / 2)
+        mirror_row[name] = Mos(c, x, y_mc, [name], [d["s"], d["d"]], head="bottom")
+    x = snap(mirror_row["xmcp"].x1 + 0.8)
+    for name in ("xmsp", "xmsn"):
+        d = dev[name]
+        mirror_row[name] = Mos(c, x, y_mc, [name], [d["d"], d["s"]], head="bottom")
+        x = snap(mirror_row[name].x1 + 0.5)
+    y_mtop = max(m.y1 for m in mirror_row.values())
+    track_m["avss_high"] = snap(y_mtop + 0.6)
+    track_m["sink_p"] = snap(y_mtop + 0.6 + PITCH)
+    track_m["sink_n"] = snap(y_mtop + 0.6 + 2 * PITCH)
+    for name, mos in mirror_row.items():
+        d = dev[name]
+        for index, net in enumerate(mos.regions):
+            if net in ("sink_p", "sink_n"):
+                mos.sd_to(index, track_m[net])
+            elif net == "avss":
+                mos.sd_to(index, track_m["avss_high"])
+            else:
+                mos.strap(index)
+        gate = d["g"]
+        mos.gate_to(0, track_m["avss_low"] if gate == "avss" else track_m[gate])
+    for group in (["xdcm_n"], ["xmcp", "xmsp", "xmsn"], ["xmcn"], ["xdcn_n"]):
+        implant(c, "nsdm", [mirror_row[name] for name in group], 0.125)
+    for name in ("xdcm_n", "xmcp", "xmcn", "xdcn_n"):
+        x_tap = snap(mirror_row[name].x0 - 0.9)
+        tap_strip(c, x_tap - 0.5, y_mc, x_tap + 0.5, y_mc + 0.41, "p")
+        c.rect("li", x_tap - 0.085, y_mc + 0.2, x_tap + 0.085, y_mtop + 0.6)
+        c.mcon(x_tap, y_mtop + 0.6)
+    row_left, row_right = col_tm, col_tn + cas_width
+    c.hwire("m1", track_m["avss_low"], spine_avss, row_right, WIDTH_M1)
+    c.hwire("m1", track_m["avss_high"], spine_avss, row_right, WIDTH_M1)
+    c.hwire("m1", track_m["mirror"], trunk["mirror"], mirror_row["xmsn"].gates[0], WIDTH_M1)
+    c.hwire("m1", track_m["vbnc"], spine_avss + 1.0, mirror_row["xmcn"].gates[0], WIDTH_M1)
+    c.label("vbnc", "m1", 1.5, track_m["vbnc"])
+    c.hwire("m1", track_m["sink_p"], mirror_row["xmcp"].sd[0], mirror_row["xmsp"].sd[0], WIDTH_M1)
+    c.hwire("m1", track_m["sink_n"], mirror_row["xmsn"].sd[0], mirror_row["xmcn"].sd[0], WIDTH_M1)
+    c.via1(trunk["mirror"], track_m["mirror"])
+    for name, mos in mirror_row.items():
+        if name.startswith("xms"):
+            continue
+        for y_contact in mos.contacts[::2]:
+            c.via1(mos.sd[1], y_contact)
+    results["mirror_row"] = mirror_row
+
+    # n-well rows: fold sources, then the stacked cascodes with the twin resistors beside them
+    y_ntap = snap(track_m["sink_n"] + 0.9)
+    tap_strip(c, col_tm, y_ntap, col_tn + cas_width, y_ntap + 0.41, "n")
+    c.hwire("m1", y_ntap + 0.205, col_tm + 0.2, 128.5, 0.23)
+    x = col_tm + 0.4
+    while x < col_tn + cas_width - 0.3:
+        c.cut("mcon", x, y_ntap + 0.205, 0.17)
+        x += 0.7
+    y_vbp = snap(y_ntap + 0.41 + 0.6)
+
+    # fold sources: stacks of a drain-side and a source-side unit, a p stack and an n stack sharing
+    # avdd in each island, the islands alternating PN NP so that both fold nodes see the same spread
+    def stacks(node):
+        found = []
+        for name, d in dev.items():
+            if d.get("d") == node and d["model"] in PMOS and d["s"] != "avdd":
+                lower = [n for n, e in dev.items() if e.get("d") == d["s"] and e["s"] == "avdd"]
+                if len(lower) != 1:
+                    raise LayoutError(f"{name}: no single source-side unit below {d['s']}")
+                found.append((name, lower[0]))
+        return sorted(found)
+
+    fold_p, fold_n = dev["xcasp"]["s"], dev["xcasn"]["s"]
+    stacks_p, stacks_n = stacks(fold_p), stacks(fold_n)
+    if len(stacks_p) != len(stacks_n) or not stacks_p:
+        raise LayoutError("the fold sources of the two branches do not pair up")
+    fold = dev[stacks_p[0][0]]
+    y_fold = snap(y_vbp + 0.9)
+    island_width = 4 * fold["l"] + 5 * SD
+    count = len(stacks_p)
+    left_count = count // 2
+    groups = [(trunk["mirror"], trunk["no"], left_count), (trunk["no"], trunk["twin_n"], count - left_count)]
+    fold_row = []
+    k = 0
+    for x_low, x_high, number in groups:
+        span = number * island_width + (number - 1) * 0.8
+        if span > x_high - x_low - 2.0:
+            raise LayoutError("the fold islands do not fit between the trunks")
+        x = snap((x_low + x_high) / 2 - span / 2)
+        for _ in range(number):
+            (p_drain, p_source), (n_drain, n_source) = stacks_p[k], stacks_n[k]
+            p_mid, n_mid = dev[p_drain]["s"], dev[n_drain]["s"]
+            if k % 2 == 0:
+                names = [p_drain, p_source, n_source, n_drain]
+                regions = [fold_p, p_mid, "avdd", n_mid, fold_n]
+            else:
+                names = [n_drain, n_source, p_source, p_drain]
+                regions = [fold_n, n_mid, "avdd", p_mid, fold_p]
+            island = Mos(c, x, y_fold, names, regions, head="bottom")
+            fold_row.append(island)
+            x = snap(island.x1 + 0.8)
+            k += 1
+    track_f = {fold_p: snap(y_fold + fold["wf"] + 0.6)}
+    track_f[fold_n] = snap(track_f[fold_p] + PITCH)
+    track_f["avdd"] = snap(track_f[fold_n] + PITCH)
+    for island in fold_row:
+        for index, net in enumerate(island.regions):
+            if net in track_f:
+                island.sd_to(index, track_f[net])
+        for index in range(len(island.gates)):
+            island.gate_to(index, y_vbp)
+    implant(c, "psdm", fold_row, 0.125)
+    c.hwire("m1", y_vbp, fold_row[0].gates[0], 127.0, WIDTH_M1)
+    c.label(fold["g"], "m1", 126.6, y_vbp)
+    c.hwire("m1", track_f[fold_p], col_mirror, block_aux["exits"]["da"], WIDTH_M1)
+    c.hwire("m1", track_f[fold_n], min(col_no, fold_row[0].x0), block_aux["exits"]["db"], WIDTH_M1)
+    c.hwire("m1", track_f["avdd"], col_tm, 128.5, WIDTH_M1)
+    for block in (block_main, block_aux):
+        for key, net in (("da", fold_p), ("db", fold_n)):
+            x = block["exits"][key]
+            c.via1(x, track_f[net])
+            c.vwire("m2", x, block["track"][f"{key}_high"], track_f[net], WIDTH_M2)
+
+    y_cas = snap(track_f["avdd"] + 0.9)
+    units = cas["nf"] // 2
+    cascodes = {}
+    for name, column in (("xdcm_p", "twin_m"), ("xcasp", "mirror"), ("xcasn", "no"), ("xdcn_p", "twin_n")):
+        d = dev[name]
+        stack = []
+        for k in range(units):
+            y_unit = snap(y_cas + k * (d["wf"] + 0.5))
+            head = "top" if k == units - 1 else "none"
+            stack.append(Mos(c, columns[column], y_unit, [name, name], [d["s"], d["d"], d["s"]], head=head))
+        for lower, upper in zip(stack, stack[1:]):
+            for gx in lower.gates:
+                c.rect("poly", gx - d["l"] / 2, lower.y1, gx + d["l"] / 2, upper.y0)
+            for sx in lower.sd:
+                c.rect("li", sx - 0.085, lower.contacts[-1], sx + 0.085, upper.contacts[0])
+                c.rect("m1", sx - 0.145, lower.contacts[-1], sx + 0.145, upper.contacts[0])
+        for unit in stack:
+            for index in range(3):
+                unit.strap(index)
+            for y_contact in unit.contacts[::6]:
+                c.via1(unit.sd[1], y_contact)
+        for index in (0, 2):
+            x_source = stack[0].sd[index]
+            y_low = stack[0].contacts[0]
+            c.via1(x_source, y_low)
+            c.vwire("m2", x_source, track_f[d["s"]], y_low, WIDTH_M2)
+            c.via1(x_source, track_f[d["s"]])
+        cascodes[name] = stack
+    y_cas_top = cascodes["xcasn"][-1].y1
+    x_well_taps = [snap(columns[name] + cas_width + 0.43 + 0.205) for name in ("twin_m", "mirror", "no", "twin_n")]
+    x_well_taps += [snap(columns[name] - 0.43 - 0.205) for name in ("twin_m", "no", "twin_n")]
+    for x_tap in x_well_taps:
+        tap_strip(c, x_tap - 0.205, y_cas, x_tap + 0.205, y_cas_top, "n")
+    for stack in cascodes.values():
+        implant(c, "psdm", stack, 0.125)
+        implant(c, "lvtn", stack, 0.18)
+    results["cascodes"] = cascodes
+
+    # switch row geometry, then the tracks between it and the cascodes
+    track_p = {}
+    y_avdd_c = snap(y_cas_top + 0.9)
+    names_p = ["avdd_c", "vbpc", "hold_bar", "clear_bar", "ph2_buf", "ph2_bar", "ph1_bar", "avdd"]
+    for k, net in enumerate(names_p):
+        track_p[net] = snap(y_avdd_c + k * PITCH)
+    tallest_p = max(dev[n]["wf"] for n in dev if n.endswith(".xp"))
+    y_pt = snap(track_p["avdd"] + 0.9 + tallest_p)
+    y_a, y_pad, y_b = snap(y_pt + 0.55), snap(y_pt + 0.9), snap(y_pt + 1.25)
+    y_nb = snap(y_pt + 2.0)
+    tallest_n = max(dev[n]["wf"] for n in dev if n.endswith(".xn") and "." in n)
+    track_n = {}
+    for k, net in enumerate(["avss", "ph1_buf", "ph2_buf", "ph2_bar", "clear", "hold", "pd"]):
+        track_n[net] = snap(y_nb + tallest_n + 0.9 + k * PITCH)
+    y_stub_top = snap(track_n["pd"] + 0.5)
+    rows = {"jn": snap(y_pt + 9.2), "jm": snap(y_pt + 10.0), "p1": snap(y_pt + 10.8),
+             "p2": snap(y_pt + 11.6), "p3": snap(y_pt + 12.4)}
+    y_vref = snap(track_p["clear_bar"])
+
+    for x_tap in x_well_taps:
+        c.rect("li", x_tap - 0.085, y_cas_top, x_tap + 0.085, track_p["avdd_c"])
+        c.mcon(x_tap, track_p["avdd_c"])
+    for unit_stack in cascodes.values():
+        for unit in unit_stack[-1:]:
+            for index, net in enumerate(unit.gate_nets):
+                unit.gate_to(index, track_p["avdd_c"] if net == "avdd" else track_p[net])
+
+    # trunks of the matched nodes and of the mirror node
+    slots = {"s1": 2.0, "s2": 5.0, "s3": 10.0, "s4": 13.0}
+    plan = {
+        "no": {"s1": "xsn", "s2": "xsm", "s3": "xrn", "s4": "xrm"},
+        "twin_n": {"s1": "xsnr", "s2": "xdcn_s", "s3": "xrnr"},
+        "twin_m": {"s1": "xdcm_s", "s2": "xsmr", "s4": "xrmr"},
+    }
+    resistors = {"twin_n": "xtwn", "twin_m": "xtwm"}
+    segments = 8
+    cells = {}
+    for node, slot_map in plan.items():
+        column = columns[node]
+        for slot, name in slot_map.items():
+            cells[name] = tgate_cell(c, column + slots[slot], y_pt, y_nb, name)
+        x_trunk = trunk[node]
+        c.vwire("m2", x_trunk, mirror_row[{"no": "xmcn", "twin_n": "xdcn_n", "twin_m": "xdcm_n"}[node]].contacts[0],
+                y_a, WIDTH_M2)
+        a_strips = [cells[slot_map[s]][0].sd[0] for s in ("s1", "s2")]
+        c.hwire("m1", y_a, a_strips[0], x_trunk, WIDTH_M1)
+        for x_strip in a_strips:
+            c.mcon(x_strip, y_a)
+        c.via1(x_trunk, y_a)
+        # the stub to the resistor head; no carries the same stub so that its wiring matches the twins
+        y_head = snap(y_cas_top - 1.0)
+        x_head = snap(column - 2.0)
+        c.hwire("m2", y_head, x_head, x_trunk, WIDTH_M2)
+        c.via1(x_head, y_head)
+        if node in resistors:
+            name = resistors[node]
+            d = dev[name]
+            head, tail = resistor(c, name, x_head, y_cas_top - (d["l"] / segments + 2 * RES_HEAD),
+                                  segments, pitch=-1.0)
+            c.mcon(*head)
+            c.mcon(*tail)
+            c.via1(*tail)
+            c.vwire("m2", tail[0], tail[1], y_vref, WIDTH_M2)
+            c.via2(tail[0], y_vref)
+    c.vwire("m2", trunk["mirror"], track_m["mirror"], y_cas_top, WIDTH_M2)
+
+    # the other switches and the drivers
+    for name, x in (("xsinp", 45.0), ("xsinn", 47.5)):
+        cells[name] = tgate_cell(c, x, y_pt, y_nb, name)
+    pd_switches = {}
+    for name, x, first in (("xpdm", 28.3, "vcmr"), ("xpdn", 84.0, "vcn")):
+        d = dev[name]
+        other = d["s"] if d["d"] == first else d["d"]
+        pd_switches[name] = Mos(c, x, y_nb, [name], [first, other], head="top")
+    inverters = {}
+    driver_order = ["xdrive_ph1.xfirst", "xdrive_ph1.xsecond", "xdrive_ph2.xfirst", "xdrive_ph2.xsecond",
+                    "xdrive_clear", "xdrive_hold"]
+    for k, prefix in enumerate(driver_order):
+        inverters[prefix] = inverter_cell(c, 86.5 + 3.0 * k, y_pt, y_nb, prefix, y_pad)
+
+    # gate tracks on both sides of the switch row
+    row_x0, row_x1 = col_tm, snap(col_tn + cas_width)
+    for net, y_track in track_n.items():
+        c.hwire("m1", y_track, spine_avss if net == "avss" else row_x0, row_x1, WIDTH_M1)
+    for net, y_track in track_p.items():
+        c.hwire("m1", y_track, row_x0, 128.5 if net.startswith("avdd") else row_x1, WIDTH_M1)
+    c.label("vbpc", "m1", row_x0 + 0.5, track_p["vbpc"])
+    for name, (n, p) in cells.items():
+        n.gate_to(0, track_n[n.gate_nets[0]])
+        p.gate_to(0, track_p[p.gate_nets[0]])
+    for mos in pd_switches.values():
+        mos.gate_to(0, track_n["pd"])
+
+    # switch terminals: vref and the input nodes by met2 downwards, the storage nodes upwards
+    def drop_to_vref(x, y):
+        c.mcon(x, y)
+        c.via1(x, y)
+        c.vwire("m2", x, y, y_vref, WIDTH_M2)
+        c.via2(x, y_vref)
+
+    route = {}
+    for node, slot_map in plan.items():
+        for slot, name in slot_map.items():
+            n, p = cells[name]
+            d = dev[name + ".xn"]
+            a_net, b_net = n.regions
+            if a_net == "vref":
+                drop_to_vref(n.sd[0], y_a)
+            if b_net == "vref":
+                drop_to_vref(n.sd[1], y_b)
+            elif b_net in ("vcn", "vcnr", "vcm", "vcmr"):
+                route.setdefault(b_net, []).append(n.sd[1])
+    x_vcm = route["vcm"][0]
+    x_cap_n = snap(x_vcm - width_n - gap_n / 2)
+    x_route = {"vcm": x_vcm, "vcmr": snap(x_vcm - pitch_m),
+               "vcn": snap(x_cap_n + width_n / 2), "vcnr": snap(x_cap_n + width_n / 2 + pitch_n)}
+    row_of = {"vcn": "jn", "vcnr": "jn", "vcm": "jm", "vcmr": "jm"}
+    extra = {"vcn": [], "vcnr": [], "vcm": [], "vcmr": []}
+
+    # power-down shorts: one side on the jog of its own node, the other by its own met3 row
+    link = {"xpdm": ("vcmr", "vcm", "p2"), "xpdn": ("vcn", "vcnr", "p1")}
+    for name, mos in pd_switches.items():
+        near, far, row = link[name]
+        for index, (y_via, offset) in enumerate(((y_a, -0.5), (y_b, 0.5))):
+            x_strip = mos.sd[index]
+            x_via = snap(x_strip + offset)
+            c.rect("li", x_strip - 0.085, y_via - 0.085, x_strip + 0.085, mos.contacts[0])
+            c.rect("li", min(x_strip, x_via) - 0.085, y_via - 0.085, max(x_strip, x_via) + 0.085, y_via + 0.085)
+            c.mcon(x_via, y_via)
+            c.via1(x_via, y_via)
+            target = rows[row_of[near]] if index == 0 else rows[row]
+            c.vwire("m2", x_via, y_via, target, WIDTH_M2)
+            c.via2(x_via, target)
+            if index == 0:
+                extra[near].append(x_via)
+            else:
+                c.hwire("m3", target, x_via, x_route[far], WIDTH_M3)
+                c.via3(x_route[far], target)
+
+    for net, xs in route.items():
+        y_row = rows[row_of[net]]
+        for x in xs:
+            c.mcon(x, y_b)
+            c.via1(x, y_b)
+            c.vwire("m2", x, y_b, y_row, WIDTH_M2)
+            c.via2(x, y_row)
+        span = xs + extra[net] + [x_route[net]]
+        c.hwire("m3", y_row, min(span), max(span), WIDTH_M3)
+        c.via3(x_route[net], y_row)
+
+    # input switches
+    sin_p, sin_n = cells["xsinp"][0], cells["xsinn"][0]
+    exits_main = block_main["exits"]
+    for mos in (sin_p, sin_n):
+        c.mcon(mos.sd[1], y_b)
+    c.hwire("m1", y_b, sin_p.sd[1], exits_main["ga"], WIDTH_M1)
+    c.via1(exits_main["ga"], y_b)
+    c.vwire("m2", exits_main["ga"], block_main["track"]["ga_high"], y_b, WIDTH_M2)
+    c.mcon(sin_n.sd[0], y_a)
+    c.hwire("m1", y_a, sin_n.sd[0], exits_main["gb"], WIDTH_M1)
+    c.via1(exits_main["gb"], y_a)
+    c.vwire("m2", exits_main["gb"], block_main["track"]["gb_high"], y_a, WIDTH_M2)
+    c.label("inn", "m2", exits_main["gb"], y_a - 2.0)
+    c.mcon(sin_p.sd[0], y_a)
+    x_inp = snap(sin_p.sd[0] - 1.0)
+    c.hwire("m1", y_a, x_inp, sin_p.sd[0], WIDTH_M1)
+    c.via1(x_inp, y_a)
+    c.vwire("m2", x_inp, y_a, y_stub_top, WIDTH_M2)
+    c.label("inp", "m2", x_inp, y_stub_top)
+
+    # drivers
+    def to_tracks(x, y, net):
+        c.via1(x, y)
+        ends = [y]
+        if net in track_n:
+            c.via1(x, track_n[net])
+            ends.append(track_n[net])
+        if net in track_p:
+            c.via1(x, track_p[net])
+            ends.append(track_p[net])
+        if net in ("ph1", "ph2", "clear", "hold"):
+            ends.append(y_stub_top)
+            c.label(net, "m2", x, y_stub_top)
+        c.vwire("m2", x, min(ends), max(ends), WIDTH_M2)
+
+    for prefix, (n, p, x_pad) in inverters.items():
+        d = dev[prefix + ".xn"]
+        n.sd_to(0, track_n["avss"])
+        p.sd_to(0, track_p["avdd"], contact=True)
+        c.mcon(x_pad, y_pad)
+        to_tracks(x_pad, y_pad, d["g"])
+        c.mcon(n.sd[1], y_b)
+        to_tracks(n.sd[1], y_b, d["d"])
+    x_pd = 82.0
+    c.via1(x_pd, track_n["pd"])
+    c.vwire("m2", x_pd, track_n["pd"], y_stub_top, WIDTH_M2)
+    c.label("pd", "m2", x_pd, y_stub_top)
+
+    # implants and wells of the switch row
+    n_side = [m for pair in cells.values() for m in pair[:1]] + list(pd_switches.values()) + \
+        [inv[0] for inv in inverters.values()]
+    p_side = [pair[1] for pair in cells.values()] + [inv[1] for inv in inverters.values()]
+    for mos in n_side + p_side:
+        implant(c, "nsdm" if mos.model in NMOS else "psdm", [mos], 0.125)
+        if mos.model.endswith("_lvt"):
+            implant(c, "lvtn", [mos], 0.18)
+        elif mos.model.endswith("_hvt"):
+            implant(c, "hvtp", [mos], 0.18)
+
+    # well and substrate taps along the switch row, within latch-up distance of every device
+    for x_tap in (col_tm + 7.95, 40.0, col_no + 7.95, 81.0, 105.0, col_tn + 7.95):
+        tap_strip(c, x_tap - 0.5, y_pt - 0.41, x_tap + 0.5, y_pt, "n")
+        c.rect("li", x_tap - 0.085, track_p["avdd"], x_tap + 0.085, y_pt - 0.2)
+        c.mcon(x_tap, track_p["avdd"])
+        tap_strip(c, x_tap - 0.5, y_nb, x_tap + 0.5, y_nb + 0.41, "p")
+        c.rect("li", x_tap - 0.085, y_nb + 0.2, x_tap + 0.085, track_n["avss"])
+        c.mcon(x_tap, track_n["avss"])
+    p_low = min(m.y0 for m in p_side)
+    well_x0 = min(m.x0 for m in p_side) - 0.3
+    well_x1 = max(m.x1 for m in p_side) + 0.3
+    c.rect("nwell", well_x0, p_low - 0.18, well_x1, y_pt + 0.4)
+    y_well_low = y_ntap - 0.18
+    for x0, x1 in ((col_tm - 1.1, col_mirror + cas_width + 1.1), (col_no - 1.1, col_no + cas_width + 1.1),
+                   (col_tn - 1.1, col_tn + cas_width + 1.1)):
+        c.rect("nwell", x0 - 0.3, y_well_low, x1 + 0.3, p_low - 0.17)
+    c.rect("nwell", col_tm - 0.3, y_well_low, col_tn + cas_width + 0.3, y_cas - 0.3)
+
+    # storage capacitors
+    y_cap_n = snap(rows["p3"] + 3.2)
+    y_cap_m = snap(y_cap_n + width_n + 2.5)
+    caps = {"xcn": mim(c, "xcn", x_cap_n, y_cap_n), "xcnr": mim(c, "xcnr", x_cap_n + pitch_n, y_cap_n),
+            "xcm": mim(c, "xcm", x_cap_n + pitch_n + width_n - width_m, y_cap_m)}
+    caps["xcmr"] = mim(c, "xcmr", caps["xcm"]["x0"] - pitch_m, y_cap_m)
+    for net, cap in (("vcn", "xcn"), ("vcnr", "xcnr"), ("vcm", "xcm"), ("vcmr", "xcmr")):
+        c.vwire("m4", x_route[net], rows[row_of[net]], caps[cap]["y0"] + 1.0, 1.0)
+        if net != "vcnr":
+            c.label(net, "m4", x_route[net], rows["p3"] + 0.6)
+    x_left, x_right = snap(caps["xcmr"]["x0"] - 2.3), snap(caps["xcm"]["x1"] + 2.3)
+    y_bar = snap(caps["xcm"]["y1"] + 1.5)
+    c.vwire("m3", x_left, rows["jn"], y_bar, 1.0)
+    c.vwire("m3", x_right, caps["xcn"]["y0"], y_bar, 1.0)
+    c.hwire("m3", y_bar, x_left, x_right, 1.0)
+    for cap, y_tab in (("xcn", caps["xcn"]["y0"] + 20.0), ("xcmr", caps["xcmr"]["y0"] + 20.0)):
+        c.hwire("m3", y_tab, x_left, caps[cap]["x0"], 2.0)
+    for cap in ("xcnr", "xcm"):
+        c.hwire("m3", caps[cap]["y0"] + 20.0, caps[cap]["x1"], x_right, 2.0)
+    c.hwire("m3", rows["jn"], spine_avss, x_left, 1.0)
+    c.via2(spine_avss, rows["jn"])
+
+    # vcnr comes up the right side from the aux pair
+    x_vcnr = block_aux["exits"]["ga"]
+    c.vwire("m2", x_vcnr, block_aux["track"]["ga_high"], rows["p3"], WIDTH_M2)
+    c.via2(x_vcnr, rows["p3"])
+    c.hwire("m3", rows["p3"], x_route["vcnr"], x_vcnr, WIDTH_M3)
+    c.via3(x_route["vcnr"], rows["p3"])
+    c.label("naux", "m2", block_aux["exits"]["gb"], block_aux["track"]["gb_low"])
+
+    # vref
+    vref_xs = [x for x, y in c.vref_drops] if hasattr(c, "vref_drops") else []
+    c.hwire("m3", y_vref, col_tm - 10.0, row_x1, WIDTH_M3)
+    c.label("vref", "m3", col_tm - 9.5, y_vref)
+
+    # supply spines
+    y_spine_top = rows["jn"]
+    c.vwire("m2", spine_avss, block_aux["ring_y"][0], y_spine_top, WIDTH_M2)
+    for block in (block_aux, block_main):
+        for y_ring in block["ring_y"]:
+            c.hwire("m1", y_ring, spine_avss, block["x0"] + 1.0, 0.23)
+            c.via1(spine_avss, y_ring)
+    for y_track in (track_m["avss_low"], track_m["avss_high"], track_n["avss"], y_tail_sink):
+        c.via1(spine_avss, y_track)
+    c.label("avss", "m2", spine_avss, block_aux["ring_y"][0] + 0.5)
+    spine_avdd = 128.5
+    c.vwire("m2", spine_avdd, y_ntap + 0.205, track_p["avdd"], WIDTH_M2)
+    for y_track in (y_ntap + 0.205, track_f["avdd"], track_p["avdd_c"], track_p["avdd"]):
+        c.via1(spine_avdd, y_track)
+    c.label("avdd", "m2", spine_avdd, track_p["avdd"] - 1.0)
+
+    results["cells"] = cells
+    results["caps"] = caps
+    return results
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draw the null_core layout")
+    parser.add_argument("--schematic", default=str(ROOT / "spice" / "null_core.spice"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "null_core.gds"))
+    args = parser.parse_args()
+    try:
+        devices = flatten(read_subcircuits(Path(args.schematic)), TOP)
+        canvas = Canvas(devices)
+        build(canvas, args)
+        canvas.check_complete()
+    except LayoutError as error:
+        print(f"null_core layout: {error}", file=sys.stderr)
+        return 1
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(canvas.cell)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    (x0, y0), (x1, y1) = canvas.cell.bounding_box()
+    print(f"null_core layout: {out}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
