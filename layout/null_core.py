@@ -445,15 +445,18 @@ def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss"):
     bx1 = bx0 + inner_width
 
     track = {}
+    # a grounded track between the two gate tracks keeps the pair's inputs apart
     track["ga_low"] = by0 + 0.55
-    track["gb_low"] = by0 + 1.25
+    track["shield_low"] = by0 + 1.25
+    track["gb_low"] = by0 + 1.95
     y_low = snap(track["gb_low"] + 0.9)
     base = y_low + wf + 0.6
     for k, name in enumerate(["da_low", "db_low", "tail", "db_high", "da_high"]):
         track[name] = snap(base + k * PITCH)
     y_high = snap(track["da_high"] + 0.6)
     track["gb_high"] = y_high + wf + 0.9
-    track["ga_high"] = track["gb_high"] + PITCH
+    track["shield_high"] = track["gb_high"] + PITCH
+    track["ga_high"] = track["gb_high"] + 2 * PITCH
     by1 = snap(track["ga_high"] + 0.55)
     ring(c, bx0, by0, bx1, by1, ring_width)
 
@@ -508,6 +511,13 @@ def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss"):
             c.via1(exits[key], track[f"{key}_{level}"])
     for key in exits:
         c.vwire("m2", exits[key], track[f"{key}_low"], track[f"{key}_high"], WIDTH_M2)
+    to_right = exits["ga"] > ring_right
+    side = bx1 + ring_width / 2 if to_right else bx0 - ring_width / 2
+    far = (left + SD / 2) if to_right else (right - SD / 2)
+    for level in ("low", "high"):
+        y_shield = track[f"shield_{level}"]
+        c.hwire("m1", y_shield, far, exits["ga"] + (-0.6 if to_right else 0.6), WIDTH_M1)
+        c.cut("mcon", side, y_shield, 0.17)
 
     # ring to avss in met1 along its top and bottom sides
     for y in (by0 - ring_width / 2, by1 + ring_width / 2):
@@ -618,7 +628,7 @@ def build(c, args):
     t1b_x = snap(t2_x + aux_width + 0.8)
     aux_inner = 2 * 0.5 + 2 * (2 * SD + aux["l"]) + aux["nf"] // 2 * (3 * SD + 2 * aux["l"]) + (aux["nf"] // 2 + 1) * 0.6
     x_aux = snap(centre_main - aux_inner / 2 - 0.41)
-    block_aux = pair_block(c, x_aux, y, "xauxp", "xauxn", exits={"da": 0.7, "db": 1.4, "ga": 8.0, "gb": 8.7})
+    block_aux = pair_block(c, x_aux, y, "xauxp", "xauxn", exits={"da": 3.0, "db": 3.7, "ga": 8.0, "gb": 8.7})
     y_top_aux = block_aux["y1"]
 
     def alternate(names, drain):
@@ -841,7 +851,7 @@ def build(c, args):
         track_n[net] = snap(y_nb + tallest_n + 0.9 + k * PITCH)
     y_stub_top = snap(track_n["pd"] + 0.5)
     rows = {"jn": snap(y_pt + 9.2), "jm": snap(y_pt + 10.0), "p1": snap(y_pt + 10.8),
-             "p2": snap(y_pt + 11.6), "p3": snap(y_pt + 12.4)}
+             "p2": snap(y_pt + 11.6), "p3": snap(y_pt + 12.4), "vr": snap(y_pt + 13.2)}
     y_vref = snap(track_p["clear_bar"])
 
     for x_tap in x_well_taps:
@@ -934,15 +944,17 @@ def build(c, args):
             if a_net == "vref":
                 drop_to_vref(n.sd[0], y_a)
             if b_net == "vref":
-                drop_to_vref(n.sd[1], y_b)
+                # up to the vref row, so that the twin columns carry the same risers as the no column
+                route.setdefault("vref", []).append(n.sd[1])
             elif b_net in ("vcn", "vcnr", "vcm", "vcmr"):
                 route.setdefault(b_net, []).append(n.sd[1])
     x_vcm = route["vcm"][0]
     x_cap_n = snap(x_vcm - width_n - gap_n / 2)
     x_route = {"vcm": x_vcm, "vcmr": snap(x_vcm - pitch_m),
                "vcn": snap(x_cap_n + width_n / 2), "vcnr": snap(x_cap_n + width_n / 2 + pitch_n)}
-    row_of = {"vcn": "jn", "vcnr": "jn", "vcm": "jm", "vcmr": "jm"}
-    extra = {"vcn": [], "vcnr": [], "vcm": [], "vcmr": []}
+    x_route["vref"] = 3.0
+    row_of = {"vcn": "jn", "vcnr": "jn", "vcm": "jm", "vcmr": "jm", "vref": "vr"}
+    extra = {"vcn": [], "vcnr": [], "vcm": [], "vcmr": [], "vref": []}
 
     # power-down shorts: one side on the jog of its own node, the other by its own met3 row
     link = {"xpdm": ("vcmr", "vcm", "p2"), "xpdn": ("vcn", "vcnr", "p1")}
@@ -973,7 +985,8 @@ def build(c, args):
             c.via2(x, y_row)
         span = xs + extra[net] + [x_route[net]]
         c.hwire("m3", y_row, min(span), max(span), WIDTH_M3)
-        c.via3(x_route[net], y_row)
+        if net != "vref":
+            c.via3(x_route[net], y_row)
 
     # input switches
     sin_p, sin_n = cells["xsinp"][0], cells["xsinn"][0]
@@ -1053,7 +1066,7 @@ def build(c, args):
     c.rect("nwell", col_tm - 0.3, y_well_low, col_tn + cas_width + 0.3, y_cas - 0.3)
 
     # storage capacitors
-    y_cap_n = snap(rows["p3"] + 3.2)
+    y_cap_n = snap(rows["vr"] + 3.2)
     y_cap_m = snap(y_cap_n + width_n + 2.5)
     caps = {"xcn": mim(c, "xcn", x_cap_n, y_cap_n), "xcnr": mim(c, "xcnr", x_cap_n + pitch_n, y_cap_n),
             "xcm": mim(c, "xcm", x_cap_n + pitch_n + width_n - width_m, y_cap_m)}
@@ -1064,15 +1077,15 @@ def build(c, args):
             c.label(net, "m4", x_route[net], rows["p3"] + 0.6)
     x_left, x_right = snap(caps["xcmr"]["x0"] - 2.3), snap(caps["xcm"]["x1"] + 2.3)
     y_bar = snap(caps["xcm"]["y1"] + 1.5)
-    c.vwire("m3", x_left, rows["jn"], y_bar, 1.0)
+    c.vwire("m3", x_left, caps["xcn"]["y0"], y_bar, 1.0)
     c.vwire("m3", x_right, caps["xcn"]["y0"], y_bar, 1.0)
     c.hwire("m3", y_bar, x_left, x_right, 1.0)
     for cap, y_tab in (("xcn", caps["xcn"]["y0"] + 20.0), ("xcmr", caps["xcmr"]["y0"] + 20.0)):
         c.hwire("m3", y_tab, x_left, caps[cap]["x0"], 2.0)
     for cap in ("xcnr", "xcm"):
         c.hwire("m3", caps[cap]["y0"] + 20.0, caps[cap]["x1"], x_right, 2.0)
-    c.hwire("m3", rows["jn"], spine_avss, x_left, 1.0)
-    c.via2(spine_avss, rows["jn"])
+    c.hwire("m3", y_bar, spine_avss, x_left, 1.0)
+    c.via2(spine_avss, y_bar)
 
     # vcnr comes up the right side from the aux pair
     x_vcnr = block_aux["exits"]["ga"]
@@ -1083,12 +1096,14 @@ def build(c, args):
     c.label("naux", "m2", block_aux["exits"]["gb"], block_aux["track"]["gb_low"])
 
     # vref
-    vref_xs = [x for x, y in c.vref_drops] if hasattr(c, "vref_drops") else []
-    c.hwire("m3", y_vref, col_tm - 10.0, row_x1, WIDTH_M3)
-    c.label("vref", "m3", col_tm - 9.5, y_vref)
+    c.hwire("m3", y_vref, x_route["vref"], row_x1, WIDTH_M3)
+    c.via2(x_route["vref"], y_vref)
+    c.vwire("m2", x_route["vref"], y_vref, rows["vr"], WIDTH_M2)
+    c.via2(x_route["vref"], rows["vr"])
+    c.label("vref", "m3", x_route["vref"] + 0.5, y_vref)
 
     # supply spines
-    y_spine_top = rows["jn"]
+    y_spine_top = y_bar
     c.vwire("m2", spine_avss, block_aux["ring_y"][0], y_spine_top, WIDTH_M2)
     for block in (block_aux, block_main):
         for y_ring in block["ring_y"]:

@@ -25,7 +25,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--cell", default=None)
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=480)
     parser.add_argument("--window", type=float, nargs=4, metavar=("X0", "Y0", "X1", "Y1"))
     args = parser.parse_args()
 
@@ -46,12 +46,10 @@ def main():
         props.transparent = False
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    if args.window:
-        view.zoom_box(db.DBox(*args.window))
-    else:
-        view.zoom_fit()
-    box = view.box()
+    box = db.DBox(*args.window) if args.window else layout.top_cell().dbbox().enlarged(1.0, 1.0)
     height = max(1, int(args.width * box.height() / box.width()))
+    view.resize(args.width, height)
+    view.zoom_box(box)
     view.save_image(args.png, args.width, height)
 
 
