@@ -48,7 +48,9 @@ montecarlo: deps rtl
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core first, so that the verdict of the whole circuit stays the last line
 check: test gmid layout
+	$(SIGNOFF) run signoff/null_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

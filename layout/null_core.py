@@ -167,7 +167,7 @@ class Canvas:
             raise LayoutError(f"{name} is placed but is not in the schematic")
         return self.devices[name]
 
-    # contacts and vias, each with square pads on both sides
+    # contacts and vias
     def mcon(self, x, y):
         self.cut("mcon", x, y, 0.17)
         self.rect("li", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
@@ -193,7 +193,7 @@ class Canvas:
         for layer in order[order.index(low):order.index(high)]:
             {"li": self.mcon, "m1": self.via1, "m2": self.via2, "m3": self.via3}[layer](x, y)
 
-    # wires: horizontal and vertical runs of a given width
+    # straight wires
     def hwire(self, layer, y, x0, x1, width):
         self.rect(layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
 
@@ -223,7 +223,7 @@ PITCH = 0.7
 
 
 class Mos:
-    """One diffusion island with its gates; every gate is a finger of a schematic device or a dummy."""
+    # one diffusion island, each gate a finger of a schematic device or a dummy
 
     def __init__(self, canvas, x, y, fingers, regions, head="top", like=None):
         self.canvas = canvas
@@ -306,7 +306,6 @@ class Mos:
         return snap(self.y1 + 0.335) if side == "top" else snap(self.y0 - 0.335)
 
     def sd_to(self, index, y, contact=True):
-        """Runs the li strip of one source or drain region to height y, with an mcon there."""
         x = self.sd[index]
         low = min(y - 0.085, self.contacts[0] - 0.165)
         high = max(y + 0.085, self.contacts[-1] + 0.165)
@@ -322,7 +321,6 @@ class Mos:
             self.canvas.mcon(x, y)
 
     def strap(self, index, top=True):
-        """An mcon column and a met1 strip over one source or drain region."""
         x = self.sd[index]
         low, high = self.contacts[0], self.contacts[-1]
         count = max(1, int((high - low) / 0.36 + 1e-9) + 1)
@@ -345,7 +343,6 @@ def implant(canvas, layer, islands, margin, extra=0.0):
 
 
 def tap_strip(canvas, x0, y0, x1, y1, kind, contacts=True, skip=()):
-    """A p+ or n+ tap with licons along its length and li over it."""
     canvas.rect("tap", x0, y0, x1, y1)
     canvas.rect("li", x0, y0, x1, y1)
     canvas.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
@@ -366,7 +363,6 @@ def tap_strip(canvas, x0, y0, x1, y1, kind, contacts=True, skip=()):
 
 
 def ring(canvas, x0, y0, x1, y1, width=0.41):
-    """A p+ substrate ring whose inner edge is the given box."""
     tap_strip(canvas, x0 - width, y0 - width, x1 + width, y0, "p")
     tap_strip(canvas, x0 - width, y1, x1 + width, y1 + width, "p")
     tap_strip(canvas, x0 - width, y0, x0, y1, "p", skip=[(-1e9, y0 + 0.2), (y1 - 0.2, 1e9)])
@@ -374,12 +370,12 @@ def ring(canvas, x0, y0, x1, y1, width=0.41):
 
 
 def mim(canvas, name, x, y):
-    """One capm square of the schematic's size, its met3 bottom plate and its met4 top plate."""
     device = canvas.device(name)
     canvas.place(name)
     width, length = device["w"], device["l"]
     canvas.rect("capm", x, y, x + width, y + length)
-    # a surround wider than Magic's 1.34 um capm.11 distance, so that tabs on it are not unrelated metal3
+    # the bottom plate runs 1.4 um past capm, beyond Magic's 1.34 um capm.11 distance, so that
+    # the tabs that join it to avss do not count as unrelated metal3
     canvas.rect("m3", x - 1.4, y - 1.4, x + width + 1.4, y + length + 1.4)
     canvas.rect("m4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
     pitch = 1.2
@@ -394,8 +390,6 @@ def mim(canvas, name, x, y):
 
 
 def resistor(canvas, name, x, y, segments, pitch=1.0):
-    """A res_high_po_0p35 as vertical segments in series, joined in li at alternate ends.
-    Returns the (x, y) of its head, on the p terminal, and of its tail, on the n terminal."""
     device = canvas.device(name)
     canvas.place(name)
     body = snap(device["l"] / segments)
@@ -412,7 +406,7 @@ def resistor(canvas, name, x, y, segments, pitch=1.0):
         for low in (y + 0.08, y + RES_HEAD + body):
             canvas.rect("licon", cx - 0.095, low, cx + 0.095, low + 2.0)
             canvas.rect("li", cx - half, low - 0.08, cx + half, low + 2.08)
-        # alternate segments meet at the bottom and at the top
+        # series joints
         if k + 1 < segments:
             low = y + 0.0 if k % 2 == 0 else top - 0.5
             canvas.rect("li", left - half, low, right + half, low + 0.5)
@@ -429,8 +423,6 @@ def resistor(canvas, name, x, y, segments, pitch=1.0):
 # blocks
 
 def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss"):
-    """Two cross-coupled rows, ABAB over BABA, with a dummy at each row end, in a substrate ring.
-    x0, y0 is the outer lower-left corner of the ring."""
     a, b = c.device(device_a), c.device(device_b)
     if a["nf"] != b["nf"] or a["nf"] % 2 or abs(a["wf"] - b["wf"]) > 1e-9 or a["l"] != b["l"]:
         raise LayoutError(f"{device_a} and {device_b} are not a matched pair with an even nf")
@@ -475,14 +467,14 @@ def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss"):
         cells.append(Mos(c, x, y, [None], [dummy_net, dummy_net], head=head, like=device_a))
         rows.append(cells)
 
-    # dummies straight to the ring
+    # dummies to the ring
     for row, edge in ((rows[0], by1 + 0.2), (rows[1], by0 - 0.2)):
         for dummy in (row[0], row[-1]):
             dummy.sd_to(0, edge, contact=False)
             dummy.sd_to(1, edge, contact=False)
             dummy.gate_to(0, edge, contact=False)
 
-    # sources and drains into the middle channel, gates to their tracks
+    # channel and gate tracks
     for row, level in ((rows[0], "high"), (rows[1], "low")):
         for island in row[1:-1]:
             for index, net in enumerate(island.regions):
@@ -491,7 +483,7 @@ def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss"):
             for index, net in enumerate(island.gate_nets):
                 island.gate_to(index, track[("ga_" if net == a["g"] else "gb_") + level])
 
-    # the tail tap at the centroid: both rows' source strips meet on one track
+    # shared tail at the centroid
     centre = snap((bx0 + bx1) / 2)
     first_island, last_island = rows[0][1], rows[0][-2]
     left = first_island.x0
@@ -499,7 +491,7 @@ def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss"):
     c.hwire("m1", track["tail"], first_island.sd[1], last_island.sd[1], WIDTH_M1)
     c.via1(centre, track["tail"])
 
-    # by default the drain tracks leave on the right and the gate tracks on the left
+    # exits
     ring_left, ring_right = bx0 - ring_width, bx1 + ring_width
     exits = exits or {"ga": -0.7, "gb": -1.4, "da": 0.7, "db": 1.4}
     exits = {key: snap(ring_left + offset if offset < 0 else ring_right + offset)
@@ -519,7 +511,7 @@ def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss"):
         c.hwire("m1", y_shield, far, exits["ga"] + (-0.6 if to_right else 0.6), WIDTH_M1)
         c.cut("mcon", side, y_shield, 0.17)
 
-    # ring to avss in met1 along its top and bottom sides
+    # ring to avss
     for y in (by0 - ring_width / 2, by1 + ring_width / 2):
         c.hwire("m1", y, bx0 + 0.3, bx1 - 0.3, 0.23)
         x = bx0 + 0.5
@@ -537,8 +529,6 @@ def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss"):
 
 
 def tgate_cell(c, x, y_p, y_n, prefix, reset=False):
-    """The n and p halves of a transmission gate, one above the other, with a and b joined in li
-    across the channel between them. Returns the x of a and of b on the n side."""
     n = Mos(c, x, y_n, [prefix + ".xn"], [c.device(prefix + ".xn")["d"], c.device(prefix + ".xn")["s"]],
             head="top")
     wf_p = c.device(prefix + ".xp")["wf"]
@@ -550,7 +540,7 @@ def tgate_cell(c, x, y_p, y_n, prefix, reset=False):
         if abs(n.sd[index] - p.sd[index]) < 1e-6:
             c.rect("li", n.sd[index] - 0.085, p.contacts[-1], n.sd[index] + 0.085, n.contacts[0])
         else:
-            # unequal lengths: the b strips meet with a jog in the channel
+            # b strips of unequal lengths meet in a jog
             jog = snap((y_p + y_n) / 2 - 0.1)
             c.rect("li", n.sd[index] - 0.085, jog - 0.085, n.sd[index] + 0.085, n.contacts[0])
             c.rect("li", p.sd[index] - 0.085, p.contacts[-1], p.sd[index] + 0.085, jog + 0.085)
@@ -585,7 +575,9 @@ def build(c, args):
     if width_m < width_n + 6:
         raise LayoutError("the vcmr route passes left of xcn, so xcm must be at least 6 um wider than xcn")
 
-    # columns: no in the middle, twin_n to the right and twin_m to the left by the capacitor pitches
+    # matched columns
+    # twin_n and twin_m sit at the capacitor pitches from no, so that each storage route and each
+    # node template is its twin's moved sideways
     gap_n = 6.0
     pitch_n, pitch_m = snap(width_n + gap_n), snap(width_m + 1.0)
     col_no = 64.0
@@ -670,7 +662,7 @@ def build(c, args):
     c.vwire("m2", block_aux["centre"], block_aux["track"]["tail"], y_tail_aux, WIDTH_M2)
     results["blocks"] = (block_aux, block_main)
 
-    # mirror row: low-voltage cascodes under their columns, the sinks beside the mirror column
+    # mirror row
     y_mrow = snap(block_main["y1"] + 0.6)
     track_m = {"avss_low": y_mrow, "mirror": snap(y_mrow + PITCH), "vbnc": snap(y_mrow + 2 * PITCH)}
     mc = dev["xmcn"]
@@ -724,7 +716,7 @@ def build(c, args):
             c.via1(mos.sd[1], y_contact)
     results["mirror_row"] = mirror_row
 
-    # n-well rows: fold sources, then the stacked cascodes with the twin resistors beside them
+    # n-well rows
     y_ntap = snap(track_m["sink_n"] + 0.9)
     tap_strip(c, col_tm, y_ntap, col_tn + cas_width, y_ntap + 0.41, "n")
     c.hwire("m1", y_ntap + 0.205, col_tm + 0.2, 128.5, 0.23)
@@ -734,8 +726,8 @@ def build(c, args):
         x += 0.7
     y_vbp = snap(y_ntap + 0.41 + 0.6)
 
-    # fold sources: stacks of a drain-side and a source-side unit, a p stack and an n stack sharing
-    # avdd in each island, the islands alternating PN NP so that both fold nodes see the same spread
+    # fold sources
+    # a p stack and an n stack share avdd in each island, and the islands alternate PN and NP
     def stacks(node):
         found = []
         for name, d in dev.items():
@@ -835,7 +827,7 @@ def build(c, args):
         implant(c, "lvtn", stack, 0.18)
     results["cascodes"] = cascodes
 
-    # switch row geometry, then the tracks between it and the cascodes
+    # switch row and its tracks
     track_p = {}
     y_avdd_c = snap(y_cas_top + 0.9)
     names_p = ["avdd_c", "vbpc", "hold_bar", "clear_bar", "ph2_buf", "ph2_bar", "ph1_bar", "avdd"]
@@ -862,7 +854,7 @@ def build(c, args):
             for index, net in enumerate(unit.gate_nets):
                 unit.gate_to(index, track_p["avdd_c"] if net == "avdd" else track_p[net])
 
-    # trunks of the matched nodes and of the mirror node
+    # node trunks
     slots = {"s1": 2.0, "s2": 5.0, "s3": 10.0, "s4": 13.0}
     plan = {
         "no": {"s1": "xsn", "s2": "xsm", "s3": "xrn", "s4": "xrm"},
@@ -884,7 +876,7 @@ def build(c, args):
         for x_strip in a_strips:
             c.mcon(x_strip, y_a)
         c.via1(x_trunk, y_a)
-        # the stub to the resistor head; no carries the same stub so that its wiring matches the twins
+        # the stub to the resistor head is drawn on no as well, so that its wiring matches the twins
         y_head = snap(y_cas_top - 1.0)
         x_head = snap(column - 2.0)
         c.hwire("m2", y_head, x_head, x_trunk, WIDTH_M2)
@@ -901,7 +893,7 @@ def build(c, args):
             c.via2(tail[0], y_vref)
     c.vwire("m2", trunk["mirror"], track_m["mirror"], y_cas_top, WIDTH_M2)
 
-    # the other switches and the drivers
+    # other switches and drivers
     for name, x in (("xsinp", 45.0), ("xsinn", 47.5)):
         cells[name] = tgate_cell(c, x, y_pt, y_nb, name)
     pd_switches = {}
@@ -915,7 +907,7 @@ def build(c, args):
     for k, prefix in enumerate(driver_order):
         inverters[prefix] = inverter_cell(c, 86.5 + 3.0 * k, y_pt, y_nb, prefix, y_pad)
 
-    # gate tracks on both sides of the switch row
+    # gate tracks
     row_x0, row_x1 = col_tm, snap(col_tn + cas_width)
     for net, y_track in track_n.items():
         c.hwire("m1", y_track, spine_avss if net == "avss" else row_x0, row_x1, WIDTH_M1)
@@ -928,7 +920,7 @@ def build(c, args):
     for mos in pd_switches.values():
         mos.gate_to(0, track_n["pd"])
 
-    # switch terminals: vref and the input nodes by met2 downwards, the storage nodes upwards
+    # switch terminals
     def drop_to_vref(x, y):
         c.mcon(x, y)
         c.via1(x, y)
@@ -956,7 +948,7 @@ def build(c, args):
     row_of = {"vcn": "jn", "vcnr": "jn", "vcm": "jm", "vcmr": "jm", "vref": "vr"}
     extra = {"vcn": [], "vcnr": [], "vcm": [], "vcmr": [], "vref": []}
 
-    # power-down shorts: one side on the jog of its own node, the other by its own met3 row
+    # power-down shorts
     link = {"xpdm": ("vcmr", "vcm", "p2"), "xpdn": ("vcn", "vcnr", "p1")}
     for name, mos in pd_switches.items():
         near, far, row = link[name]
@@ -1036,7 +1028,7 @@ def build(c, args):
     c.vwire("m2", x_pd, track_n["pd"], y_stub_top, WIDTH_M2)
     c.label("pd", "m2", x_pd, y_stub_top)
 
-    # implants and wells of the switch row
+    # switch row implants and wells
     n_side = [m for pair in cells.values() for m in pair[:1]] + list(pd_switches.values()) + \
         [inv[0] for inv in inverters.values()]
     p_side = [pair[1] for pair in cells.values()] + [inv[1] for inv in inverters.values()]
@@ -1047,7 +1039,7 @@ def build(c, args):
         elif mos.model.endswith("_hvt"):
             implant(c, "hvtp", [mos], 0.18)
 
-    # well and substrate taps along the switch row, within latch-up distance of every device
+    # latch-up taps
     for x_tap in (col_tm + 7.95, 40.0, col_no + 7.95, 81.0, 105.0, col_tn + 7.95):
         tap_strip(c, x_tap - 0.5, y_pt - 0.41, x_tap + 0.5, y_pt, "n")
         c.rect("li", x_tap - 0.085, track_p["avdd"], x_tap + 0.085, y_pt - 0.2)
@@ -1087,7 +1079,7 @@ def build(c, args):
     c.hwire("m3", y_bar, spine_avss, x_left, 1.0)
     c.via2(spine_avss, y_bar)
 
-    # vcnr comes up the right side from the aux pair
+    # vcnr riser
     x_vcnr = block_aux["exits"]["ga"]
     c.vwire("m2", x_vcnr, block_aux["track"]["ga_high"], rows["p3"], WIDTH_M2)
     c.via2(x_vcnr, rows["p3"])
@@ -1129,10 +1121,14 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "null_core.gds"))
     args = parser.parse_args()
     try:
-        devices = flatten(read_subcircuits(Path(args.schematic)), TOP)
+        subcircuits = read_subcircuits(Path(args.schematic))
+        devices = flatten(subcircuits, TOP)
         canvas = Canvas(devices)
         build(canvas, args)
         canvas.check_complete()
+        unlabelled = set(subcircuits[TOP]["ports"]) - {label.text for label in canvas.cell.labels}
+        if unlabelled:
+            raise LayoutError("no label on the ports " + " ".join(sorted(unlabelled)))
     except LayoutError as error:
         print(f"null_core layout: {error}", file=sys.stderr)
         return 1

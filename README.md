@@ -70,7 +70,7 @@ Two commands, on a machine with the tools below:
 
 ```
 make track    # main job: the whole circuit tracking a 0.2 Vpp 1 kHz sine at tt, plot in doc/track_tt.png
-make check    # tests: pytest, then the whole sign-off run (signoff run signoff/narcaz.toml)
+make check    # tests: pytest, the drawn null_core (signoff/null_core.toml), then the whole sign-off run (signoff/narcaz.toml)
 ```
 
 `make check` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` is signed off.
@@ -91,8 +91,9 @@ make check    # tests: pytest, then the whole sign-off run (signoff run signoff/
 | Path | Contents |
 |---|---|
 | spice/ | bias, main_amp, null_core, and the analog top level narcaz_analog |
+| layout/ | the gdstk script of the null_core layout (`make layout` writes build/gds/null_core.gds) |
 | rtl/ | the sequencer and the wrapper that d_cosim loads |
 | benches/ | one ngspice deck a bench, and narcaz.inc, which joins the analog top level to the sequencer |
 | scripts/ | gm/ID tables (`make gmid`), measurements that the benches' post steps call, plots |
-| signoff/ | the locked limits, the configuration, and the pending list |
+| signoff/ | the locked limits, the configurations of the whole circuit (narcaz) and of the drawn null_core, and the pending list |
 | doc/ | the design review table and the design notes |
