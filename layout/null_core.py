@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -566,7 +565,7 @@ def inverter_cell(c, x, y_p, y_n, prefix, y_pad):
     return n, p, snap(gx - 0.3)
 
 
-def build(c, args):
+def build(c):
     dev = c.devices
     for first, second in (("xcn", "xcnr"), ("xcm", "xcmr")):
         if (dev[first]["w"], dev[first]["l"]) != (dev[second]["w"], dev[second]["l"]):
@@ -665,9 +664,7 @@ def build(c, args):
     # mirror row
     y_mrow = snap(block_main["y1"] + 0.6)
     track_m = {"avss_low": y_mrow, "mirror": snap(y_mrow + PITCH), "vbnc": snap(y_mrow + 2 * PITCH)}
-    mc = dev["xmcn"]
     y_mc = snap(track_m["vbnc"] + 0.9)
-    ms = dev["xmsn"]
     mirror_row = {}
     for name, column in (("xdcm_n", col_tm), ("xmcp", col_mirror), ("xmcn", col_no), ("xdcn_n", col_tn)):
         d = dev[name]
@@ -700,7 +697,7 @@ def build(c, args):
         tap_strip(c, x_tap - 0.5, y_mc, x_tap + 0.5, y_mc + 0.41, "p")
         c.rect("li", x_tap - 0.085, y_mc + 0.2, x_tap + 0.085, y_mtop + 0.6)
         c.mcon(x_tap, y_mtop + 0.6)
-    row_left, row_right = col_tm, col_tn + cas_width
+    row_right = col_tn + cas_width
     c.hwire("m1", track_m["avss_low"], spine_avss, row_right, WIDTH_M1)
     c.hwire("m1", track_m["avss_high"], spine_avss, row_right, WIDTH_M1)
     c.hwire("m1", track_m["mirror"], trunk["mirror"], mirror_row["xmsn"].gates[0], WIDTH_M1)
@@ -931,7 +928,6 @@ def build(c, args):
     for node, slot_map in plan.items():
         for slot, name in slot_map.items():
             n, p = cells[name]
-            d = dev[name + ".xn"]
             a_net, b_net = n.regions
             if a_net == "vref":
                 drop_to_vref(n.sd[0], y_a)
@@ -1124,7 +1120,7 @@ def main():
         subcircuits = read_subcircuits(Path(args.schematic))
         devices = flatten(subcircuits, TOP)
         canvas = Canvas(devices)
-        build(canvas, args)
+        build(canvas)
         canvas.check_complete()
         unlabelled = set(subcircuits[TOP]["ports"]) - {label.text for label in canvas.cell.labels}
         if unlabelled:
