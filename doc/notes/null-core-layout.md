@@ -74,7 +74,9 @@ The capacitance of the matched nodes is the sum of the parasitic capacitors on e
 extracted netlist, from
 
     signoff extract signoff/null_core.toml null_core
-    python3 scripts/net_caps.py build/extracted/null_core.spice no twin_n twin_m
+    python3 scripts/measure.py wiring build/extracted/null_core.spice --cell null_core --nets no twin_n twin_m
+
+and the neighbours from the same netlist's capacitor lines.
 
 | Net | Total (fF) | Largest neighbours (fF) |
 |---|---|---|
