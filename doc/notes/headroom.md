@@ -7,11 +7,15 @@ A stack of two units is judged by its drain-side unit, because the source-side u
 triode by design. Diode-connected devices are listed too, and are always saturated. The project
 rows headroom_phase1 and headroom_phase2 require at least 50 mV at every corner.
 
+The bench is a command (scripts/headroom.py) because the extracted null_core renumbers its
+devices. It finds each listed device of the schematic in the simulated netlist by its model, its
+gate net and the nets of its channel, writes the deck from benches/headroom.inc, and runs it.
+
 ## Least margin at each corner and crossing
 
-Schematic, nominal sample, from `signoff sim signoff/narcaz.toml headroom --corner C` and
-`signoff sim sweeps/crossings.toml headroom --corner C`. Extraction adds capacitance only, so the
-drawn core has the same operating point.
+Schematic, nominal sample, from `signoff sim signoff/narcaz.toml headroom --corner C --schematic`
+and the same on sweeps/crossings.toml, before the core was drawn. Extraction adds capacitance
+only, and the bench on the extracted core gives 68.6 mV at ss_rlow against 69.0 mV.
 
 | Corner | Process, supply, temperature, R and C | Least margin (mV) | Device, input |
 |---|---|---|---|
