@@ -4,7 +4,7 @@ CONFIG := signoff/narcaz.toml
 # klayout's Python module lives in the EDA tree's interpreter
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps rtl gmid layout layout-plot layout-signoff track montecarlo test check clean
+.PHONY: all deps rtl gmid layout layout-plot layout-signoff track crossings montecarlo test check clean
 
 all: rtl gmid
 
@@ -33,8 +33,20 @@ track: deps rtl
 	$(SIGNOFF) sim $(CONFIG) track --corner tt
 	$(PYTHON) scripts/plot.py track build/signoff/narcaz.sim.track/spec/track/tt doc/track_tt.png
 
+# each block's shortest bench once at the other crossings of the ranges, recorded in
+# doc/notes/crossings.md; a missed row is printed and the sweep goes on
+crossings: deps rtl layout
+	mkdir -p build/crossings
+	for bench in loop1 loop2 bias noise offset wake track headroom; do \
+		$(SIGNOFF) sim sweeps/crossings.toml $$bench 2>&1 | tee build/crossings/$$bench.log; \
+		cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.csv; \
+	done
+	for bench in loop2 headroom; do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner ff_rhigh --at vdd=1.62 2>&1 | tee build/crossings/$$bench.ff_rhigh_1v62.log; \
+	done
+
 # mismatch runs too long for CI, recorded in doc/notes/montecarlo.md
-montecarlo: deps rtl
+montecarlo: deps rtl layout
 	mkdir -p build/montecarlo
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 200 --at vdd=1.62
 	cp build/signoff/narcaz.sim.offset/spec/values.csv build/montecarlo/tt.csv
@@ -48,9 +60,11 @@ montecarlo: deps rtl
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core first, so that the verdict of the whole circuit stays the last line
+# every configuration in signoff/, the whole circuit last so that its verdict is the last line
+OTHER_CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
+
 check: test gmid layout
-	$(SIGNOFF) run signoff/null_core.toml
+	for config in $(OTHER_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
