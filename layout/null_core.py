@@ -421,7 +421,7 @@ def resistor(canvas, name, x, y, segments, pitch=1.0):
 
 # blocks
 
-def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss"):
+def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss", guard=False):
     a, b = c.device(device_a), c.device(device_b)
     if a["nf"] != b["nf"] or a["nf"] % 2 or abs(a["wf"] - b["wf"]) > 1e-9 or a["l"] != b["l"]:
         raise LayoutError(f"{device_a} and {device_b} are not a matched pair with an even nf")
@@ -442,9 +442,13 @@ def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss"):
     track["gb_low"] = by0 + 1.95
     y_low = snap(track["gb_low"] + 0.9)
     base = y_low + wf + 0.6
-    for k, name in enumerate(["da_low", "db_low", "tail", "db_high", "da_high"]):
+    channel = ["da_low", "db_low", "tail", "db_high", "da_high"]
+    # grounded tracks next to the rows, so that both gates face avss rather than the nearer drain
+    if guard:
+        channel = ["guard_low"] + channel + ["guard_high"]
+    for k, name in enumerate(channel):
         track[name] = snap(base + k * PITCH)
-    y_high = snap(track["da_high"] + 0.6)
+    y_high = snap(track[channel[-1]] + 0.6)
     track["gb_high"] = y_high + wf + 0.9
     track["shield_high"] = track["gb_high"] + PITCH
     track["ga_high"] = track["gb_high"] + 2 * PITCH
@@ -509,6 +513,9 @@ def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss"):
         y_shield = track[f"shield_{level}"]
         c.hwire("m1", y_shield, far, exits["ga"] + (-0.6 if to_right else 0.6), WIDTH_M1)
         c.cut("mcon", side, y_shield, 0.17)
+        if guard:
+            c.hwire("m1", track[f"guard_{level}"], far, side, WIDTH_M1)
+            c.cut("mcon", side, track[f"guard_{level}"], 0.17)
 
     # ring to avss
     for y in (by0 - ring_width / 2, by1 + ring_width / 2):
@@ -619,7 +626,8 @@ def build(c):
     t1b_x = snap(t2_x + aux_width + 0.8)
     aux_inner = 2 * 0.5 + 2 * (2 * SD + aux["l"]) + aux["nf"] // 2 * (3 * SD + 2 * aux["l"]) + (aux["nf"] // 2 + 1) * 0.6
     x_aux = snap(centre_main - aux_inner / 2 - 0.41)
-    block_aux = pair_block(c, x_aux, y, "xauxp", "xauxn", exits={"da": 3.0, "db": 3.7, "ga": 8.0, "gb": 8.7})
+    block_aux = pair_block(c, x_aux, y, "xauxp", "xauxn", exits={"da": 3.0, "db": 3.7, "ga": 8.0, "gb": 8.7},
+                           guard=True)
     y_top_aux = block_aux["y1"]
 
     def alternate(names, drain):
@@ -785,6 +793,12 @@ def build(c):
             x = block["exits"][key]
             c.via1(x, track_f[net])
             c.vwire("m2", x, block["track"][f"{key}_high"], track_f[net], WIDTH_M2)
+
+    # avss riser between the aux fold risers and the vcnr riser
+    x_guard = snap((block_aux["exits"]["db"] + block_aux["exits"]["ga"]) / 2)
+    for level in ("low", "high"):
+        c.via1(x_guard, block_aux["track"][f"shield_{level}"])
+    c.vwire("m2", x_guard, block_aux["track"]["shield_low"], track_f[fold_n] + 0.35, WIDTH_M2)
 
     y_cas = snap(track_f["avdd"] + 0.9)
     units = cas["nf"] // 2
