@@ -853,8 +853,10 @@ def build(c):
     for k, net in enumerate(["avss", "ph1_buf", "ph2_buf", "ph2_bar", "clear", "hold", "pd"]):
         track_n[net] = snap(y_nb + tallest_n + 0.9 + k * PITCH)
     y_stub_top = snap(track_n["pd"] + 0.5)
-    rows = {"jn": snap(y_pt + 9.2), "jm": snap(y_pt + 10.0), "p1": snap(y_pt + 10.8),
-             "p2": snap(y_pt + 11.6), "p3": snap(y_pt + 12.4), "vr": snap(y_pt + 13.2)}
+    # a grounded track over pd, and the storage rows 1.4 um above it, keep the m3 rows off the
+    # switching tracks, which they still reach within Magic's 8 um side halo
+    y_cover = snap(track_n["pd"] + PITCH)
+    rows = {name: snap(y_cover + 1.4 + k * 0.8) for k, name in enumerate(["jn", "jm", "p1", "p2", "p3", "vr"])}
     y_vref = snap(track_p["clear_bar"])
 
     for x_tap in x_well_taps:
@@ -913,15 +915,21 @@ def build(c):
         other = d["s"] if d["d"] == first else d["d"]
         pd_switches[name] = Mos(c, x, y_nb, [name], [first, other], head="top")
     inverters = {}
-    driver_order = ["xdrive_ph1.xfirst", "xdrive_ph1.xsecond", "xdrive_ph2.xfirst", "xdrive_ph2.xsecond",
+    # ph2 goes next to xpdn, since with ph1 there vcnr took about 8 aF more of ph1_bar than vcn
+    driver_order = ["xdrive_ph2.xfirst", "xdrive_ph2.xsecond", "xdrive_ph1.xfirst", "xdrive_ph1.xsecond",
                     "xdrive_clear", "xdrive_hold"]
     for k, prefix in enumerate(driver_order):
-        inverters[prefix] = inverter_cell(c, 86.5 + 3.0 * k, y_pt, y_nb, prefix, y_pad)
+        inverters[prefix] = inverter_cell(c, 88.0 + 3.0 * k, y_pt, y_nb, prefix, y_pad)
 
     # gate tracks
     row_x0, row_x1 = col_tm, snap(col_tn + cas_width)
     for net, y_track in track_n.items():
         c.hwire("m1", y_track, spine_avss if net == "avss" else row_x0, row_x1, WIDTH_M1)
+    # the vcnr riser passes the track ends and has no twin on vcn, so an avss riser stands between
+    x_end_guard = snap((row_x1 + block_aux["exits"]["ga"]) / 2)
+    c.hwire("m1", y_cover, spine_avss, x_end_guard, WIDTH_M1)
+    c.via1(x_end_guard, y_cover)
+    c.vwire("m2", x_end_guard, track_p["avdd_c"] - 0.7, y_cover, WIDTH_M2)
     for net, y_track in track_p.items():
         c.hwire("m1", y_track, row_x0, 128.5 if net.startswith("avdd") else row_x1, WIDTH_M1)
     c.label("vbpc", "m1", row_x0 + 0.5, track_p["vbpc"])
@@ -977,6 +985,11 @@ def build(c):
             else:
                 c.hwire("m3", target, x_via, x_route[far], WIDTH_M3)
                 c.via3(x_route[far], target)
+        # avss riser between the vcnr link and the drivers
+        if name == "xpdn":
+            x_shield = snap(mos.sd[1] + 1.3)
+            c.via1(x_shield, track_n["avss"])
+            c.vwire("m2", x_shield, y_a, rows["p1"] - 0.6, WIDTH_M2)
 
     for net, xs in route.items():
         y_row = rows[row_of[net]]
@@ -1033,7 +1046,8 @@ def build(c):
         to_tracks(x_pad, y_pad, d["g"])
         c.mcon(n.sd[1], y_b)
         to_tracks(n.sd[1], y_b, d["d"])
-    x_pd = 82.0
+    # the pd port rises over the gate of xpdn, midway between the vcn and vcnr risers
+    x_pd = pd_switches["xpdn"].gates[0]
     c.via1(x_pd, track_n["pd"])
     c.vwire("m2", x_pd, track_n["pd"], y_stub_top, WIDTH_M2)
     c.label("pd", "m2", x_pd, y_stub_top)
@@ -1111,7 +1125,7 @@ def build(c):
         for y_ring in block["ring_y"]:
             c.hwire("m1", y_ring, spine_avss, block["x0"] + 1.0, 0.23)
             c.via1(spine_avss, y_ring)
-    for y_track in (track_m["avss_low"], track_m["avss_high"], track_n["avss"], y_tail_sink):
+    for y_track in (track_m["avss_low"], track_m["avss_high"], track_n["avss"], y_cover, y_tail_sink):
         c.via1(spine_avss, y_track)
     c.label("avss", "m2", spine_avss, block_aux["ring_y"][0] + 0.5)
     spine_avdd = 128.5
