@@ -9,6 +9,7 @@ Each bench's post step calls one subcommand, which prints `name = number` lines:
     python3 scripts/measure.py current FILE --name iavdd_ua --scale 1e6 --frames 2
     python3 scripts/measure.py steps FILE [--frames 2]
     python3 scripts/measure.py wiring NETLIST --cell null_core --nets no twin_n twin_m
+    python3 scripts/measure.py coupling NETLIST --cell null_core --nets vcn naux --to ph1 ph1_buf
     python3 scripts/measure.py log   RUNLOG [NAME ...]
 """
 import argparse
@@ -208,8 +209,8 @@ def spice_value(word):
     return float(text)
 
 
-def wiring(path, cell, nets):
-    """Capacitance of each net to every other net, summed over the capacitors of one subcircuit."""
+def capacitors(path, cell):
+    """(first net, second net, farads) of each capacitor line of one subcircuit."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -219,8 +220,7 @@ def wiring(path, cell, nets):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    total = {net: 0.0 for net in nets}
-    found = {net: 0 for net in nets}
+    found = []
     inside = False
     for line in lines:
         words = line.split()
@@ -238,12 +238,35 @@ def wiring(path, cell, nets):
                 value = spice_value(words[3])
             except ValueError:
                 raise MeasureError(f"{path}: unparsed capacitor value in '{line}'") from None
-            first, second = words[1], words[2]
-            for net in nets:
-                if (first == net) != (second == net):
-                    total[net] += value
-                    found[net] += 1
+            found.append((words[1], words[2], value))
+    return found
+
+
+def wiring(path, cell, nets):
+    """Capacitance of each net to every other net, summed over the capacitors of one subcircuit."""
+    total = {net: 0.0 for net in nets}
+    found = {net: 0 for net in nets}
+    for first, second, value in capacitors(path, cell):
+        for net in nets:
+            if (first == net) != (second == net):
+                total[net] += value
+                found[net] += 1
     missing = [net for net in nets if not found[net]]
+    if missing:
+        raise MeasureError(f"{path}: no capacitor on {', '.join(missing)} in subcircuit {cell}")
+    return total
+
+
+def coupling(path, cell, nets, others):
+    """Capacitance between a group of nets, taken as one node, and each of the other nets."""
+    total = {other: 0.0 for other in others}
+    seen = set()
+    for first, second, value in capacitors(path, cell):
+        seen.update((first, second))
+        for near, far in ((first, second), (second, first)):
+            if near in nets and far in total and far not in nets:
+                total[far] += value
+    missing = [net for net in list(nets) + list(others) if net not in seen]
     if missing:
         raise MeasureError(f"{path}: no capacitor on {', '.join(missing)} in subcircuit {cell}")
     return total
@@ -367,6 +390,11 @@ def command_wiring(args):
         _print(f"wiring_{net}_ff", value * 1e15)
 
 
+def command_coupling(args):
+    for net, value in coupling(args.file, args.cell, args.nets, args.to).items():
+        _print(f"coupling_{net}_ff", value * 1e15)
+
+
 def command_current(args):
     """Mean current drawn from a supply source (ngspice counts it negative), over a fixed window
     or over whole frames from READY."""
@@ -418,6 +446,11 @@ def main(argv=None):
     wire.add_argument("file")
     wire.add_argument("--cell", required=True)
     wire.add_argument("--nets", nargs="+", required=True)
+    couple = sub.add_parser("coupling")
+    couple.add_argument("file")
+    couple.add_argument("--cell", required=True)
+    couple.add_argument("--nets", nargs="+", required=True)
+    couple.add_argument("--to", nargs="+", required=True)
     log = sub.add_parser("log")
     log.add_argument("file")
     log.add_argument("names", nargs="*")

@@ -239,6 +239,18 @@ def test_wiring_known_netlist(tmp_path, capsys):
     assert measure.main(["wiring", str(tmp_path / "absent.spice"), "--cell", "null_core", "--nets", "no"]) == 1
     (tmp_path / "garbled.spice").write_text(".subckt null_core no\nC0 no avss 2..5f\n.ends\n")
     assert measure.main(["wiring", str(tmp_path / "garbled.spice"), "--cell", "null_core", "--nets", "no"]) == 1
+
+
+def test_coupling_of_a_group(tmp_path, capsys):
+    netlist = Path(__file__).parent / "cases" / "wiring.spice"
+    totals = measure.coupling(netlist, "null_core", ["no", "twin_n"], ["avss", "avdd"])
+    assert totals["avss"] == pytest.approx(3.75e-15)
+    assert totals["avdd"] == 0.0
+    assert measure.coupling(netlist, "null_core", ["no"], ["twin_n"])["twin_n"] == pytest.approx(0.5e-15)
+    assert measure.main(["coupling", str(netlist), "--cell", "null_core", "--nets", "twin_n", "--to", "no"]) == 0
+    assert capsys.readouterr().out == "coupling_no_ff = 0.5\n"
+    assert measure.main(["coupling", str(netlist), "--cell", "null_core", "--nets", "no", "--to", "ph1"]) == 1
+    assert measure.main(["coupling", str(netlist), "--cell", "other", "--nets", "twin_n", "--to", "no"]) == 1
 CLEAN_LOG = """Note: Starting dynamic gmin stepping
 Note: Dynamic gmin stepping completed
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
