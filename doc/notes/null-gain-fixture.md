@@ -10,19 +10,16 @@ to VCM is the open-loop gain.
 | Bench | Figure | null_core bias | VREF |
 |---|---|---|---|
 | loop1 | a_null_db | a second bias instance at the same corner | from that bias instance |
-| null_gain | a_null_db | ideal currents into diode-connected kit units | 90 and 110 kOhm divider (0.55 AVDD, 49.5 kOhm) |
+| null_gain | a_null_db | ideal currents into diode-connected kit units | 86 and 114 kOhm divider (0.57 AVDD, 49 kOhm) |
 
 The fixture units of null_gain repeat those of the bias block, at its tt currents:
 
 | Net | Unit | Current |
 |---|---|---|
-| vbn | nfet_01v8 W = 2, L = 2 um diode | 2 uA in |
+| vbnt | four nfet_01v8 W = 2, L = 2 um diodes in parallel | 2 uA in |
 | vbp | pfet_01v8 W = 4, L = 2 um diode | 2 uA out |
 | vbnc | nfet_01v8 W = 1, L = 1 um diode on res_high_po_0p35 L = 320 | 1 uA in |
-| vbpc | pfet_01v8_lvt W = 16, L = 8 um diode under res_high_po_0p35 L = 330 | 1 uA out |
-
-At tt these give vbn 0.684 V, vbp 0.626 V, vbnc 1.050 V and vbpc 0.789 V, against 0.688, 0.622,
-1.044 and 0.805 V from the bias instance of loop1.
+| vbpc | pfet_01v8_lvt W = 32, L = 8 um diode under res_high_po_0p35 L = 135 | 2 uA out |
 
 ## Refusal of a fallen-back operating point
 
@@ -67,24 +64,20 @@ and must print a gain of 0.5.
 
 ## Figures
 
-From `signoff sim signoff/narcaz.toml loop1 --corner tt,ss,ff,ss_rlow,ff_rhigh -j 2` and
-`signoff sim signoff/narcaz.toml loop1 --corner ss_rlow --samples 10 -j 2`. null_gain was run
-from a private copy of the configuration with a bench entry for benches/null_gain.sp
-(`signoff sim build/try.toml null_gain --corner tt,ss,ff -j 2`). Every operating point was
-found by dynamic gmin stepping, and no log holds a marker.
+With the drawn null_core extracted (commit 916dd3d), from `signoff sim signoff/narcaz.toml loop1
+--corner C --samples 0` and, for null_gain, `signoff run signoff/null_core.toml`:
 
 | Corner | loop1 a_null_db | null_gain a_null_db |
 |---|---|---|
-| tt | 88.08 | 88.42 |
-| ss | 87.77 | 88.31 |
-| ff | 86.36 | 86.52 |
-| ss_rlow | 86.77 | 87.28 |
-| ff_rhigh | 88.14 | 88.13 |
-| ss_rlow, 10 samples | 85.23 to 87.98 (sigma 0.88) | |
-| tt, 10 samples | | 87.55 to 88.67 (sigma 0.43) |
+| tt | 91.79 | 91.78 |
+| ss | 90.89 | 91.63 |
+| ff | 90.64 | 90.67 |
+| ss_rlow | 90.75 | |
+| ff_rhigh | 91.65 | |
 
-At ss_rlow, loop2, headroom and noise gave the same figures through the log check as the decks
-gave before it, and at all five corners their logs are clean.
+Before the null amplifier was resized (doc/notes/bias-constant-gm.md), the same loop1 runs on the
+schematic gave 86.4 to 88.1 dB at the five corners and 85.2 to 88.0 dB over 10 samples at
+ss_rlow, and every operating point was found by dynamic gmin stepping with no marker in any log.
 
 ## Convergence margin
 
@@ -92,10 +85,12 @@ Every analysis of every bench above fails the direct step and needs gmin steppin
 whether each of the two routes would hold alone, copies of loop1 whose optran line keeps only
 gmin stepping (`optran 1 1 0 0 10u 0`) or only source stepping (`optran 1 0 1 0 10u 0`) were run
 at the five corners, at -40 and 125 C and at 1.62 and 1.98 V on each corner, and for 10 samples
-at ss_rlow with seeds 1 and 2. Both routes found every operating point, and the two agree on
-A_null within 0.005 dB. The fixture itself was left as it was.
+at ss_rlow with seeds 1 and 2, on the null amplifier as it stood before its resizing. Both routes
+found every operating point, and the two agree on A_null within 0.005 dB. The fixture itself was
+left as it was.
 
-The same runs show A_null below 80 dB away from the corners of the sign-off rows:
+The same runs showed A_null below 80 dB away from the corners of the sign-off rows, which led to
+the resizing; doc/notes/crossings.md has the figures after it (at least 81.4 dB):
 
 | Condition | A_null (dB) |
 |---|---|
