@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, log_trouble, logged_figures  # noqa: E402
+from measure import MeasureError, log_trouble, logged_figures, netlist_elements  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -34,31 +34,17 @@ class HeadroomError(RuntimeError):
 
 def subcircuits(path):
     """{cell: {instance: (model, drain, gate, source)}} for the MOS instances of each subcircuit."""
-    path = Path(path)
-    if not path.is_file():
-        raise HeadroomError(f"{path}: no such file")
-    lines = []
-    for line in path.read_text().split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line.split("$")[0])
-    cells, current = {}, None
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if len(words) < 2:
-                raise HeadroomError(f"{path}: unparsed line '{line}'")
-            current = cells.setdefault(words[1], {})
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword.startswith("x"):
+    cells = {}
+    try:
+        for cell, words in netlist_elements(path):
+            if cell is None:
+                continue
+            devices = cells.setdefault(cell, {})
             nets = [word for word in words[1:] if "=" not in word]
-            if len(nets) >= 5 and "fet" in nets[4]:
-                current[keyword] = (nets[4].lower(), nets[0], nets[1], nets[2])
+            if words[0].lower().startswith("x") and len(nets) >= 5 and "fet" in nets[4]:
+                devices[words[0].lower()] = (nets[4].lower(), nets[0], nets[1], nets[2])
+    except MeasureError as error:
+        raise HeadroomError(str(error)) from None
     return cells
 
 

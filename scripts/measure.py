@@ -209,8 +209,9 @@ def spice_value(word):
     return float(text)
 
 
-def capacitors(path, cell):
-    """(first net, second net, farads) of each capacitor line of one subcircuit."""
+def netlist_elements(path):
+    """(subcircuit, words) of each element line of a SPICE netlist, with continuations joined and
+    inline comments dropped; the subcircuit is None outside any."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -219,26 +220,37 @@ def capacitors(path, cell):
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
-            lines.append(line)
-    found = []
-    inside = False
+            lines.append(line.split("$")[0])
+    cell = None
     for line in lines:
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
+            if len(words) < 2:
+                raise MeasureError(f"{path}: unparsed line '{line}'")
+            cell = words[1]
         elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("c"):
-            if len(words) < 4:
-                raise MeasureError(f"{path}: unparsed capacitor line '{line}'")
-            try:
-                value = spice_value(words[3])
-            except ValueError:
-                raise MeasureError(f"{path}: unparsed capacitor value in '{line}'") from None
-            found.append((words[1], words[2], value))
+            cell = None
+        elif not keyword.startswith("."):
+            yield cell, words
+
+
+def capacitors(path, cell):
+    """(first net, second net, farads) of each capacitor line of one subcircuit."""
+    found = []
+    for inside, words in netlist_elements(path):
+        if inside != cell or not words[0].lower().startswith("c"):
+            continue
+        line = " ".join(words)
+        if len(words) < 4:
+            raise MeasureError(f"{path}: unparsed capacitor line '{line}'")
+        try:
+            value = spice_value(words[3])
+        except ValueError:
+            raise MeasureError(f"{path}: unparsed capacitor value in '{line}'") from None
+        found.append((words[1], words[2], value))
     return found
 
 
