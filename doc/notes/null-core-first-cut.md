@@ -26,3 +26,6 @@ Operating point at ss, 1.62 V and -40 C in phase 2 (loop2 deck of the sign-off r
 drop 4 mV, null tail 0.19 V, null aux tail 0.085 V, fold nodes 1.32 V (0.30 V below AVDD), and vbpc
 at 0.081 V. The PMOS cascode bias is within 81 mV of AVSS there, so a colder or lower supply, or a
 bad mismatch sample, would take fold headroom away first. This is to be checked in the crossings.
+
+The weak points above were met again in the crossings and are mended in doc/notes/bias-constant-gm.md
+and doc/notes/headroom.md.
