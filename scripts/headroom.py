@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, log_trouble, logged_figures, netlist_elements  # noqa: E402
+from measure import MeasureError, checked_figures, netlist_elements  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -107,7 +107,7 @@ def deck(header, netlist):
             targets.append((f"{PATHS[cell]}.{instance}", f"{PATHS[cell]}.{name}.m{model}"))
     return "\n".join(["narcaz operating-point headroom, both phases held, over the input range",
                       f".include {header}", f".include {netlist}", f".include {ROOT}/spice/narcaz_analog.spice",
-                      f".include {ROOT}/benches/headroom.inc", ""] + control(targets) + [".end", ""])
+                      f".include {ROOT}/benches/held.inc", ""] + control(targets) + [".end", ""])
 
 
 def main():
@@ -122,15 +122,13 @@ def main():
         return 1
     (folder / "headroom.sp").write_text(text)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    trouble = log_trouble(log)
-    if done.returncode or trouble:
-        print(f"headroom: ngspice exited with {done.returncode}; {'; '.join(trouble)}", file=sys.stderr)
-        return 1
     try:
-        values = logged_figures(log, ["phase1_mv", "phase2_mv"])
+        if done.returncode:
+            raise MeasureError(f"ngspice exited with {done.returncode}")
+        values = checked_figures(log, ["phase1_mv", "phase2_mv"], folder / "run.log")
     except MeasureError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1

@@ -282,6 +282,8 @@ def coupling(path, cell, nets, others):
     if missing:
         raise MeasureError(f"{path}: no capacitor on {', '.join(missing)} in subcircuit {cell}")
     return total
+
+
 # ngspice log
 
 TROUBLE = (
@@ -420,17 +422,21 @@ def command_current(args):
     _print(args.name, -average(table["time"], table[args.column], start, stop) * args.scale)
 
 
+def checked_figures(text, names, source="the log"):
+    """The logged figures of a run whose log shows no trouble; refuses the run otherwise."""
+    trouble = log_trouble(text)
+    if trouble:
+        raise MeasureError(f"{source}: {'; '.join(trouble)}")
+    return logged_figures(text, names)
+
+
 def command_log(args):
     """Refuses a run whose log shows a failed or transient operating point, then prints the
     figures that the deck logged."""
     path = Path(args.file)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    text = path.read_text(errors="replace")
-    trouble = log_trouble(text)
-    if trouble:
-        raise MeasureError(f"{path}: {'; '.join(trouble)}")
-    values = logged_figures(text, args.names)
+    values = checked_figures(path.read_text(errors="replace"), args.names, path)
     for name in args.names:
         _print(name, values[name])
 

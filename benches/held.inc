@@ -1,4 +1,4 @@
-* whole analog circuit in unity gain, phase 1 held; the headroom command alters the phase pins
+* whole analog circuit in unity gain with the phase pins held at phase 1; benches alter them for phase 2
 vavdd AVDD 0 {vdd}
 vph1 PH1 0 {vdd}
 vph2 PH2 0 0
