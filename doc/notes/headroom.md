@@ -24,7 +24,7 @@ commit 916dd3d (build/crossings/headroom.log), whose circuit is the same.
 | ff | ff, 1.98 V, 125 C, low | 83 | xnull.xmcp, 1.09 V |
 | ss_rlow | ss, 1.62 V, -40 C, low | 69 | xnull.xtail1, 0.71 V |
 | ff_rhigh | ff, 1.98 V, 125 C, high | 72 | xnull.xmcp, 1.09 V |
-| ff_rhigh at 1.62 V | ff, 1.62 V, 125 C, high | 93 | (run log not kept) |
+| ff_rhigh at 1.62 V | ff, 1.62 V, 125 C, high | 93 | xnull.xmcp, 0.91 V |
 | ss_hot | ss, 1.62 V, 125 C, high | 105 | xnull.xtail1, 0.71 V |
 | ss_hot_rlow | ss, 1.62 V, 125 C, low | 76 | xnull.xtail1, 0.71 V |
 | ff_cold | ff, 1.98 V, -40 C, low | 163 | xnull.xfoldn1, 0.89 V |
