@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import netlist  # noqa: E402
 TOP = "null_core"
 
 LAYER = {
@@ -49,42 +50,32 @@ def snap(value):
 
 # schematic
 
-def parse_value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.lower())
-    if not match:
-        raise LayoutError(f"cannot read the value {text}")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
 def read_subcircuits(path):
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
+    """{cell: {"ports": [...], "elements": [instance lines]}} in lower case, with values in um."""
+    try:
+        cells = netlist.subcircuits(path)
+    except netlist.NetlistError as error:
+        raise LayoutError(str(error)) from None
+    subcircuits = {}
+    for cell, (ports, lines) in cells.items():
+        if cell is None:
             continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    subcircuits, current = {}, None
-    for line in lines:
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt":
-            current = {"ports": [w.lower() for w in words[2:]], "elements": []}
-            subcircuits[words[1].lower()] = current
-        elif key == ".ends":
-            current = None
-        elif current is not None and key[0] == "x":
+        elements = []
+        for words in lines:
+            if words[0].lower()[0] != "x":
+                continue
             nodes, params = [], {}
             for word in words[1:]:
                 if "=" in word:
-                    name, value = word.split("=", 1)
-                    params[name.lower()] = parse_value(value)
+                    name, text = word.split("=", 1)
+                    try:
+                        params[name.lower()] = netlist.value(text)
+                    except netlist.NetlistError as error:
+                        raise LayoutError(str(error)) from None
                 else:
                     nodes.append(word.lower())
-            current["elements"].append({"name": key, "cell": nodes[-1], "nodes": nodes[:-1], "params": params})
+            elements.append({"name": words[0].lower(), "cell": nodes[-1], "nodes": nodes[:-1], "params": params})
+        subcircuits[cell.lower()] = {"ports": [port.lower() for port in ports], "elements": elements}
     return subcircuits
 
 

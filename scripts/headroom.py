@@ -12,7 +12,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, checked_figures, netlist_elements  # noqa: E402
+import netlist  # noqa: E402
+from measure import MeasureError, checked_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -34,18 +35,20 @@ class HeadroomError(RuntimeError):
 
 def subcircuits(path):
     """{cell: {instance: (model, drain, gate, source)}} for the MOS instances of each subcircuit."""
-    cells = {}
     try:
-        for cell, words in netlist_elements(path):
-            if cell is None:
-                continue
-            devices = cells.setdefault(cell, {})
+        cells = netlist.subcircuits(path)
+    except netlist.NetlistError as error:
+        raise HeadroomError(str(error)) from None
+    devices = {}
+    for cell, (_, elements) in cells.items():
+        if cell is None:
+            continue
+        found = devices[cell] = {}
+        for words in elements:
             nets = [word for word in words[1:] if "=" not in word]
             if words[0].lower().startswith("x") and len(nets) >= 5 and "fet" in nets[4]:
-                devices[words[0].lower()] = (nets[4].lower(), nets[0], nets[1], nets[2])
-    except MeasureError as error:
-        raise HeadroomError(str(error)) from None
-    return cells
+                found[words[0].lower()] = (nets[4].lower(), nets[0], nets[1], nets[2])
+    return devices
 
 
 def locate(schematic, simulated, cell, instance):

@@ -20,6 +20,8 @@ from pathlib import Path
 
 import numpy as np
 
+import netlist
+
 FRAME = 20e-6
 
 
@@ -198,59 +200,23 @@ def wake_time(time, error, ready, pd_fall, limit, frames):
 
 # extracted netlists
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
-
-
-def spice_value(word):
-    text = word.lower()
-    for suffix, factor in SCALE.items():
-        if text.endswith(suffix) and text[:-1]:
-            return float(text[:-1]) * factor
-    return float(text)
-
-
-def netlist_elements(path):
-    """(subcircuit, words) of each element line of a SPICE netlist, with continuations joined and
-    inline comments dropped; the subcircuit is None outside any."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = []
-    for line in path.read_text().split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line.split("$")[0])
-    cell = None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if len(words) < 2:
-                raise MeasureError(f"{path}: unparsed line '{line}'")
-            cell = words[1]
-        elif keyword == ".ends":
-            cell = None
-        elif not keyword.startswith("."):
-            yield cell, words
-
-
 def capacitors(path, cell):
     """(first net, second net, farads) of each capacitor line of one subcircuit."""
+    try:
+        cells = netlist.subcircuits(path)
+    except netlist.NetlistError as error:
+        raise MeasureError(str(error)) from None
     found = []
-    for inside, words in netlist_elements(path):
-        if inside != cell or not words[0].lower().startswith("c"):
+    for words in cells.get(cell, ([], []))[1]:
+        if not words[0].lower().startswith("c"):
             continue
         line = " ".join(words)
         if len(words) < 4:
             raise MeasureError(f"{path}: unparsed capacitor line '{line}'")
         try:
-            value = spice_value(words[3])
-        except ValueError:
+            found.append((words[1], words[2], netlist.value(words[3])))
+        except netlist.NetlistError:
             raise MeasureError(f"{path}: unparsed capacitor value in '{line}'") from None
-        found.append((words[1], words[2], value))
     return found
 
 
