@@ -36,7 +36,6 @@ lservo fixture_vcm fixture_naux 1e12
 cservo fixture_naux 0 1e3
 
 .control
-.include no_optran.inc
 save OUT VCN fixture_vcm vprobe_main#branch vprobe_null#branch
 
 set probe = main

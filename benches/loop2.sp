@@ -22,7 +22,6 @@ iprobe_main 0 OUT dc 0 ac 0
 xdut AVDD 0 INP INN OUT PH1 PH2 CLEAR HOLD PD narcaz_analog
 
 .control
-.include no_optran.inc
 save OUT vprobe_main#branch
 
 set probe = main

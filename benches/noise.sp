@@ -5,7 +5,6 @@ narcaz input noise at 100 Hz in each phase, switches held
 
 .control
 alter @vsource[acmag] = 1
-.include no_optran.inc
 noise v(OUT) vsource dec 1 100 1000
 setplot previous
 let phase1 = inoise_spectrum[0] * 1e9

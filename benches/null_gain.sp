@@ -41,7 +41,6 @@ rvref_top AVDD VREF 86k
 rvref_bottom VREF 0 114k
 
 .control
-.include no_optran.inc
 save VCM
 ac dec 10 0.01 1
 let a_null = vdb(VCM)

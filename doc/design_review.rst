@@ -102,9 +102,9 @@ sign-off corners and at six crossings of the ranges. Each finding names the fail
      - At ss, 1.62 V, -40 C with low R and C every operating point of loop1 once fell back to a
        transient one, and A_null read 10.4 dB in one run and 85.4 dB in the next.
      - high
-     - The loop, headroom and noise decks turn ngspice's transient fallback off
-       (benches/no_optran.inc), so a failed operating point voids the run, and their post steps
-       refuse a log that shows a fallback or a failed analysis. The fixture converges by gmin
+     - Every simulation starts with ngspice's transient fallback off (benches/spice.toml), so a
+       failed operating point voids the run, and the loop, headroom and noise benches refuse a
+       log that shows a fallback or a failed analysis. The fixture converges by gmin
        stepping at all five corners and over mismatch.
      - tests/cases/op_refused.sp and its test; the ss_rlow corner, under which a_null and
        a_null_mismatch (10 samples) run.

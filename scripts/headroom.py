@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import netlist  # noqa: E402
-from measure import MeasureError, checked_figures  # noqa: E402
+from measure import MeasureError, checked_figures, spice_init  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -80,7 +80,7 @@ def locate(schematic, simulated, cell, instance):
 
 
 def control(targets):
-    lines = [".control", f".include {ROOT}/benches/no_optran.inc", "let supply = @vavdd[dc]",
+    lines = [".control", "let supply = @vavdd[dc]",
              "let worst_phase1 = 1e3", "let worst_phase2 = 1e3", ""]
     lines += ["foreach phase 1 2", "  if $phase = 2", "    alter vph1 dc = 0", "    alter vph2 dc = $&supply",
               "    alter vclear dc = $&supply", "    alter vhold dc = 0", "  end", "  let worst = 1e3",
@@ -123,8 +123,13 @@ def main():
     except HeadroomError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
+    try:
+        init = spice_init()
+    except MeasureError as error:
+        print(f"headroom: {error}", file=sys.stderr)
+        return 1
     (folder / "headroom.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text("\n".join(["set ngbehavior=hsa", "set ng_nomodcheck"] + init) + "\n")
     done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)

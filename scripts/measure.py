@@ -16,6 +16,7 @@ import argparse
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -386,6 +387,16 @@ def command_current(args):
         table = read_table(args.file, ["time", args.column])
         start, stop = args.start, args.stop
     _print(args.name, -average(table["time"], table[args.column], start, stop) * args.scale)
+
+
+def spice_init():
+    """The ngspice start-up lines of every simulation, as benches/spice.toml gives them to signoff,
+    for the project's own runs of ngspice."""
+    path = Path(__file__).resolve().parent.parent / "benches" / "spice.toml"
+    try:
+        return tomllib.loads(path.read_text())["spice"]["init"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: no [spice] init ({error})") from None
 
 
 def checked_figures(text, names, source="the log"):

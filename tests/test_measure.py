@@ -298,13 +298,14 @@ def test_log_command_refuses_missing_log(tmp_path, capsys):
 def run_case(tmp_path, name):
     assert shutil.which("ngspice"), "ngspice is needed for this test"
     deck = Path(__file__).parent / "cases" / name
+    (tmp_path / ".spiceinit").write_text("\n".join(measure.spice_init()) + "\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     (tmp_path / "run.log").write_text(done.stdout + done.stderr)
     return done.returncode, done.stdout + done.stderr
 
 
 def test_failed_operating_point_is_refused(tmp_path, capsys):
-    """benches/no_optran.inc and the log check, as the loop, headroom and noise benches use them,
+    """The ngspice start-up lines of benches/spice.toml and the log check, as the benches use them,
     on a deck whose operating point gmin and source stepping cannot find."""
     returncode, text = run_case(tmp_path, "op_refused.sp")
     assert "source stepping failed" in text

@@ -8,7 +8,6 @@ gsense 0 out held 0 1m
 rout out 0 1k
 
 .control
-.include ../../benches/no_optran.inc
 ac dec 10 10k 1meg
 let gain = mag(v(out))
 let gain_10k = gain[0]

@@ -29,10 +29,11 @@ solution of the fixtures is reached that way, because the servo's time constants
 than 10 us, so an A_null taken from such a point is set by the solver's path. Two measures
 make such a run fail instead:
 
-- The decks of loop1, loop2, headroom, noise and null_gain include benches/no_optran.inc, whose
-  `optran 1 1 1 0 10u 0` keeps the direct, gmin and source steps and sets a zero optran step,
-  which turns the fallback off. A failed operating point then aborts the analysis with an ngspice
-  error, and ngspice exits with 1.
+- benches/spice.toml, which both configurations include, puts `optran 1 1 1 0 10u 0` in the
+  start-up lines of every simulation. It keeps the direct, gmin and source steps and sets a zero
+  optran step, which turns the fallback off. A failed operating point then aborts the analysis
+  with an ngspice error, which voids the run of any bench, transient ones included. The
+  headroom command and the tests write the same lines into a .spiceinit beside their decks.
 - The post step of loop1, loop2, headroom and noise starts with
   `python3 scripts/measure.py log $SIGNOFF_DIR/run.log [NAME ...]`. It exits with 1 and prints
   nothing if the log holds any of the markers below, or a line that starts with "Error", or if
@@ -49,13 +50,12 @@ make such a run fail instead:
 | iteration limit reached | an analysis ran out of iterations |
 | timestep too small | a transient stopped on its time step |
 
-The loop1, headroom and noise decks print no `name = number` line themselves, so a refused run
-leaves their rows without a figure. This matters because a failed analysis leaves an earlier plot
+The loop1 and noise decks and the headroom command print no `name = number` line themselves, so
+a refused run leaves their rows without a figure. This matters because a failed analysis leaves an earlier plot
 current, from which the deck's next lines can read a stale value that looks valid. The loop2
-figures already come from its post step. The null_gain deck runs
-one analysis and prints `a_null_db` itself, which a failed operating point leaves without a
-number. Its bench entry should still carry `post = "python3 scripts/measure.py log
-$SIGNOFF_DIR/run.log"`.
+figures already come from its post step. The null_gain deck runs one analysis and prints
+`a_null_db` itself, which a failed operating point leaves without a number, and its bench entry
+carries the log check as a post step.
 
 tests/cases/op_refused.sp holds a node between two capacitors with no DC path, whose operating
 point none of the three steps can find. The test runs it and the log check and expects exit 1
