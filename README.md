@@ -129,8 +129,8 @@ Longer records, run by hand: `make crossings` (about 11 minutes on 8 cores) and 
 | spice/ | bias, main_amp, null_core, and the analog top level narcaz_analog |
 | layout/ | the gdstk script of the null_core layout (`make layout` writes build/gds/null_core.gds) |
 | rtl/ | the sequencer and the wrapper that d_cosim loads |
-| benches/ | one ngspice deck a bench, narcaz.inc, which joins the analog top level to the sequencer, and benches.toml, the bench list that the configurations share |
-| scripts/ | gm/ID tables (`make gmid`), measurements that the benches' post steps call, the headroom command, plots |
+| benches/ | one ngspice deck a bench, narcaz.inc, which joins the analog top level to the sequencer, held.inc, the analog top level with its phase pins held, benches.toml, the bench list that the configurations share, and spice.toml, the ngspice settings of every simulation |
+| scripts/ | gm/ID tables (`make gmid`), the netlist reader, measurements that the benches' post steps call, the headroom command, plots |
 | signoff/ | the locked limits, the configurations of the whole circuit (narcaz) and of the drawn null_core, and the pending list |
 | sweeps/ | the configuration of the crossings that run outside CI |
 | tests/ | pytest tests, their input cases, and the planted faults |
