@@ -40,21 +40,25 @@ module narcaz_model (
 
     bit loaded;
 
-    // parameter file, one 'name value' pair a line
+    // parameter file, one 'name value' pair a line, comment lines starting '# '
     // the name is read into a vector, because Icarus compares string variables wrongly in a case
     task automatic load(input string path);
         integer file, found, seen;
         reg [8*32-1:0] name;
+        reg [8*256-1:0] line;
         real value;
         seen = 0;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "narcaz_model: cannot open %s", path);
-        while (!$feof(file)) begin
-            found = $fscanf(file, "%s %f\n", name, value);
-            if (found != 2 && found != -1) $fatal(1, "narcaz_model: unparsed line in %s", path);
-            if (found == 2) begin
+        while ($fgets(line, file)) begin
+            found = $sscanf(line, "%s %f", name, value);
+            if (found == -1 || (found >= 1 && name == "#")) begin
+                // blank or comment
+            end else if (found != 2) begin
+                $fatal(1, "narcaz_model: unparsed line in %s: %0s", path, line);
+            end else begin
                 seen = seen + 1;
-                if (name == "vos_main")       vos_main = value;
+                if (name == "vos_main")            vos_main = value;
                 else if (name == "k_main")         k_main = value;
                 else if (name == "f_main")         f_main = value;
                 else if (name == "vos_null")       vos_null = value;

@@ -326,10 +326,15 @@ def _half_supply(table, name):
     return table[name] - table["supply"] / 2
 
 
+def settled_offset(table, frame=FRAME):
+    """Mean error over the two whole frames after READY rises, and the time READY rises."""
+    ready = crossing(table["time"], _half_supply(table, "ready"), 0)
+    return average(table["time"], table["error"], ready, ready + 2 * frame), ready
+
+
 def command_offset(args):
     table = read_table(args.file, ["time", "error", "ready", "supply"])
-    ready = crossing(table["time"], _half_supply(table, "ready"), 0)
-    offset = average(table["time"], table["error"], ready, ready + 2 * FRAME)
+    offset, ready = settled_offset(table)
     _print("offset_uv", offset * 1e6)
     _print("ready_us", ready * 1e6)
 

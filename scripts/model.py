@@ -1,0 +1,539 @@
+#!/usr/bin/env python3
+"""Model bench of narcaz, a signoff command run once for each corner and sample.
+
+Block runs of the offset bench's own hierarchy give each parameter of the real-number model
+(rtl/narcaz_model.sv); the model and the whole-circuit offset then run on the same sample, and the
+two are compared.
+
+    SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=... SIGNOFF_VDD=... python3 scripts/model.py [--slow 8]
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import netlist  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = {"bias": "xdut.xanalog.xcore.xbias", "main_amp": "xdut.xanalog.xcore.xmain",
+         "null_core": "xdut.xanalog.xcore.xnull"}
+CLOCK = 5e-6
+PD_FALL = 2e-6
+STOP = 110e-6
+# storage levels are compared against at least this much, so that a level near zero cannot
+# turn a small difference into a large percentage
+LEVEL_FLOOR = 1e-3
+
+NODES = {
+    "vref": "xdut.xanalog.xcore.vref",
+    "vcn": "xdut.xanalog.vcn",
+    "vcnr": "xdut.xanalog.xcore.xnull.vcnr",
+    "vcm": "xdut.xanalog.xcore.vcm",
+    "vcmr": "xdut.xanalog.xcore.vcmr",
+    "no": "xdut.xanalog.xcore.xnull.no",
+}
+PARAMETERS = ["vos_main", "k_main", "f_main", "vos_null", "k_null", "a_null", "gm_null", "c_no", "c_n", "c_m",
+              "step_vcn_ph1", "step_vcnr_ph1", "step_no_ph1", "step_vcm_ph2", "step_vcmr_ph2", "step_no_ph2",
+              "step_vcm_hold", "step_vcmr_hold", "droop_vcn", "droop_vcnr", "droop_vcm", "droop_vcmr"]
+DC_OPTIONS = ".options reltol=1e-6 vntol=1e-10 abstol=1e-15 gmin=1e-15"
+TRAN_OPTIONS = ".options reltol=1e-4 trtol=7 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear"
+DELVTO = re.compile(r"^@(m\.\S+)\[delvto\]\s*=\s*(\S+)\s*$")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# devices of the IP
+
+def mos_devices(path):
+    """Instance path of every MOS of bias, main_amp and null_core as placed in the offset bench,
+    in the order of the netlist."""
+    try:
+        cells = netlist.subcircuits(path)
+    except netlist.NetlistError as error:
+        raise ModelError(str(error)) from None
+    found = []
+
+    def walk(cell, prefix):
+        if cell not in cells:
+            raise ModelError(f"{path}: no subcircuit {cell}")
+        for words in cells[cell][1]:
+            if not words[0].lower().startswith("x"):
+                continue
+            nets = [word for word in words[1:] if "=" not in word]
+            model = nets[-1].lower()
+            if model.startswith("sky130_fd_pr__") and "fet" in model:
+                found.append(f"m.{prefix}.{words[0].lower()}.m{model}")
+            elif model in cells:
+                walk(model, f"{prefix}.{words[0].lower()}")
+            elif not model.startswith("sky130_fd_pr__"):
+                raise ModelError(f"{path}: {cell} places {model}, which the netlist does not define")
+
+    for cell, prefix in CELLS.items():
+        walk(cell, prefix)
+    if not found:
+        raise ModelError(f"{path}: no MOS device in {', '.join(CELLS)}")
+    return found
+
+
+def threshold_lines(devices):
+    return [f"print @{device}[delvto]" for device in devices]
+
+
+def thresholds(log, source):
+    """{device: threshold shift} printed by a run before its first analysis."""
+    values = {}
+    for line in log.split("\n"):
+        match = DELVTO.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"{source}: unparsed threshold line '{line.strip()}'") from None
+    if not values:
+        raise ModelError(f"{source}: no threshold printed")
+    return values
+
+
+def threshold_differences(reference, other, devices):
+    """Devices whose threshold shift differs between two runs, or that one of them lacks."""
+    differ = []
+    for device in devices:
+        if device not in reference or device not in other:
+            differ.append(f"{device} missing")
+        elif reference[device] != other[device]:
+            differ.append(f"{device} {reference[device]:.6g} against {other[device]:.6g}")
+    return differ
+
+
+# decks
+
+def cell_netlist(name):
+    """One standard cell's subcircuit, read from the kit's netlist of sky130_fd_sc_hd."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    text = path.read_text()
+    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise ModelError(f"{path}: no subcircuit {name}")
+    return match.group(0) + "\n"
+
+
+def prepare(folder, slow):
+    """The shared files of every deck in the run folder: the sequencer's co-simulation, the
+    standard cells, the whole circuit and its stimulus (the clock slowed `slow` times)."""
+    cosim = folder / "cosim.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(cosim), str(ROOT / "rtl/narcaz_cosim.sv"),
+                            str(ROOT / "rtl/sequencer.sv")], capture_output=True, text=True)
+    if build.returncode:
+        raise ModelError(f"iverilog (sequencer): {build.stderr.strip()}")
+    (folder / "standard_cells.spice").write_text(cell_netlist("sky130_fd_sc_hd__buf_2"))
+    whole = (ROOT / "benches/narcaz.inc").read_text()
+    if "$ROOT/build/rtl/narcaz_cosim.vvp" not in whole:
+        raise ModelError("benches/narcaz.inc does not name the co-simulation as expected")
+    (folder / "narcaz.inc").write_text(whole.replace("$ROOT/build/rtl/narcaz_cosim.vvp", str(cosim)))
+    stimulus = (ROOT / "benches/stimulus.inc").read_text()
+    clock = "pulse(0 {vdd} 1u 2n 2n 2.498u 5u)"
+    if clock not in stimulus:
+        raise ModelError("benches/stimulus.inc does not hold the expected clock")
+    period = CLOCK * slow
+    (folder / "stimulus.inc").write_text(stimulus.replace(
+        clock, f"pulse(0 {{vdd}} 1u 2n 2n {(period / 2 - 2e-9) * 1e6:.6g}u {period * 1e6:.6g}u)"))
+
+
+def head(title, header, circuit, folder):
+    return [title, f".include {header}", f".include {circuit}", f".include {folder}/standard_cells.spice",
+            f".include {folder}/narcaz.inc", f".include {ROOT}/spice/narcaz_analog.spice",
+            f".include {folder}/stimulus.inc", ""]
+
+
+def forced(levels):
+    """Sources that hold the sequencer's outputs and chosen nodes, by hierarchical name."""
+    pins = {"ph1": "xdut.ph1", "ph2": "xdut.ph2", "clear": "xdut.clear", "hold": "xdut.hold"}
+    lines = []
+    for name, level in levels.items():
+        node = pins.get(name) or NODES.get(name) or name
+        lines.append(f"vf_{name} {node} 0 {level}")
+    return lines
+
+
+def main_deck(header, circuit, folder, devices):
+    """Main amplifier in unity gain, its storage pair forced: offset, aux gain and bandwidth."""
+    vref, vcm, vcmr = (f"v({NODES[name]})" for name in ("vref", "vcm", "vcmr"))
+    lines = head("narcaz model: main amplifier", header, circuit, folder) + [
+        "vsource source 0 {vdd/2}", "vpd pd_source 0 0",
+        *forced({"ph1": 0, "ph2": 0, "clear": "{vdd}", "hold": 0, "vcm": "{0.57*vdd}", "vcmr": "{0.57*vdd}"}),
+        DC_OPTIONS, ".control", *threshold_lines(devices)]
+    # values carried from one analysis to the next pass through variables, which keep six digits,
+    # so every figure is printed from the plot that holds its own vectors
+    lines += ["op", f"let level = {vref}", 'set reference = "$&level"', "alter vf_vcm dc = $reference",
+              "alter vf_vcmr dc = $reference"] * 2
+    for name, shift in (("middle", 0), ("up", 1e-3), ("down", -1e-3)):
+        lines += [f"let level = $reference + {shift:g}", "alter vf_vcm dc = $&level", "op",
+                  f"let shift_{name} = v(OUT) - v(source)", f"let pair_{name} = {vcm} - {vcmr}",
+                  f"print shift_{name} pair_{name}"]
+    lines += ["alter vf_vcm dc = $reference", "alter @vf_vcm[acmag] = 1", "ac dec 40 1k 100meg",
+              "let gain = vm(OUT)", "let level = gain[0] / sqrt(2)",
+              "meas ac f_main when gain = level fall = 1", ".endc", ".end", ""]
+    return lines
+
+
+def null_deck(header, circuit, folder, devices):
+    """Null amplifier in phase 2 with OUT and the null storage pair forced, its output no on the
+    vcm node: a sweep of OUT through the point where no crosses VREF, a sweep of vcn with OUT
+    moved, and the transconductance into the vcm node there."""
+    no, vref = f"v({NODES['vcm']})", f"v({NODES['vref']})"
+    columns = "offset_no out source pair"
+    sweep = [f"let offset_no = {no} - {vref}", "let out = v(OUT)", "let source = v(source)",
+             f"let pair = v({NODES['vcnr']}) - v({NODES['vcn']})"]
+    return head("narcaz model: null amplifier", header, circuit, folder) + [
+        "vsource source 0 {vdd/2}", "vpd pd_source 0 0",
+        *forced({"ph1": 0, "ph2": "{vdd}", "clear": 0, "hold": 0, "out": "{vdd/2}",
+                 "vcn": "{0.57*vdd}", "vcnr": "{0.57*vdd}"}),
+        DC_OPTIONS, ".control", *threshold_lines(devices),
+        *["op", f"let level = {vref}", 'set reference = "$&level"', "alter vf_vcn dc = $reference",
+          "alter vf_vcnr dc = $reference"] * 2,
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+        "let low = @vavdd[dc] / 2 - 20e-3", "let high = @vavdd[dc] / 2 + 20e-3",
+        "dc vf_out $&low $&high 20e-6",
+        f"let offset_no = {no} - {vref}", "meas dc coarse when offset_no = 0 cross = 1",
+        'set coarse = "$&coarse"',
+        "let low = $coarse - 200e-6", "let high = $coarse + 200e-6",
+        "dc vf_out $&low $&high 1e-6", *sweep, f"wrdata null_out.txt {columns}",
+        "meas dc fine when offset_no = 0 cross = 1", 'set fine = "$&fine"',
+        "let moved = $fine + 200e-6", "alter vf_out dc = $&moved",
+        "let low = $reference - 6e-3", "let high = $reference + 6e-3",
+        "dc vf_vcn $&low $&high 10e-6", *sweep, f"wrdata null_aux.txt {columns}",
+        "alter vf_out dc = $fine", "alter vf_vcn dc = $reference", "alter @vf_out[acmag] = 1",
+        "ac lin 3 100k 101k",
+        f"let gain = vm({NODES['vcm']})", "let g_over_c = gain[0] * 2 * pi * frequency[0]", "print g_over_c",
+        ".endc", ".end", ""]
+
+
+def capacitance_deck(header, circuit, folder, devices):
+    """Every switch open and each storage node and no tied to VREF's level through 1 MOhm, so
+    that no sits near its working level: capacitance from the imaginary part of each node's
+    admittance to an AC current at 1 MHz, which the ties leave out."""
+    lines = head("narcaz model: node capacitance", header, circuit, folder) + [
+        "vsource source 0 {vdd/2}", "vpd pd_source 0 0",
+        *forced({"ph1": 0, "ph2": 0, "clear": 0, "hold": 0}), "vlevel level 0 {0.57*vdd}"]
+    for name in ("no", "vcn", "vcnr", "vcm", "vcmr"):
+        lines += [f"rtie_{name} {NODES[name]} level 1meg"]
+    for name in ("no", "vcn", "vcm"):
+        lines += [f"iac_{name} 0 {NODES[name]} dc 0 ac 0"]
+    lines += [DC_OPTIONS, ".control", *threshold_lines(devices), "op", f"let level = v({NODES['vref']})",
+              "alter vlevel dc = $&level"]
+    for name in ("no", "vcn", "vcm"):
+        lines += [f"alter @iac_{name}[acmag] = 1", "ac lin 3 1meg 1.01meg",
+                  f"let admittance = 1 / v({NODES[name]})",
+                  f"let c_{name} = imag(admittance[0]) / (2 * pi * frequency[0])", f"print c_{name}",
+                  f"alter @iac_{name}[acmag] = 0"]
+    return lines + [".endc", ".end", ""]
+
+
+EDGE_TIMES = {"clear_fall": 2e-6, "ph1_fall_1": 9.5e-6, "ph2_rise_1": 12e-6, "ph2_fall_1": 19.5e-6,
+              "ph1_rise_2": 22e-6, "ph1_fall_2": 29.5e-6, "ph2_rise_2": 32e-6, "ph2_fall_2": 39.5e-6}
+EDGE = 0.5e-9
+HOLD_WINDOW = (40e-6, 60e-6)
+
+
+def pwl(rises, falls, start_high):
+    points = [(0.0, start_high)]
+    for at, high in sorted([(t, 1) for t in rises] + [(t, 0) for t in falls]):
+        points += [(at, 1 - high), (at + EDGE, high)]
+    return "pwl(" + " ".join(f"{at:.6g} {'{vdd}' if level else 0}" for at, level in points) + ")"
+
+
+def edge_deck(header, circuit, folder, devices):
+    """Two frames driven from forced phase pins after a reset, then every switch open: the step
+    that each opening switch leaves and the droop of each held node."""
+    times = EDGE_TIMES
+    sources = [
+        f"vf_ph1 xdut.ph1 0 {pwl([times['clear_fall'], times['ph1_rise_2']], [times['ph1_fall_1'], times['ph1_fall_2']], 0)}",
+        f"vf_ph2 xdut.ph2 0 {pwl([times['ph2_rise_1'], times['ph2_rise_2']], [times['ph2_fall_1'], times['ph2_fall_2']], 0)}",
+        f"vf_clear xdut.clear 0 {pwl([], [times['clear_fall']], 1)}",
+        f"vf_hold xdut.hold 0 {pwl([], [times['ph1_fall_1']], 1)}"]
+    # "no" is a word of ngspice's control language, so the vector of node no is named null_out
+    vectors = {"vcn": "vcn", "vcnr": "vcnr", "vcm": "vcm", "vcmr": "vcmr", "no": "null_out", "vref": "vref"}
+    return head("narcaz model: switch edges and hold leakage", header, circuit, folder) + [
+        "vsource source 0 {vdd/2}", "vpd pd_source 0 0", *sources, TRAN_OPTIONS, ".control",
+        *threshold_lines(devices),
+        "save " + " ".join(f"v({NODES[name]})" for name in vectors),
+        f"tran 1n {HOLD_WINDOW[1] * 1e6:g}u 0 5n",
+        *[f"let {vector} = v({NODES[name]})" for name, vector in vectors.items()],
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+        "wrdata edges.txt " + " ".join(vectors.values()),
+        ".endc", ".end", ""]
+
+
+def offset_deck(header, circuit, folder, devices, slow):
+    """The offset bench's own deck, with the threshold lines ahead of its analysis and its run
+    stretched with the clock."""
+    text = (ROOT / "benches/offset.sp").read_text()
+    replace = {".include narcaz.inc": f".include {folder}/narcaz.inc",
+               ".include ../spice/narcaz_analog.spice": f".include {ROOT}/spice/narcaz_analog.spice",
+               ".include stimulus.inc": f".include {folder}/stimulus.inc",
+               "tran 5n 110u 0 20n": f"tran 5n {run_length(slow) * 1e6:.6g}u 0 20n",
+               ".control": "\n".join([".control", *threshold_lines(devices)])}
+    lines = text.split("\n")
+    for old, new in replace.items():
+        if sum(line.strip() == old for line in lines) != 1:
+            raise ModelError(f"benches/offset.sp does not hold exactly one '{old}'")
+        lines = [new if line.strip() == old else line for line in lines]
+    return [lines[0], f".include {header}", f".include {circuit}", f".include {folder}/standard_cells.spice"] + lines[1:]
+
+
+def run_length(slow):
+    return PD_FALL + (STOP - PD_FALL) * slow
+
+
+# runs
+
+def simulate(folder, name, lines):
+    (folder / f"{name}.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode:
+        raise ModelError(f"{name}: ngspice exited with {done.returncode}")
+    trouble = measure.log_trouble(log)
+    if trouble:
+        raise ModelError(f"{name}: {'; '.join(trouble)}")
+    return log
+
+
+def droop(time, signal, start, stop):
+    """Slope of a least-squares line through `signal` over [start, stop], V/s."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    inside = (time >= start) & (time <= stop)
+    if time[0] > start or time[-1] < stop or inside.sum() < 3:
+        raise ModelError(f"the droop window {start:g} to {stop:g} s is not inside the run")
+    return float(np.polyfit(time[inside] - start, signal[inside], 1)[0])
+
+
+def edge_parameters(path):
+    """Steps at each opening switch and droops of the held nodes, from the edge run's table."""
+    try:
+        table = measure.read_table(path, ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out"])
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    time = table["time"]
+
+    def step(node, at):
+        try:
+            return measure.steps(time, table[node], [at + EDGE], 5e-9, 20e-9)[0]
+        except MeasureError as error:
+            raise ModelError(f"{path}: {error}") from None
+
+    found = {
+        "step_vcn_ph1": step("vcn", EDGE_TIMES["ph1_fall_2"]),
+        "step_vcnr_ph1": step("vcnr", EDGE_TIMES["ph1_fall_2"]),
+        "step_no_ph1": step("null_out", EDGE_TIMES["ph1_fall_2"]),
+        "step_vcm_ph2": step("vcm", EDGE_TIMES["ph2_fall_2"]),
+        "step_vcmr_ph2": step("vcmr", EDGE_TIMES["ph2_fall_2"]),
+        "step_no_ph2": step("null_out", EDGE_TIMES["ph2_fall_2"]),
+        "step_vcm_hold": step("vcm", EDGE_TIMES["ph1_fall_1"]),
+        "step_vcmr_hold": step("vcmr", EDGE_TIMES["ph1_fall_1"]),
+    }
+    for node in ("vcn", "vcnr", "vcm", "vcmr"):
+        found[f"droop_{node}"] = droop(time, table[node], *HOLD_WINDOW)
+    return found
+
+
+PRINTED = re.compile(r"^(\w+)\s*=\s*([-+]?\d[^\s,]*)")
+
+
+def printed(log, names, source):
+    """Values that a run printed as `name = value`, each of `names` exactly once."""
+    values = {}
+    for line in log.split("\n"):
+        match = PRINTED.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in values:
+                raise ModelError(f"{source}: {match.group(1)} is printed twice")
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"{source}: unparsed value in '{line.strip()}'") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"{source}: {', '.join(missing)} not printed")
+    return values
+
+
+def crossing(sweep, response):
+    """Sweep value where `response` crosses zero, and the magnitude of its slope there from a
+    line fitted to the five points on each side; exactly one crossing is accepted."""
+    sweep, response = np.asarray(sweep, float), np.asarray(response, float)
+    sign = np.sign(response)
+    found = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    if len(found) != 1:
+        raise ModelError(f"the sweep crosses zero {len(found)} times")
+    k = found[0]
+    at = sweep[k] - response[k] * (sweep[k + 1] - sweep[k]) / (response[k + 1] - response[k])
+    near = slice(max(k - 4, 0), min(k + 6, len(sweep)))
+    if near.stop - near.start < 4:
+        raise ModelError("too few points of the sweep near its crossing")
+    return float(at), abs(float(np.polyfit(sweep[near], response[near], 1)[0]))
+
+
+def null_parameters(out_path, aux_path):
+    """Offset, gain and aux gain of the null amplifier from its two sweeps. no crosses VREF where
+    (source - out) + vos_null + k_null (vcnr - vcn) = 0; the two crossings give both unknowns."""
+    columns = ["v-sweep", "offset_no", "out", "source", "pair"]
+    try:
+        first, second = measure.read_table(out_path, columns), measure.read_table(aux_path, columns)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    out0, gain = crossing(first["out"], first["offset_no"])
+    pair0 = float(np.interp(out0, first["out"], first["pair"]))
+    order = np.argsort(second["pair"])
+    pair1, _ = crossing(second["pair"][order], second["offset_no"][order])
+    out1 = float(np.mean(second["out"]))
+    source = float(np.mean(first["source"]))
+    if pair1 == pair0:
+        raise ModelError("the two crossings of the null amplifier fall at the same aux input")
+    k_null = (out1 - out0) / (pair1 - pair0)
+    return {"vos_null": out0 - source - k_null * pair0, "k_null": k_null, "a_null": gain}
+
+
+def main_parameters(log):
+    values = printed(log, ["shift_middle", "pair_middle", "shift_up", "pair_up", "shift_down", "pair_down",
+                           "f_main"], "main run")
+    k_main = (values["shift_up"] - values["shift_down"]) / (values["pair_up"] - values["pair_down"])
+    return {"vos_main": values["shift_middle"] - k_main * values["pair_middle"], "k_main": k_main,
+            "f_main": values["f_main"]}
+
+
+def block_parameters(logs, folder):
+    """The model's parameters from the block runs."""
+    found = main_parameters(logs["main"])
+    found.update(null_parameters(folder / "null_out.txt", folder / "null_aux.txt"))
+    caps = printed(logs["capacitance"], ["c_no", "c_vcn", "c_vcm"], "capacitance run")
+    g_over_c = printed(logs["null"], ["g_over_c"], "null run")["g_over_c"]
+    found.update({"gm_null": g_over_c * (caps["c_vcm"] + caps["c_no"]), "c_no": caps["c_no"],
+                  "c_n": caps["c_vcn"], "c_m": caps["c_vcm"]})
+    found.update(edge_parameters(folder / "edges.txt"))
+    return found
+
+
+def write_parameters(path, values):
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise ModelError(f"no value for {', '.join(missing)}")
+    bad = [name for name in PARAMETERS if not math.isfinite(values[name])]
+    if bad:
+        raise ModelError(f"{', '.join(bad)} not a number")
+    Path(path).write_text("".join(f"{name} {values[name]:.9e}\n" for name in PARAMETERS))
+
+
+def run_model(folder, parameters, supply, slow):
+    model = folder / "model.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(model), str(ROOT / "rtl/narcaz_model.sv"),
+                            str(ROOT / "rtl/sequencer.sv"), str(ROOT / "benches/model_tb.sv")],
+                           capture_output=True, text=True)
+    if build.returncode:
+        raise ModelError(f"iverilog (model): {build.stderr.strip()}")
+    table = folder / "model.txt"
+    done = subprocess.run(["vvp", "-n", str(model), f"+model_parameters={parameters}",
+                           f"+clock_ns={CLOCK * slow * 1e9:g}", f"+pd_fall_ns={PD_FALL * 1e9:g}",
+                           f"+stop_ns={run_length(slow) * 1e9:g}", f"+sample_ns={10 * slow:g}",
+                           f"+supply={supply:g}", f"+table={table}"], capture_output=True, text=True)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode or "FATAL" in done.stdout + done.stderr:
+        raise ModelError(f"the model run failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return table
+
+
+def percent(model, transistors):
+    return (model - transistors) / max(abs(transistors), LEVEL_FLOOR) * 100
+
+
+def compare(model_table, transistor_offset, transistor_steps, slow):
+    """Figures of the model against the transistors: the settled offset, its ripple over the same
+    two frames, and the storage levels at the end of the run."""
+    frame = measure.FRAME * slow
+    columns = ["time", "error", "ready", "supply", "vcn", "vcnr", "vcm", "vcmr"]
+    model = measure.read_table(model_table, columns)
+    transistors = measure.read_table(transistor_offset, ["time", "error", "ready", "supply"])
+    levels = measure.read_table(transistor_steps, ["time", "vcn", "vcnr", "vcm", "vcmr"])
+    model_offset, model_ready = measure.settled_offset(model, frame)
+    offset, ready = measure.settled_offset(transistors, frame)
+    inside = (model["time"] >= model_ready) & (model["time"] <= model_ready + 2 * frame)
+    ripple = float(np.ptp(model["error"][inside]))
+    end = min(model["time"][-1], levels["time"][-1])
+    result = {"offset_error_uv": (model_offset - offset) * 1e6, "offset_uv": model_offset * 1e6,
+              "transistor_offset_uv": offset * 1e6, "ripple_uvpp": ripple * 1e6,
+              "ready_us": model_ready * 1e6, "transistor_ready_us": ready * 1e6}
+    for pair, (node, twin) in (("vcn", ("vcn", "vcnr")), ("vcm", ("vcm", "vcmr"))):
+        modelled = float(np.interp(end, model["time"], model[node] - model[twin]))
+        simulated = float(np.interp(end, levels["time"], levels[node] - levels[twin]))
+        result[f"{pair}_level_mv"] = simulated * 1e3
+        result[f"model_{pair}_level_mv"] = modelled * 1e3
+        result[f"{pair}_error_pct"] = percent(modelled, simulated)
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--slow", type=int, default=1, help="clock period as a multiple of 5 us")
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, circuit = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: {error} is not set or not a number", file=sys.stderr)
+        return 1
+    try:
+        spice = measure.spice_init()
+        (folder / ".spiceinit").write_text("\n".join(["set ngbehavior=hsa", "set ng_nomodcheck"] + spice) + "\n")
+        devices = mos_devices(circuit)
+        prepare(folder, args.slow)
+        logs = {}
+        for name, deck in (("main", main_deck), ("null", null_deck), ("capacitance", capacitance_deck),
+                           ("edges", edge_deck)):
+            logs[name] = simulate(folder, name, deck(header, circuit, folder, devices))
+        logs["offset"] = simulate(folder, "offset", offset_deck(header, circuit, folder, devices, args.slow))
+
+        # the block runs share the offset run's mismatch draws, device by device
+        reference = thresholds(logs["offset"], "offset run")
+        for name in ("main", "null", "capacitance", "edges"):
+            differ = threshold_differences(reference, thresholds(logs[name], f"{name} run"), devices)
+            if differ:
+                raise ModelError(f"the {name} run draws other thresholds than the offset run: "
+                                 f"{len(differ)} devices, first {differ[0]}")
+        first = devices[0]
+        print(f"model: {len(devices)} thresholds equal in every run; {first} "
+              f"{thresholds(logs['main'], 'main run')[first]:.6g} V in the main run, "
+              f"{reference[first]:.6g} V in the offset run")
+
+        values = block_parameters(logs, folder)
+        write_parameters(folder / "parameters.txt", values)
+        table = run_model(folder, folder / "parameters.txt", supply, args.slow)
+        result = compare(table, folder / "offset.txt", folder / "steps.txt", args.slow)
+    except (ModelError, MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name in PARAMETERS:
+        print(f"model: {name} {values[name]:.6g}")
+    for name, value in result.items():
+        if not math.isfinite(value):
+            print(f"model: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
