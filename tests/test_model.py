@@ -1,0 +1,293 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model
+from model import ModelError
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def write(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+
+
+# devices and thresholds
+
+def test_devices_in_netlist_order():
+    devices = model.mos_devices(CASES / "model_devices.spice")
+    assert devices == [
+        "m.xdut.xanalog.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8",
+        "m.xdut.xanalog.xcore.xmain.xm1.msky130_fd_pr__pfet_01v8_lvt",
+        "m.xdut.xanalog.xcore.xnull.xsn.xn.msky130_fd_pr__nfet_01v8_lvt",
+        "m.xdut.xanalog.xcore.xnull.xsn.xp.msky130_fd_pr__pfet_01v8_lvt",
+        "m.xdut.xanalog.xcore.xnull.x7.msky130_fd_pr__nfet_01v8",
+    ]
+
+
+def test_devices_refuse_unknown_cell(tmp_path):
+    text = (CASES / "model_devices.spice").read_text().replace("avss null_core_tgate", "avss null_core_switch")
+    (tmp_path / "net.spice").write_text(text)
+    with pytest.raises(ModelError, match="null_core_switch"):
+        model.mos_devices(tmp_path / "net.spice")
+    with pytest.raises(ModelError):
+        model.mos_devices(tmp_path / "missing.spice")
+
+
+def test_thresholds_parsed_and_refused():
+    log = "Circuit: x\n@m.xdut.a.msky130_fd_pr__nfet_01v8[delvto] = -1.00594e-02\n" \
+          "@m.xdut.b.msky130_fd_pr__nfet_01v8[delvto] = 3.5e-03\n"
+    assert model.thresholds(log, "run") == {"m.xdut.a.msky130_fd_pr__nfet_01v8": -1.00594e-02,
+                                            "m.xdut.b.msky130_fd_pr__nfet_01v8": 3.5e-03}
+    with pytest.raises(ModelError, match="no threshold"):
+        model.thresholds("Circuit: x\n", "run")
+    with pytest.raises(ModelError, match="unparsed"):
+        model.thresholds("@m.xdut.a.mx[delvto] = -1.0e-0x2\n", "run")
+
+
+def test_threshold_differences_both_orders():
+    devices = ["a", "b", "c"]
+    one = {"a": 1e-3, "b": -2e-3, "c": 0.0}
+    other = {"a": 1e-3, "b": -2.1e-3, "c": 0.0}
+    assert model.threshold_differences(one, dict(one), devices) == []
+    assert [line.split()[0] for line in model.threshold_differences(one, other, devices)] == ["b"]
+    assert [line.split()[0] for line in model.threshold_differences(other, one, devices)] == ["b"]
+    assert model.threshold_differences(one, {"a": 1e-3, "b": -2e-3}, devices) == ["c missing"]
+
+
+# block measurements
+
+def test_crossing_known_line():
+    sweep = np.linspace(0.4, 0.6, 201)
+    at, slope = model.crossing(sweep, -3000 * (sweep - 0.5123))
+    assert at == pytest.approx(0.5123, abs=1e-9)
+    assert slope == pytest.approx(3000, rel=1e-6)
+    with pytest.raises(ModelError, match="2 times"):
+        model.crossing(sweep, (sweep - 0.4512) * (sweep - 0.5533))
+    with pytest.raises(ModelError, match="0 times"):
+        model.crossing(sweep, sweep + 1)
+
+
+def null_tables(tmp_path, vos, k, gain, source=0.9):
+    columns = ["v-sweep", "offset_no", "out", "source", "pair"]
+    out = np.arange(source - 2e-4, source + 2e-4, 1e-6)
+    pair0 = 3e-7
+    rows = [(o, np.clip(gain * ((source - o) + vos + k * pair0), -0.9, 0.9), o, source, pair0) for o in out]
+    write(tmp_path / "out.txt", columns, rows)
+    out1 = source + vos + 2e-4
+    pairs = np.arange(-6e-3, 6e-3, 1e-5)
+    rows = [(-p, np.clip(gain * ((source - out1) + vos + k * p), -0.9, 0.9), out1, source, p) for p in pairs]
+    write(tmp_path / "aux.txt", columns, rows)
+
+
+@pytest.mark.parametrize("vos", [-1.3e-4, 2.1e-5])
+def test_null_parameters_known_amplifier(tmp_path, vos):
+    null_tables(tmp_path, vos, 0.07, 3e4)
+    found = model.null_parameters(tmp_path / "out.txt", tmp_path / "aux.txt")
+    assert found["vos_null"] == pytest.approx(vos, abs=1e-8)
+    assert found["k_null"] == pytest.approx(0.07, rel=1e-3)
+    assert found["a_null"] == pytest.approx(3e4, rel=1e-3)
+
+
+def test_null_parameters_refuse_garbled(tmp_path):
+    null_tables(tmp_path, 1e-4, 0.07, 3e4)
+    (tmp_path / "aux.txt").write_text((tmp_path / "aux.txt").read_text().replace("e-", "x-", 3))
+    with pytest.raises(ModelError):
+        model.null_parameters(tmp_path / "out.txt", tmp_path / "aux.txt")
+    with pytest.raises(ModelError):
+        model.null_parameters(tmp_path / "out.txt", tmp_path / "none.txt")
+
+
+def test_main_parameters_known_answer():
+    log = "\n".join(["shift_middle = 1.1e-04", "pair_middle = 1.0e-06", "shift_up = 2.1e-04",
+                     "pair_up = 1.001e-03", "shift_down = 1.0e-05", "pair_down = -9.99e-04",
+                     "f_main = 9.7e+06 at= 9.7e+06"])
+    found = model.main_parameters(log)
+    assert found["k_main"] == pytest.approx(0.1)
+    assert found["vos_main"] == pytest.approx(1.1e-4 - 0.1e-6)
+    assert found["f_main"] == pytest.approx(9.7e6)
+    with pytest.raises(ModelError, match="f_main"):
+        model.main_parameters(log.replace("f_main", "f_other"))
+    with pytest.raises(ModelError, match="twice"):
+        model.main_parameters(log + "\nshift_up = 2.0e-04")
+
+
+def edge_table(path, steps, droops):
+    times = np.arange(0, 60.001e-6, 5e-9)
+    columns = ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out"]
+    data = {name: np.full(times.shape, 1.0) for name in columns[1:]}
+    events = {"vcn": [("ph1_fall_2", "step_vcn_ph1")], "vcnr": [("ph1_fall_2", "step_vcnr_ph1")],
+              "vcm": [("ph1_fall_1", "step_vcm_hold"), ("ph2_fall_2", "step_vcm_ph2")],
+              "vcmr": [("ph1_fall_1", "step_vcmr_hold"), ("ph2_fall_2", "step_vcmr_ph2")],
+              "null_out": [("ph1_fall_2", "step_no_ph1"), ("ph2_fall_2", "step_no_ph2")]}
+    for node, items in events.items():
+        for edge, name in items:
+            data[node] = data[node] + steps[name] * (times > model.EDGE_TIMES[edge] + model.EDGE + 1e-9)
+    for node in ("vcn", "vcnr", "vcm", "vcmr"):
+        data[node] = data[node] + droops[f"droop_{node}"] * np.clip(times - model.HOLD_WINDOW[0], 0, None)
+    write(path, columns, np.column_stack([times] + [data[name] for name in columns[1:]]))
+
+
+def test_edge_parameters_known_answer(tmp_path):
+    steps = {"step_vcn_ph1": -9e-5, "step_vcnr_ph1": -8e-5, "step_no_ph1": 1.2e-3, "step_vcm_ph2": 5e-5,
+             "step_vcmr_ph2": 4e-5, "step_no_ph2": -8e-3, "step_vcm_hold": -1e-4, "step_vcmr_hold": -2e-4}
+    droops = {"droop_vcn": -0.4, "droop_vcnr": -0.5, "droop_vcm": 2.0, "droop_vcmr": -0.25}
+    edge_table(tmp_path / "edges.txt", steps, droops)
+    found = model.edge_parameters(tmp_path / "edges.txt")
+    for name, value in {**steps, **droops}.items():
+        assert found[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_edge_parameters_refuse_short_run(tmp_path):
+    times = np.arange(0, 30e-6, 5e-9)
+    write(tmp_path / "edges.txt", ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out"],
+          np.column_stack([times] + [np.ones(times.shape)] * 5))
+    with pytest.raises(ModelError):
+        model.edge_parameters(tmp_path / "edges.txt")
+
+
+def test_percent_with_floor_and_sign():
+    assert model.percent(10.2e-3, 10e-3) == pytest.approx(2.0)
+    assert model.percent(-10.2e-3, -10e-3) == pytest.approx(-2.0)
+    assert model.percent(0.3e-3, 0.1e-3) == pytest.approx(20.0)
+
+
+def test_write_parameters_refuses_missing_and_nan(tmp_path):
+    values = {name: 1.0 for name in model.PARAMETERS}
+    model.write_parameters(tmp_path / "p.txt", values)
+    assert len((tmp_path / "p.txt").read_text().split("\n")) == len(model.PARAMETERS) + 1
+    with pytest.raises(ModelError, match="droop_vcmr"):
+        model.write_parameters(tmp_path / "p.txt", {k: v for k, v in values.items() if k != "droop_vcmr"})
+    with pytest.raises(ModelError, match="c_m"):
+        model.write_parameters(tmp_path / "p.txt", {**values, "c_m": float("nan")})
+
+
+# the model against known circuits
+
+def parameters(**changes):
+    values = {name: 0.0 for name in model.PARAMETERS}
+    values.update(vos_main=1e-3, k_main=0.1, f_main=5e6, vos_null=-5e-4, k_null=0.07, a_null=1e6, gm_null=6e-5,
+                  c_no=35e-15, c_n=3.3e-12, c_m=5.8e-12)
+    values.update(changes)
+    return values
+
+
+def run(tmp_path, name, values, slow=1):
+    folder = tmp_path / name
+    folder.mkdir()
+    model.write_parameters(folder / "parameters.txt", values)
+    table = model.run_model(folder, folder / "parameters.txt", 1.8, slow)
+    result = model.measure.read_table(table, ["time", "error", "ready", "supply", "vcn", "vcnr", "vcm", "vcmr"])
+    offset, _ = model.measure.settled_offset(result, model.measure.FRAME * slow)
+    return offset, result
+
+
+def test_model_nulls_both_offsets(tmp_path):
+    offset, table = run(tmp_path, "ideal", parameters())
+    assert abs(offset) < 0.2e-6
+    assert (table["vcm"] - table["vcmr"])[-1] == pytest.approx(-1e-3 / 0.1, rel=1e-3)
+    assert (table["vcn"] - table["vcnr"])[-1] == pytest.approx(-5e-4 / 0.07, rel=1e-3)
+
+
+def test_model_finite_null_gain_leaves_residual(tmp_path):
+    # (vcn - vcm) / a_null at the input, with vcm - vcmr = -10 mV and vcn - vcnr = -7.14 mV
+    offset, _ = run(tmp_path, "gain", parameters(a_null=1e3))
+    assert offset == pytest.approx((-5e-4 / 0.07 + 10e-3) / 1e3, rel=0.1)
+
+
+def test_model_droop_scales_and_keeps_sign(tmp_path):
+    base, _ = run(tmp_path, "base", parameters())
+    once, _ = run(tmp_path, "once", parameters(droop_vcm=2.0))
+    twice, _ = run(tmp_path, "twice", parameters(droop_vcm=4.0))
+    falling, _ = run(tmp_path, "falling", parameters(droop_vcm=-2.0))
+    # vcm held for 12.5 us of a 20 us frame and corrected in phase 2: a few microvolts
+    assert 0.5e-6 < once - base < 5e-6
+    assert (twice - base) / (once - base) == pytest.approx(2.0, rel=0.05)
+    assert (falling - base) == pytest.approx(-(once - base), rel=0.05)
+
+
+def test_model_refuses_garbled_parameters(tmp_path):
+    folder = tmp_path / "garbled"
+    folder.mkdir()
+    model.write_parameters(folder / "parameters.txt", parameters())
+    text = (folder / "parameters.txt").read_text()
+    (folder / "parameters.txt").write_text(text.replace("k_main", "k_main x", 1))
+    with pytest.raises(ModelError):
+        model.run_model(folder, folder / "parameters.txt", 1.8, 1)
+    (folder / "parameters.txt").write_text("\n".join(text.split("\n")[1:]))
+    with pytest.raises(ModelError):
+        model.run_model(folder, folder / "parameters.txt", 1.8, 1)
+
+
+def test_compare_known_tables(tmp_path):
+    time = np.arange(0, 110e-6, 10e-9)
+    ready = np.where(time > 61e-6, 1.8, 0.0)
+    square = np.where((time // 1e-6) % 2 == 0, 2e-6, -2e-6)
+    columns = ["time", "error", "ready", "supply", "ph1", "ph2", "vcn", "vcnr", "vcm", "vcmr"]
+    ones = np.ones(time.shape)
+    write(tmp_path / "model.txt", columns,
+          np.column_stack([time, 5e-6 + square, ready, 1.8 * ones, 0 * ones, 0 * ones,
+                           -7.07e-3 * ones, 0 * ones, 10.1e-3 * ones, 0 * ones]))
+    write(tmp_path / "offset.txt", ["time", "error", "ready", "supply"],
+          np.column_stack([time, 2e-6 * ones, ready, 1.8 * ones]))
+    write(tmp_path / "steps.txt", ["time", "ready", "supply", "ph1", "ph2", "vcn", "vcnr", "vcm", "vcmr"],
+          np.column_stack([time, ready, 1.8 * ones, 0 * ones, 0 * ones, -7e-3 * ones, 0 * ones,
+                           0.6 + 10e-3 * ones, 0.6 * ones]))
+    found = model.compare(tmp_path / "model.txt", tmp_path / "offset.txt", tmp_path / "steps.txt", 1)
+    assert found["offset_error_uv"] == pytest.approx(3.0, abs=0.05)
+    assert found["offset_uv"] == pytest.approx(5.0, abs=0.05)
+    assert found["ripple_uvpp"] == pytest.approx(4.0, rel=1e-6)
+    assert found["vcn_error_pct"] == pytest.approx(-1.0, rel=1e-3)
+    assert found["vcm_error_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+# mismatch draws shared between runs (R17)
+
+def header(path):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    lines = [".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet",
+                 "models_resistors", "models_capacitors"):
+        lines.append(f".include {kit}/continuous/{name}.spice")
+    lines += [f".include {kit}/corners/tt.spice", f".include {kit}/corners/tt/specialized_cells.spice",
+              f".include {kit}/rescap/res_typical__cap_typical.spice",
+              f".include {kit}/rescap/res_typical__cap_typical__lin.spice",
+              ".option seed=3", ".temp 27", ".param vdd=1.8"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def thresholds_of(folder, name, lines):
+    """Loads a deck and prints the thresholds only, with no analysis."""
+    control = lines.index(".control")
+    deck = lines[:control + 1] + [line for line in lines[control + 1:] if line.startswith("print @")] \
+        + [".endc", ".end", ""]
+    (folder / f"{name}.sp").write_text("\n".join(deck))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    # with no analysis, ngspice ends in batch mode with 'no simulations run' and exit code 1
+    assert done.returncode == 0 or "no simulations run" in done.stdout + done.stderr, done.stdout[-2000:] + done.stderr[-2000:]
+    assert "Error: unknown" not in done.stdout
+    return model.thresholds(done.stdout, name)
+
+
+def test_kit_device_ahead_of_the_ip_changes_the_draws(tmp_path):
+    assert shutil.which("ngspice") and shutil.which("iverilog"), "ngspice and iverilog are needed for this test"
+    header(tmp_path / "header.spice")
+    circuit = tmp_path / "cells.spice"
+    circuit.write_text("".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in model.CELLS))
+    devices = model.mos_devices(circuit)
+    model.prepare(tmp_path, 1)
+    main = model.main_deck(tmp_path / "header.spice", circuit, tmp_path, devices)
+    edges = model.edge_deck(tmp_path / "header.spice", circuit, tmp_path, devices)
+    ahead = list(main)
+    at = next(k for k, line in enumerate(ahead) if line.endswith("stimulus.inc"))
+    ahead.insert(at, (CASES / "kit_device_ahead.spice").read_text().strip())
+    reference = thresholds_of(tmp_path, "main", main)
+    assert model.threshold_differences(reference, thresholds_of(tmp_path, "edges", edges), devices) == []
+    differ = model.threshold_differences(reference, thresholds_of(tmp_path, "ahead", ahead), devices)
+    assert len(differ) > len(devices) / 2
