@@ -4,7 +4,7 @@ CONFIG := signoff/narcaz.toml
 # klayout's Python module lives in the EDA tree's interpreter
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps rtl gmid layout layout-plot layout-signoff track crossings montecarlo test check clean
+.PHONY: all deps rtl gmid layout layout-plot layout-signoff track crossings montecarlo drift test check clean
 
 all: rtl gmid
 
@@ -56,6 +56,16 @@ montecarlo: deps rtl layout
 	done
 	$(PYTHON) scripts/montecarlo.py build/montecarlo/tt.csv build/montecarlo/ss.csv build/montecarlo/ff.csv \
 		--plot doc/offset_histogram.png | tee build/montecarlo/summary.md
+
+# offset drift of the model and the transistors over temperature at tt, on the model bench's
+# nominal run and mismatch samples, recorded in doc/notes/drift.md
+drift: deps rtl layout
+	mkdir -p build/drift
+	for temp in -40 27 125; do \
+		$(SIGNOFF) sim $(CONFIG) model --corner tt --at temp=$$temp || exit 1; \
+		rm -rf build/drift/$$temp && cp -r build/signoff/narcaz.sim.model/spec/model build/drift/$$temp; \
+	done
+	$(PYTHON) scripts/drift.py -40:build/drift/-40 27:build/drift/27 125:build/drift/125 | tee build/drift/summary.md
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests

@@ -40,6 +40,13 @@ module narcaz_model (
 
     bit loaded;
 
+    // input noise of the null amplifier, an optional sequence at a fixed interval
+    localparam integer NOISE_LIMIT = 1 << 22;
+    real noise[0:NOISE_LIMIT-1];
+    integer noise_count;
+    real noise_step;
+    real step_ns;
+
     // parameter file, one 'name value' pair a line, comment lines starting '# '
     // the name is read into a vector, because Icarus compares string variables wrongly in a case
     task automatic load(input string path);
@@ -89,6 +96,24 @@ module narcaz_model (
             $fatal(1, "narcaz_model: %s gives a gain, bandwidth or capacitance that is not positive", path);
     endtask
 
+    task automatic load_noise(input string path);
+        integer file, found;
+        real value;
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "narcaz_model: cannot open %s", path);
+        found = $fscanf(file, "step %f\n", noise_step);
+        if (found != 1 || noise_step <= 0) $fatal(1, "narcaz_model: %s does not start with 'step SECONDS'", path);
+        noise_count = 0;
+        while (!$feof(file)) begin
+            found = $fscanf(file, "%f\n", value);
+            if (found != 1) $fatal(1, "narcaz_model: unparsed value after %0d in %s", noise_count, path);
+            if (noise_count == NOISE_LIMIT) $fatal(1, "narcaz_model: %s holds more than %0d values", path, NOISE_LIMIT);
+            noise[noise_count] = value;
+            noise_count = noise_count + 1;
+        end
+        $fclose(file);
+    endtask
+
     task automatic reset_state();
         vcn = 0.0;
         vcnr = 0.0;
@@ -111,9 +136,15 @@ module narcaz_model (
     // one time step
     task automatic advance(input real dt);
         real target, input_v;
+        integer index;
 
         // null amplifier and the node it drives; its inputs see INP - OUT in phase 2 only
         input_v = ph2 ? -error_v : 0.0;
+        if (noise_count > 0) begin
+            index = $rtoi($realtime * 1e-9 / noise_step);
+            if (index >= noise_count) $fatal(1, "narcaz_model: the noise sequence ends at %g s", noise_count * noise_step);
+            input_v = input_v + noise[index];
+        end
         if (ph1) begin
             vcn = vcn + null_current(input_v, vcn) * dt / (c_n + c_no);
             no = vcn;
@@ -157,12 +188,16 @@ module narcaz_model (
         if (!$value$plusargs("model_parameters=%s", path))
             $fatal(1, "narcaz_model: no +model_parameters=FILE");
         load(path);
+        noise_count = 0;
+        if ($value$plusargs("null_noise=%s", path)) load_noise(path);
+        step_ns = STEP_NS;
+        if ($value$plusargs("step_ns=%f", step_ns) && step_ns <= 0) $fatal(1, "narcaz_model: step_ns must be positive");
         reset_state();
         loaded = 1;
         forever begin
-            #(STEP_NS);
+            #(step_ns);
             if (pd) reset_state();
-            else advance(STEP_NS * 1e-9);
+            else advance(step_ns * 1e-9);
         end
     end
 

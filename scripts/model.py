@@ -437,7 +437,9 @@ def write_parameters(path, values):
     Path(path).write_text("".join(f"{name} {values[name]:.9e}\n" for name in PARAMETERS))
 
 
-def run_model(folder, parameters, supply, slow):
+def run_model(folder, parameters, supply, slow, extra=(), stop=None, sample=None):
+    """Runs the model beside the sequencer from PD falling at 2 us, with the clock slowed `slow`
+    times, and returns its table of error, READY and storage levels."""
     model = folder / "model.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(model), str(ROOT / "rtl/narcaz_model.sv"),
                             str(ROOT / "rtl/sequencer.sv"), str(ROOT / "benches/model_tb.sv")],
@@ -445,10 +447,12 @@ def run_model(folder, parameters, supply, slow):
     if build.returncode:
         raise ModelError(f"iverilog (model): {build.stderr.strip()}")
     table = folder / "model.txt"
+    stop = run_length(slow) if stop is None else stop
+    sample = 10e-9 * slow if sample is None else sample
     done = subprocess.run(["vvp", "-n", str(model), f"+model_parameters={parameters}",
                            f"+clock_ns={CLOCK * slow * 1e9:g}", f"+pd_fall_ns={PD_FALL * 1e9:g}",
-                           f"+stop_ns={run_length(slow) * 1e9:g}", f"+sample_ns={10 * slow:g}",
-                           f"+supply={supply:g}", f"+table={table}"], capture_output=True, text=True)
+                           f"+stop_ns={stop * 1e9:g}", f"+sample_ns={sample * 1e9:g}",
+                           f"+supply={supply:g}", f"+table={table}", *extra], capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode or "FATAL" in done.stdout + done.stderr:
         raise ModelError(f"the model run failed: {(done.stdout + done.stderr).strip()[-400:]}")
