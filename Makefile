@@ -4,7 +4,7 @@ CONFIG := signoff/narcaz.toml
 # klayout's Python module lives in the EDA tree's interpreter
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps rtl gmid layout layout-plot layout-signoff track crossings montecarlo test check clean
+.PHONY: all deps rtl gmid layout layout-plot layout-signoff track crossings montecarlo flow test check clean
 
 all: rtl gmid
 
@@ -56,6 +56,13 @@ montecarlo: deps rtl layout
 	done
 	$(PYTHON) scripts/montecarlo.py build/montecarlo/tt.csv build/montecarlo/ss.csv build/montecarlo/ff.csv \
 		--plot doc/offset_histogram.png | tee build/montecarlo/summary.md
+
+# the sequencer through the stock OpenROAD flow, into FLOW_WORK
+FLOW_WORK ?= build/flow
+
+flow:
+	flow/run.sh $(FLOW_WORK)
+	$(PYTHON) scripts/flow_report.py $(FLOW_WORK)
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
