@@ -10,8 +10,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(NARCAZ_FLOW)/constraint.sdc
 
 # corners
-# the spec's range is 1.62 to 1.98 V and -40 to 125 C; at -40 C the ss cells are the slower and the
-# ff cells the faster of the kit's two temperatures, and 1.60 and 1.95 V are its nearest supplies
+# the block runs from 1.62 to 1.98 V and -40 to 125 C. At -40 C the kit's ss cells are slower, and
+# its ff cells faster, than at 100 C, and 1.60 and 1.95 V are its nearest supplies
 SKY130_HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib

@@ -11,7 +11,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # drivers and loads
 # each phase output drives one switch driver of the analog core (about 10 fF of gate) over a
-# route estimated at 20 fF; ready leaves the block for the integrator's logic
+# route estimated at 20 fF. ready leaves the block for the integrator's logic
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.03 [get_ports {ph1 ph2 clear hold}]
 set_load 0.05 [get_ports ready]

@@ -118,7 +118,7 @@ def figures(work):
 
 
 def run_flow(work):
-    """Runs the flow into work. run.sh empties work first, so the log goes beside it (work.log)."""
+    """Runs the flow into work, with its output in work.log beside it, so that only figures are printed."""
     work = Path(work).resolve()
     work.parent.mkdir(parents=True, exist_ok=True)
     log = work.parent / f"{work.name}.log"
