@@ -83,7 +83,7 @@ readable slack, or when the DRC report and the metric disagree.
 
 ## Results
 
-Run with `signoff sim signoff/narcaz.toml flow` and with `make flow` on commit 88b61d3. Both gave
+Run with `signoff sim signoff/narcaz.toml flow` and with `make flow` on commit 31f69e5. Both gave
 the same figures.
 
 | Figure | Limit | Result |
@@ -102,5 +102,6 @@ fill 26 percent of the core (about 49 by 49 um) in a 60 by 60 um die.
 The router reported no antenna violation. The platform's KLayout deck, run once on that GDS with
 the flow's `drc` target (WORK_HOME=build/flow), found no violation.
 
-The bench took 67 s of wall time and 73 s of user time when it ran alone on two cores
-(NUM_CORES = 2), and 81 s while a second flow run shared the machine.
+The bench took 67 s of wall time and 77 s of user time when it ran alone on two cores
+(NUM_CORES = 2). Two flow runs at once took about 81 s each, on commit 88b61d3, whose flow differs
+in comments only.
