@@ -4,7 +4,7 @@ CONFIG := signoff/narcaz.toml
 # klayout's Python module lives in the EDA tree's interpreter
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps rtl gmid layout layout-plot layout-signoff track crossings montecarlo drift test check clean
+.PHONY: all deps rtl gmid layout layout-plot layout-signoff track crossings montecarlo drift flow test check clean
 
 all: rtl gmid
 
@@ -66,6 +66,13 @@ drift: deps rtl layout
 		rm -rf build/drift/$$temp && cp -r build/signoff/narcaz.sim.model/spec/model build/drift/$$temp; \
 	done
 	$(PYTHON) scripts/drift.py -40:build/drift/-40 27:build/drift/27 125:build/drift/125 | tee build/drift/summary.md
+
+# the sequencer through the stock OpenROAD flow, into FLOW_WORK
+FLOW_WORK ?= build/flow
+
+flow:
+	flow/run.sh $(FLOW_WORK)
+	$(PYTHON) scripts/flow_report.py $(FLOW_WORK)
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
