@@ -138,9 +138,10 @@ sign-off corners and at six crossings of the ranges. Each finding names the fail
      - The held .noise estimate in phase 2 is set by the null amplifier's flicker noise, which the
        phase-1 self-loop and the doublet do not let its devices grow enough to suppress.
      - stretch
-     - None in the held estimate. The row stays a listed stretch miss with its best figure; the
-       real-number model is to give the folded figure.
-     - The noise bench at every corner (listed in signoff/pending).
+     - None in the held estimate. The row stays a listed stretch miss with its best figure. The
+       fold bench feeds the null amplifier's .noise spectrum to the real-number model as a seeded
+       sequence and prints the folded phase-2 figure beside it (stretch row noise_fold_phase2).
+     - The noise bench and the fold bench at every corner (listed in signoff/pending).
 
 Review of the crossing corners, the drawn core and the model bench
 ------------------------------------------------------------------
@@ -169,15 +170,23 @@ the drawn core and the model bench.
      - The transistors' offsets lie within a few microvolts, so the 20 uV model agreement cannot
        tell a model from a constant.
      - high
-     - Project rows on the storage levels and on a stressed offset, to stand beside the locked row.
-     - Open: the model is not built yet.
+     - Project rows model_vcn_level and model_vcm_level (model against transistors on VCN - VCNR
+       and VCM - VCMR at the end of the offset run, within 3 percent) on the runs of the locked
+       row, and model_stress (settled offset at ff with a clock eight times slower, within
+       10 uV), where the droop of each storage node alone moves the input by tens of microvolts.
+     - Those rows, and the fault model_without_main_droop, which drops one droop term of the model
+       and fails model_stress.
    * - R17
      - One threshold printed twice does not show that a block run shares the offset bench's
        mismatch draws.
      - medium
-     - The model bench compares the threshold of every MOS of the IP between its block runs and
-       the offset run.
-     - Open: the model bench is not built yet.
+     - Every block run of the model bench instantiates the offset bench's own hierarchy as its
+       only IP instance and sets its measurement up through forced pins and hierarchical nodes.
+       The bench compares the threshold shift (delvto) of every MOS of bias, main_amp and the
+       extracted null_core, by the names in the netlist, between each block run and the offset
+       run, and exits non-zero on any difference.
+     - The model bench's draw check, and tests/test_model.py, where a kit device placed ahead of
+       the IP (tests/cases/kit_device_ahead.spice) makes the check fail.
    * - R18
      - The locked offset row names tt, ss and ff, so the crossing corners saw no mismatch sample.
      - medium
