@@ -1,0 +1,81 @@
+# Real-number model and its bench
+
+## The model
+
+rtl/narcaz_model.sv steps the two loops of narcaz on a fixed time step (1 ns by default) in real
+arithmetic, driven by the sequencer's PH1, PH2, CLEAR, HOLD and PD. Voltages are taken from VREF.
+
+| Part | Equation |
+|---|---|
+| main amplifier in unity gain | error = vos_main + k_main (vcm - vcmr), reached with a single pole at f_main |
+| null amplifier output current | i = gm_null (vd + vos_null + k_null (vcnr - vcn)) - no gm_null / a_null, vd = INP - OUT in phase 2 and 0 otherwise |
+| phase 1 | (c_n + c_no) dvcn/dt = i, no = vcn, vcnr = 0 |
+| phase 2 | (c_m + c_no) dvcm/dt = i, no = vcm, vcmr = 0 |
+| gaps | c_no dno/dt = i, every storage node held |
+| held node | dv/dt = droop of that node |
+| switch closing | no shares its charge with the storage node it joins |
+| switch opening | each node steps by the amount its block run measured |
+| CLEAR, HOLD | vcn and vcnr, or vcm and vcmr, at 0 |
+
+The frame statistics (mean and peak-to-peak of the error from one PH1 rise to the next) are kept
+for the logic bench. An optional sequence at the null amplifier's input (`+null_noise=FILE`)
+serves the noise folding bench.
+
+## Parameters from block runs
+
+scripts/model.py is a signoff command run once for each corner and sample. Each block run is a
+deck of the offset bench's own hierarchy (benches/stimulus.inc with its one `xdut`), with the
+sequencer's outputs and the nodes under test forced by sources on hierarchical names.
+
+| Run | Set-up | Parameters |
+|---|---|---|
+| main | CLEAR high, HOLD low, vcm and vcmr forced to VREF and to VREF ± 1 mV, then AC on vcm | vos_main, k_main, f_main (-3 dB of OUT against vcm) |
+| null | PH2 high, OUT, vcn and vcnr forced; a sweep of OUT through the point where no crosses VREF, a sweep of vcn with OUT moved by 200 uV, AC at 100 kHz | vos_null, a_null, k_null from the two crossings, gm_null / (c_m + c_no) |
+| capacitance | every switch open, each node tied to VREF's level through 1 MOhm, AC current at 1 MHz | c_no, c_n, c_m from the imaginary part of each admittance |
+| edges | two frames driven on forced pins after a reset, then 20 us with every switch open | steps of vcn, vcnr and no as PH1 opens, of vcm, vcmr and no as PH2 opens, of vcm and vcmr as HOLD opens, and the droop of each storage node |
+
+Every deck prints the threshold shift (delvto) of every MOS of bias, main_amp and null_core by the
+names in the netlist before its analysis. The bench compares them with the offset run and stops on
+any difference (review R17); each run prints the count and one device's value from both runs. The
+offset run is benches/offset.sp itself, with the threshold lines added and, for the stress case,
+the clock and the run stretched.
+
+## Agreement
+
+`signoff sim signoff/narcaz.toml model --corner C` at each corner, nominal and four mismatch
+samples, on commits 49be931 to 04ab152 (the model's equations and block runs are the same in all):
+
+| Corner | Model minus transistors (uV) | Transistors' offset (uV) | VCN - VCNR, model error (%) | VCM - VCMR, model error (%) | Ripple, nominal (uVpp) |
+|---|---|---|---|---|---|
+| tt | 0.15 to 0.37 | -1.33 to 0.92 | 0.03 to 0.20 | 0.06 to 0.11 | 5.5 |
+| ss | -0.17 to 0.05 | -1.25 to 0.96 | 0.00 to 0.32 | 0.04 to 0.08 | 0.7 |
+| ff | 0.33 to 0.56 | -1.47 to 0.90 | 0.05 to 0.11 | 0.09 to 0.38 | 5.9 |
+| ss_rlow | -0.03 to 0.24 | -1.27 to 1.08 | -0.03 to 0.30 | 0.06 to 0.13 | 1.3 |
+| ff_rhigh | 0.29 to 0.46 | -1.22 to 0.73 | 0.07 to 0.17 | 0.07 to 0.30 | 4.8 |
+
+The storage levels reach -17 to +7 mV for VCN - VCNR and -4 to +7 mV for VCM - VCMR over these
+samples, so the level rows judge the model on the gains and offsets of both amplifiers, which the
+microvolt offsets cannot.
+
+In the stress case (`signoff sim signoff/narcaz.toml model_stress --corner ff`, CLK at 25 kHz)
+each storage node droops by 6 to 11 V/s and the twins cancel it: the model reads 0.56 uV against
+the transistors' 0.49 uV, with 47 uVpp of ripple. With the droop of vcm alone left out of the model
+(tests/faults/model_without_main_droop.patch, applied to a copy) the model reads 21.1 uV, which
+shows the size of that one term and fails model_stress.
+
+## Faults
+
+| Fault | Caught by | Effect on the model |
+|---|---|---|
+| model_without_main_droop | model_stress: 20.6 uV against 10 | as above |
+| aux_degeneration_length (main aux source resistors 200 um long) | doublet_min: 35 kHz at tt against 100 | k_main falls from 0.102 to 0.019. At tt the model's offset moves to -9.15, -12.18 and 5.70 uV on samples 1 to 3 (from 1.23, -0.83 and 0.57 uV), and the transistors' to -9.07, -12.14 and 5.33 uV |
+
+With that circuit fault the null run of sample 4 lost its operating point, so the model bench
+stopped there with an error; the fault is aimed at doublet_min, which does not run the model bench.
+
+## What the model leaves out
+
+The channel charge drawn as a switch closes is not modelled beyond the charge shared with no,
+because the loop that the switch joins corrects it within its phase. The twins are refreshed at
+once rather than through their 150 kOhm resistors, the main amplifier has one pole, and each droop
+is a constant slope measured at the working levels.
