@@ -65,7 +65,7 @@ drift: deps rtl layout
 		$(SIGNOFF) sim $(CONFIG) model --corner tt --at temp=$$temp || exit 1; \
 		rm -rf build/drift/$$temp && cp -r build/signoff/narcaz.sim.model/spec/model build/drift/$$temp; \
 	done
-	$(PYTHON) scripts/drift.py -40:build/drift/-40 27:build/drift/27 125:build/drift/125 | tee build/drift/summary.md
+	$(PYTHON) scripts/drift.py -- -40:build/drift/-40 27:build/drift/27 125:build/drift/125 | tee build/drift/summary.md
 
 # the sequencer through the stock OpenROAD flow, into FLOW_WORK
 FLOW_WORK ?= build/flow

@@ -11,6 +11,7 @@ from pathlib import Path
 
 FIGURES = ("offset_uv", "transistor_offset_uv")
 LINE = re.compile(r"^(\w+) = (\S+)$")
+TEMPERATURE = re.compile(r"_temp_-?[0-9.]+")
 
 
 class DriftError(RuntimeError):
@@ -42,7 +43,8 @@ def read_temperature(folder):
     runs = sorted(path for path in folder.glob("*/command.log"))
     if not runs:
         raise DriftError(f"{folder}: no run folder with a command.log")
-    return {path.parent.name: read_run(path) for path in runs}
+    # signoff names a run moved by --at temp=T as CORNER_temp_T[_sample_N]
+    return {TEMPERATURE.sub("", path.parent.name): read_run(path) for path in runs}
 
 
 def drifts(by_temperature):

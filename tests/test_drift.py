@@ -13,8 +13,8 @@ def run(folder, name, model, transistors):
 def test_drift_known_answer_both_orders(tmp_path):
     run(tmp_path / "cold", "tt_sample_1", 1.0, 0.5)
     run(tmp_path / "cold", "tt_sample_2", -2.0, -1.5)
-    run(tmp_path / "hot", "tt_sample_1", 2.65, 1.325)
-    run(tmp_path / "hot", "tt_sample_2", -2.33, -1.5)
+    run(tmp_path / "hot", "tt_temp_125.0_sample_1", 2.65, 1.325)
+    run(tmp_path / "hot", "tt_temp_125.0_sample_2", -2.33, -1.5)
     found = drift.drifts({-40.0: drift.read_temperature(tmp_path / "cold"),
                           125.0: drift.read_temperature(tmp_path / "hot")})
     assert found["tt_sample_1"]["offset_uv"] == pytest.approx(10.0)
