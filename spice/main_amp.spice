@@ -1,8 +1,8 @@
 .subckt main_amp avdd avss inp inn auxp auxn out vbn vbp pd
 
 * main pair
-xm1 n1 inp tm avss sky130_fd_pr__nfet_01v8_lvt w=200 l=4 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5 $ gm/id 23, 8.6 uA, 1/f area
-xm2 nd inn tm avss sky130_fd_pr__nfet_01v8_lvt w=200 l=4 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5 $ gm/id 23, 8.6 uA, 1/f area
+xm1 n1 inp tm avss sky130_fd_pr__nfet_01v8_lvt w=700 l=1 nf=35 ad=104.4 as=104.4 pd=730.4 ps=730.4 $ gm/id 27, 8.8 uA, 27 nV at 100 Hz, ft 15 MHz
+xm2 nd inn tm avss sky130_fd_pr__nfet_01v8_lvt w=700 l=1 nf=35 ad=104.4 as=104.4 pd=730.4 ps=730.4 $ gm/id 27, 8.8 uA, 27 nV at 100 Hz, ft 15 MHz
 xm3 tm vbn avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 16 uA
 
 * aux pair
@@ -15,8 +15,9 @@ xr2 sn ta avss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 kohm
 xm6 ta vbn avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA
 
 * mirror load
-xm7 nd nd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ gm/id 11, 10.6 uA, 1/f area
-xm8 n1 nd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ gm/id 11, 10.6 uA, 1/f area
+* l sets the mirror's 1/f at the input and w/l stays at 20 to match xm9
+xm7 nd nd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=100 l=5 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7 $ gm/id 10.5, 11 uA, 38 nV at 100 Hz, ft 9 MHz
+xm8 n1 nd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=100 l=5 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7 $ gm/id 10.5, 11 uA, 38 nV at 100 Hz, ft 9 MHz
 
 * output stage
 * xm9 has 12 times the w/l of xm8 so n1 sits at the mirror gate voltage with no input offset
