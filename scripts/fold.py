@@ -40,7 +40,7 @@ def noise_deck(header, circuit, folder):
         "vsource source 0 {vdd/2}", "vpd pd_source 0 0",
         *model.forced({"ph1": 0, "ph2": "{vdd}", "clear": 0, "hold": 0, "out": "{vdd/2}",
                        "vcn": "{0.57*vdd}", "vcnr": "{0.57*vdd}"}),
-        model.DC_OPTIONS, ".control",
+        model.NULL_OPTIONS, ".control",
         *["op", f"let level = {vref}", 'set reference = "$&level"', "alter vf_vcn dc = $reference",
           "alter vf_vcnr dc = $reference"] * 2,
         "let low = @vavdd[dc] / 2 - 20e-3", "let high = @vavdd[dc] / 2 + 20e-3",

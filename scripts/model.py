@@ -44,6 +44,10 @@ PARAMETERS = ["vos_main", "k_main", "f_main", "vos_null", "k_null", "a_null", "g
               "step_vcn_ph1", "step_vcnr_ph1", "step_no_ph1", "step_vcm_ph2", "step_vcmr_ph2", "step_no_ph2",
               "step_vcm_hold", "step_vcmr_hold", "droop_vcn", "droop_vcnr", "droop_vcm", "droop_vcmr"]
 DC_OPTIONS = ".options reltol=1e-6 vntol=1e-10 abstol=1e-15 gmin=1e-15"
+# the null amplifier's sweeps pass through a gain of tens of thousands, where the tolerances of the
+# main run stop Newton's method short of convergence on some samples; its crossings are interpolated
+# between points tens of millivolts apart at no, so these looser ones cost no accuracy
+NULL_OPTIONS = ".options reltol=1e-5 vntol=1e-9 abstol=1e-14"
 TRAN_OPTIONS = ".options reltol=1e-4 trtol=7 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear"
 DELVTO = re.compile(r"^@(m\.\S+)\[delvto\]\s*=\s*(\S+)\s*$")
 
@@ -200,7 +204,7 @@ def null_deck(header, circuit, folder, devices):
         "vsource source 0 {vdd/2}", "vpd pd_source 0 0",
         *forced({"ph1": 0, "ph2": "{vdd}", "clear": 0, "hold": 0, "out": "{vdd/2}",
                  "vcn": "{0.57*vdd}", "vcnr": "{0.57*vdd}"}),
-        DC_OPTIONS, ".control", *threshold_lines(devices),
+        NULL_OPTIONS, ".control", *threshold_lines(devices),
         *["op", f"let level = {vref}", 'set reference = "$&level"', "alter vf_vcn dc = $reference",
           "alter vf_vcnr dc = $reference"] * 2,
         "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
