@@ -31,6 +31,7 @@ STOP = 110e-6
 # storage levels are compared against at least this much, so that a level near zero cannot
 # turn a small difference into a large percentage
 LEVEL_FLOOR = 1e-3
+SIMULATION_LIMIT = 1500
 
 NODES = {
     "vref": "xdut.xanalog.xcore.vref",
@@ -145,7 +146,16 @@ def prepare(folder, slow):
     whole = (ROOT / "benches/narcaz.inc").read_text()
     if "$ROOT/build/rtl/narcaz_cosim.vvp" not in whole:
         raise ModelError("benches/narcaz.inc does not name the co-simulation as expected")
-    (folder / "narcaz.inc").write_text(whole.replace("$ROOT/build/rtl/narcaz_cosim.vvp", str(cosim)))
+    whole = whole.replace("$ROOT/build/rtl/narcaz_cosim.vvp", str(cosim))
+    (folder / "narcaz.inc").write_text(whole)
+
+    # the block runs force the sequencer's outputs and leave out its co-simulation, which ngspice
+    # cannot start again for a second analysis (it then warns, and at times waits for ever)
+    lines = whole.split("\n")
+    cosim_lines = [line for line in lines if line.startswith("asequencer ") or line.startswith(".model sequencer_rtl ")]
+    if len(cosim_lines) != 2:
+        raise ModelError("benches/narcaz.inc does not place the co-simulated sequencer as expected")
+    (folder / "narcaz_forced.inc").write_text("\n".join(line for line in lines if line not in cosim_lines))
     stimulus = (ROOT / "benches/stimulus.inc").read_text()
     clock = "pulse(0 {vdd} 1u 2n 2n 2.498u 5u)"
     if clock not in stimulus:
@@ -157,7 +167,7 @@ def prepare(folder, slow):
 
 def head(title, header, circuit, folder):
     return [title, f".include {header}", f".include {circuit}", f".include {folder}/standard_cells.spice",
-            f".include {folder}/narcaz.inc", f".include {ROOT}/spice/narcaz_analog.spice",
+            f".include {folder}/narcaz_forced.inc", f".include {ROOT}/spice/narcaz_analog.spice",
             f".include {folder}/stimulus.inc", ""]
 
 
@@ -305,7 +315,11 @@ def run_length(slow):
 
 def simulate(folder, name, lines):
     (folder / f"{name}.sp").write_text("\n".join(lines))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=SIMULATION_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{name}: ngspice ran past {SIMULATION_LIMIT} s") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode:

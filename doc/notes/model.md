@@ -25,7 +25,11 @@ serves the noise folding bench.
 
 scripts/model.py is a signoff command run once for each corner and sample. Each block run is a
 deck of the offset bench's own hierarchy (benches/stimulus.inc with its one `xdut`), with the
-sequencer's outputs and the nodes under test forced by sources on hierarchical names.
+sequencer's outputs and the nodes under test forced by sources on hierarchical names. The block
+runs leave out the sequencer's co-simulation element, whose outputs they force anyway, because
+ngspice cannot start a co-simulation again for a second analysis in the same deck: it warns, and a
+null run once waited without end. Every kit device, the standard-cell buffers among them, stays in
+place.
 
 | Run | Set-up | Parameters |
 |---|---|---|
