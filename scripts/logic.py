@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""The logic bench: the Icarus reset test and the cocotb bench of the sequencer around the model.
+
+    python3 scripts/logic.py [--work DIR]
+
+Both simulations are built from rtl/ and tests/logic/ into DIR ($SIGNOFF_DIR by default), and
+the figures reset_unknowns and failures are printed. The exit status is 1 when a build or
+simulation fails or a figure is missing.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "tests" / "logic"
+MODEL_PARAMETERS = ROOT / "tests" / "cases" / "model_tt.txt"
+SEED = 7
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def figure(text, name):
+    """The integer printed once as `name = N` on a line of its own."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$")
+    values = [match.group(1) for match in map(pattern.match, text.splitlines()) if match]
+    if not values:
+        raise LogicError(f"{name} was not printed")
+    if len(values) > 1:
+        raise LogicError(f"{name} was printed {len(values)} times")
+    if not re.fullmatch(r"\d+", values[0]):
+        raise LogicError(f"{name} = {values[0]!r} is not a count")
+    return int(values[0])
+
+
+def results(text):
+    """(tests, failed) from cocotb's xUnit results."""
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise LogicError(f"results are not XML: {error}") from error
+    cases = list(root.iter("testcase"))
+    if not cases:
+        raise LogicError("results hold no test")
+    failed = [case for case in cases if case.find("failure") is not None or case.find("error") is not None]
+    return len(cases), len(failed)
+
+
+def run(command, log):
+    with open(log, "w") as output:
+        status = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise LogicError(f"{' '.join(map(str, command))} exited with {status}, see {log}")
+    return Path(log).read_text()
+
+
+def reset_test(work, sequencer=ROOT / "rtl" / "sequencer.sv"):
+    simulation = work / "reset.vvp"
+    run(["iverilog", "-g2012", "-o", simulation, sequencer, BENCH / "reset_bench.sv"],
+        work / "reset_build.log")
+    return figure(run(["vvp", "-n", simulation], work / "reset.log"), "reset_unknowns")
+
+
+def cocotb_bench(work):
+    from cocotb_tools.runner import get_runner
+
+    if not MODEL_PARAMETERS.is_file():
+        raise LogicError(f"{MODEL_PARAMETERS} is missing")
+    build = work / "cocotb"
+    log = work / "bench.log"
+    xml = work / "results.xml"
+    sys.path[:0] = [str(BENCH), str(ROOT / "scripts")]
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[ROOT / "rtl" / "sequencer.sv", ROOT / "rtl" / "narcaz_model.sv", BENCH / "logic_top.sv"],
+                     hdl_toplevel="logic_top", build_dir=build, always=True, timescale=("1ns", "1ps"),
+                     log_file=work / "bench_build.log")
+        runner.test(test_module="sequencer_bench", hdl_toplevel="logic_top", build_dir=build, test_dir=build,
+                    plusargs=[f"+model_parameters={MODEL_PARAMETERS}"], seed=SEED, results_xml=str(xml),
+                    log_file=log)
+    except (SystemExit, subprocess.CalledProcessError) as error:
+        raise LogicError(f"the cocotb bench did not run to the end ({error}), see {log}") from error
+
+    failures = figure(log.read_text(), "failures")
+    if not xml.is_file():
+        raise LogicError(f"{xml} was not written")
+    tests, failed = results(xml.read_text())
+    if failed > failures:
+        raise LogicError(f"{failed} of {tests} cocotb tests failed, but failures = {failures}")
+    return failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--work", type=Path, default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if args.work is None:
+        parser.error("give --work or set SIGNOFF_DIR")
+    work = args.work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+
+    status = 0
+    for name, bench in (("reset_unknowns", reset_test), ("failures", cocotb_bench)):
+        try:
+            print(f"{name} = {bench(work)}", flush=True)
+        except (LogicError, OSError, ImportError) as error:
+            print(f"logic: {error}", file=sys.stderr)
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
