@@ -4,7 +4,7 @@ CONFIG := signoff/narcaz.toml
 # klayout's Python module lives in the EDA tree's interpreter
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps rtl gmid layout layout-plot layout-signoff track crossings montecarlo drift flow test check clean
+.PHONY: all deps rtl gmid layout layout-plot layout-signoff track logic crossings montecarlo drift flow test check clean
 
 all: rtl gmid
 
@@ -32,6 +32,10 @@ layout-signoff: layout
 track: deps rtl
 	$(SIGNOFF) sim $(CONFIG) track --corner tt
 	$(PYTHON) scripts/plot.py track build/signoff/narcaz.sim.track/spec/track/tt doc/track_tt.png
+
+# the Icarus reset test and the cocotb bench of the sequencer, built afresh in the run's folder
+logic: deps
+	$(SIGNOFF) sim $(CONFIG) logic
 
 # each block's shortest bench once at the other crossings of the ranges, recorded in
 # doc/notes/crossings.md; a missed row is printed and the sweep goes on
