@@ -92,6 +92,7 @@ def case(function):
         except Exception as error:
             checks.check("case runs to its end", False, repr(error))
         tally[function.__name__] = checks.failed
+        dut._log.info("%s: %d checks, %d failed", function.__name__, len(checks.results), len(checks.failed))
         assert not checks.failed, f"failed checks: {checks.failed}"
     return run
 
@@ -227,7 +228,7 @@ async def random_register_states(dut, checks):
     Clock(dut.clk, PERIOD, unit="ps").start(start_high=False)
     sequencer = dut.sequencer
     recorder = None
-    for trial in range(TRIALS):
+    for _ in range(TRIALS):
         await Timer(generator.randrange(1, HALF), unit="ps")
         state = {name: generator.getrandbits(width) for name, width in REGISTERS.items()}
         for name, value in state.items():
@@ -238,7 +239,7 @@ async def random_register_states(dut, checks):
         if recorder is None:
             await Timer(1, unit="ps")
             recorder = Recorder(dut).start()
-        await Timer(2 * FRAME, unit="ps")
+        await Timer(FRAME, unit="ps")
     records = recorder.stop()
 
     both = phases.overlaps(phases.pulses(records["ph1"]), phases.pulses(records["ph2"]))
