@@ -20,6 +20,10 @@ BENCH = ROOT / "tests" / "logic"
 MODEL_PARAMETERS = ROOT / "tests" / "cases" / "model_tt.txt"
 SEED = 7
 
+# the nominal sample's raw offsets are below the 100 uV that READY waits for, so the wake case
+# runs once more with three times the 0.75 mV sigma expected of either amplifier, of opposite signs
+RAW_OFFSETS = {"vos_main": 2.25e-3, "vos_null": -2.25e-3}
+
 
 class LogicError(RuntimeError):
     pass
@@ -51,6 +55,20 @@ def results(text):
     return len(cases), len(failed)
 
 
+def with_offsets(text, offsets):
+    """The model's parameter text with the named values replaced, each named exactly once."""
+    lines = text.splitlines()
+    for name, value in offsets.items():
+        found = [index for index, line in enumerate(lines) if line.split()[:1] == [name]]
+        if len(found) != 1:
+            raise LogicError(f"{name} is given {len(found)} times in the model's parameters")
+        fields = lines[found[0]].split()
+        if len(fields) != 2 or not re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", fields[1]):
+            raise LogicError(f"unparsed parameter line {lines[found[0]]!r}")
+        lines[found[0]] = f"{name} {value:.9e}"
+    return "\n".join(lines) + "\n"
+
+
 def run(command, log):
     with open(log, "w") as output:
         status = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT).returncode
@@ -71,27 +89,40 @@ def cocotb_bench(work):
 
     if not MODEL_PARAMETERS.is_file():
         raise LogicError(f"{MODEL_PARAMETERS} is missing")
+    offset_parameters = work / "model_offsets.txt"
+    offset_parameters.write_text(with_offsets(MODEL_PARAMETERS.read_text(), RAW_OFFSETS))
+
     build = work / "cocotb"
-    log = work / "bench.log"
-    xml = work / "results.xml"
     sys.path[:0] = [str(BENCH), str(ROOT / "scripts")]
     runner = get_runner("icarus")
     try:
         runner.build(sources=[ROOT / "rtl" / "sequencer.sv", ROOT / "rtl" / "narcaz_model.sv", BENCH / "logic_top.sv"],
                      hdl_toplevel="logic_top", build_dir=build, always=True, timescale=("1ns", "1ps"),
                      log_file=work / "bench_build.log")
-        runner.test(test_module="sequencer_bench", hdl_toplevel="logic_top", build_dir=build, test_dir=build,
-                    plusargs=[f"+model_parameters={MODEL_PARAMETERS}"], seed=SEED, results_xml=str(xml),
-                    log_file=log)
     except (SystemExit, subprocess.CalledProcessError) as error:
-        raise LogicError(f"the cocotb bench did not run to the end ({error}), see {log}") from error
+        raise LogicError(f"the cocotb bench did not build ({error}), see {work / 'bench_build.log'}") from error
 
-    failures = figure(log.read_text(), "failures")
-    if not xml.is_file():
-        raise LogicError(f"{xml} was not written")
-    tests, failed = results(xml.read_text())
-    if failed > failures:
-        raise LogicError(f"{failed} of {tests} cocotb tests failed, but failures = {failures}")
+    failures = 0
+    for name, parameters, cases in (("bench", MODEL_PARAMETERS, None),
+                                    ("bench_offsets", offset_parameters, ["wake_from_power_down"])):
+        log = work / f"{name}.log"
+        xml = work / f"{name}.xml"
+        try:
+            runner.test(test_module="sequencer_bench", hdl_toplevel="logic_top", build_dir=build, test_dir=build,
+                        testcase=None if cases is None else cases + ["summary"],
+                        extra_env={} if cases is None else {"LOGIC_CASES": " ".join(cases)},
+                        plusargs=[f"+model_parameters={parameters}"], seed=SEED, results_xml=str(xml),
+                        log_file=log)
+        except (SystemExit, subprocess.CalledProcessError) as error:
+            raise LogicError(f"the cocotb bench did not run to the end ({error}), see {log}") from error
+
+        count = figure(log.read_text(), "failures")
+        if not xml.is_file():
+            raise LogicError(f"{xml} was not written")
+        tests, failed = results(xml.read_text())
+        if failed > count:
+            raise LogicError(f"{failed} of {tests} cocotb tests failed, but failures = {count}, see {log}")
+        failures += count
     return failures
 
 

@@ -38,6 +38,35 @@ def test_results_garbled_or_empty_fail(text):
         logic.results(text)
 
 
+PARAMETERS = "# from a run at tt\nvos_main 4.7e-05\nk_main 1.02e-01\n\nvos_null -7.7e-06\n"
+
+
+def test_offsets_replace_only_the_named_values():
+    text = logic.with_offsets(PARAMETERS, {"vos_main": 2.25e-3, "vos_null": -2.25e-3})
+    assert text.splitlines() == ["# from a run at tt", "vos_main 2.250000000e-03", "k_main 1.02e-01", "",
+                                 "vos_null -2.250000000e-03"]
+
+
+def test_offsets_of_the_committed_parameters():
+    text = logic.with_offsets(logic.MODEL_PARAMETERS.read_text(), logic.RAW_OFFSETS)
+    values = dict(line.split() for line in text.splitlines() if line and not line.startswith("#"))
+    assert float(values["vos_main"]) == 2.25e-3
+    assert float(values["vos_null"]) == -2.25e-3
+    assert len(values) == 22
+
+
+@pytest.mark.parametrize("text", [
+    "k_main 0.1\nvos_null 1e-6\n",
+    "vos_main 1e-6\nvos_main 2e-6\nvos_null 1e-6\n",
+    "vos_main\nvos_null 1e-6\n",
+    "vos_main 1e-6 V\nvos_null 1e-6\n",
+    "vos_main abc\nvos_null 1e-6\n",
+])
+def test_offsets_missing_repeated_or_garbled_fail(text):
+    with pytest.raises(LogicError):
+        logic.with_offsets(text, logic.RAW_OFFSETS)
+
+
 def test_reset_test_counts_no_unknowns(tmp_path):
     assert logic.reset_test(tmp_path) == 0
     assert "reset_unknowns = 0" in (tmp_path / "reset.log").read_text()

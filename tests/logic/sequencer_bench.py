@@ -1,4 +1,5 @@
 import functools
+import os
 import random
 
 import cocotb
@@ -19,7 +20,7 @@ OUTPUTS = ("ph1", "ph2", "clear", "hold", "ready")
 RESET = {"ph1": 0, "ph2": 0, "clear": 1, "hold": 1, "ready": 0}
 REGISTERS = {"sync": 2, "period": 2, "frames": 2, "active": 1, "ph1_late": 1, "ph2_late": 1,
              "clear": 1, "hold": 1, "ready": 1}
-CASES = ("wake_from_power_down", "power_down_mid_frame", "random_register_states")
+CASES = os.environ.get("LOGIC_CASES", "wake_from_power_down power_down_mid_frame random_register_states").split()
 
 tally = {}
 
