@@ -66,7 +66,8 @@ case that the review could show, and the plan was changed for it. No limit was e
      - medium
      - PD must be high while the supplies ramp, as the chip's power-on reset keeps it. Both phases
        are decoded from one frame counter, and bit 1 of that counter separates them from any state.
-     - The Icarus reset test and a logic bench case from random register states (both pending).
+     - The Icarus reset test (row ``logic_reset``) and the logic bench case
+       ``random_register_states`` (row ``logic_bench``), both in the logic bench.
    * - R8
      - If CLK stops in phase 1 or a gap at 125 C, Cm and Cmr hold unrefreshed and the offset
        drifts past 60 uV within a few milliseconds while READY stays high.
