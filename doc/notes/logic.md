@@ -88,18 +88,18 @@ bench_offsets.xml. cocotb is pinned in requirements.txt.
 
 ## Results
 
-`signoff sim signoff/narcaz.toml logic` on commit 40323e8 printed `reset_unknowns = 0` and
+`signoff sim signoff/narcaz.toml logic` on commit 7e06efd printed `reset_unknowns = 0` and
 `failures = 0`, and both rows were met. The reset test took 10753 samples. The cocotb runs checked
 10, 11 and 2 names in the three cases and 10 in the second wake run, with READY 59.167 us after
 PD fell every time. The model's frame offset at READY was 0.70 uV with the nominal parameters and
-0.80 uV with the 2.25 mV raw offsets. The whole bench takes about 9 s, most of it in the model's
+0.80 uV with the 2.25 mV raw offsets. The whole bench takes about 10 s, most of it in the model's
 1 ns steps.
 
 ## Planted fault
 
 tests/faults/phase2_decode.patch decodes the falling-edge term of PH2 from counts 2 and 3 instead
 of 1 and 2, so PH2 is high in half-periods 5 to 7 and falls as PH1 rises. `signoff run
-signoff/narcaz.toml --only faults -j 2` on commit 40323e8 reported it caught by logic_bench with
+signoff/narcaz.toml --only faults -j 2` on commit 7e06efd reported it caught by logic_bench with
 `failures = 6`: the gap and the phase placement fail in both wake cases of the nominal run and in
 the wake case of the offsets run.
 
