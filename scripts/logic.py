@@ -20,8 +20,9 @@ BENCH = ROOT / "tests" / "logic"
 MODEL_PARAMETERS = ROOT / "tests" / "cases" / "model_tt.txt"
 SEED = 7
 
-# the nominal sample's raw offsets are below the 100 uV that READY waits for, so the wake case
-# runs once more with three times the 0.75 mV sigma expected of either amplifier, of opposite signs
+# the nominal sample's raw offsets are too small for a READY one frame early to miss 100 uV, so
+# the wake case runs once more with three times the 0.75 mV sigma expected of either amplifier,
+# of opposite signs
 RAW_OFFSETS = {"vos_main": 2.25e-3, "vos_null": -2.25e-3}
 
 

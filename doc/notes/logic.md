@@ -71,10 +71,11 @@ PD falls.
 
 READY must not rise before the correction has settled, so the model's frame offset
 (`frame_offset_v`, the mean error over the frame that ends as READY rises) must be within
-100 uV. The nominal sample's own offsets (47 uV in the main amplifier, -8 uV in the null
-amplifier) would meet that with no correction at all, so the script runs the wake case a second
-time with a copy of the parameters in which the raw offsets are 2.25 mV and -2.25 mV, three times
-the expected 0.75 mV sigma. Its failures are added to those of the first run.
+100 uV. The nominal sample's own offsets are small (147 uV in the main amplifier and -8 uV in the
+null amplifier), and a READY one frame early still meets 100 uV with them. The script therefore
+runs the wake case a second time with a copy of the parameters in which the raw offsets are
+2.25 mV and -2.25 mV, three times the expected 0.75 mV sigma. Its failures are added to those of
+the first run.
 
 ## Running
 
@@ -88,24 +89,26 @@ bench_offsets.xml. cocotb is pinned in requirements.txt.
 
 ## Results
 
-`signoff sim signoff/narcaz.toml logic` on commit 7e06efd printed `reset_unknowns = 0` and
+`signoff sim signoff/narcaz.toml logic` on commit 93ff3ca printed `reset_unknowns = 0` and
 `failures = 0`, and both rows were met. The reset test took 10753 samples. The cocotb runs checked
 10, 11 and 2 names in the three cases and 10 in the second wake run, with READY 59.167 us after
-PD fell every time. The model's frame offset at READY was 0.70 uV with the nominal parameters and
-0.80 uV with the 2.25 mV raw offsets. The whole bench takes about 10 s, most of it in the model's
+PD fell every time. The model's frame offset at READY was 0.73 uV with the nominal parameters and
+1.54 uV with the 2.25 mV raw offsets. The whole bench takes about 10 s, most of it in the model's
 1 ns steps.
 
 ## Planted fault
 
 tests/faults/phase2_decode.patch decodes the falling-edge term of PH2 from counts 2 and 3 instead
 of 1 and 2, so PH2 is high in half-periods 5 to 7 and falls as PH1 rises. `signoff run
-signoff/narcaz.toml --only faults -j 2` on commit 7e06efd reported it caught by logic_bench with
+signoff/narcaz.toml --only faults -j 2` reported it caught by logic_bench with `failures = 6`, on
+commit 7e06efd before the branch took the regenerated model parameters. On commit 93ff3ca, in a
+copy of the project with the patch applied, `signoff sim signoff/narcaz.toml logic` again printed
 `failures = 6`: the gap and the phase placement fail in both wake cases of the nominal run and in
 the wake case of the offsets run.
 
 With READY decoded one frame early (`frames == 2'd0`, tried by hand on a copy of the project with
 `python3 scripts/logic.py --work DIR`), the READY time fails in every wake, and the offsets run
-reads a frame offset of 1218.55 uV as READY rises, against 100 uV. With the nominal parameters the
+reads a frame offset of 1238.78 uV as READY rises, against 100 uV. With the nominal parameters the
 offset check alone would not have caught it.
 
 ## Limits
