@@ -47,35 +47,38 @@ the clock and the run stretched.
 ## Agreement
 
 `signoff sim signoff/narcaz.toml model --corner C` at each corner, nominal and four mismatch
-samples, on commits 49be931 to 04ab152 (the model's equations and block runs are the same in all):
+samples, on commit f30bcfa:
 
 | Corner | Model minus transistors (uV) | Transistors' offset (uV) | VCN - VCNR, model error (%) | VCM - VCMR, model error (%) | Ripple, nominal (uVpp) |
 |---|---|---|---|---|---|
-| tt | 0.15 to 0.37 | -1.33 to 0.92 | 0.03 to 0.20 | 0.06 to 0.11 | 5.5 |
-| ss | -0.17 to 0.05 | -1.25 to 0.96 | 0.00 to 0.32 | 0.04 to 0.08 | 0.7 |
-| ff | 0.33 to 0.56 | -1.47 to 0.90 | 0.05 to 0.11 | 0.09 to 0.38 | 5.9 |
-| ss_rlow | -0.03 to 0.24 | -1.27 to 1.08 | -0.03 to 0.30 | 0.06 to 0.13 | 1.3 |
-| ff_rhigh | 0.29 to 0.46 | -1.22 to 0.73 | 0.07 to 0.17 | 0.07 to 0.30 | 4.8 |
+| tt | 0.17 to 0.35 | -1.27 to 0.81 | -0.04 to 0.20 | 0.11 to 0.17 | 5.2 |
+| ss | -0.16 to 0.02 | -1.12 to 0.82 | -0.02 to 0.32 | 0.05 to 0.14 | 0.7 |
+| ff | 0.34 to 0.53 | -1.38 to 0.87 | 0.02 to 0.11 | 0.09 to 0.62 | 6.4 |
+| ss_rlow | -0.01 to 0.23 | -1.15 to 0.87 | -0.07 to 0.29 | 0.08 to 0.27 | 1.3 |
+| ff_rhigh | 0.30 to 0.45 | -1.14 to 0.74 | 0.05 to 0.13 | 0.08 to 0.50 | 5.1 |
 
-The storage levels reach -17 to +7 mV for VCN - VCNR and -4 to +7 mV for VCM - VCMR over these
+The storage levels reach -17 to +7 mV for VCN - VCNR and -5 to +6 mV for VCM - VCMR over these
 samples, so the level rows judge the model on the gains and offsets of both amplifiers, which the
 microvolt offsets cannot.
 
-In the stress case (`signoff sim signoff/narcaz.toml model_stress --corner ff`, CLK at 25 kHz)
-each storage node droops by 6 to 11 V/s and the twins cancel it: the model reads 0.56 uV against
-the transistors' 0.49 uV, with 47 uVpp of ripple. With the droop of vcm alone left out of the model
-(tests/faults/model_without_main_droop.patch, applied to a copy) the model reads 21.1 uV, which
-shows the size of that one term and fails model_stress.
+In the stress case (`signoff sim signoff/narcaz.toml model_stress --corner ff`, CLK at 25 kHz,
+same commit) each storage node droops by 6 to 11 V/s and the twins cancel it: the model reads
+0.51 uV against the transistors' 0.46 uV, with 40 uVpp of ripple. With the droop of vcm alone left
+out of the model (tests/faults/model_without_main_droop.patch, applied to a copy, on commit
+49be931 before the main amplifier's resizing) the model read 21.1 uV against 0.49 uV, which shows
+the size of that one term and fails model_stress.
 
 ## Faults
 
 | Fault | Caught by | Effect on the model |
 |---|---|---|
-| model_without_main_droop | model_stress: 20.6 uV against 10 | as above |
-| aux_degeneration_length (main aux source resistors 200 um long) | doublet_min: 35 kHz at tt against 100 | k_main falls from 0.102 to 0.019. At tt the model's offset moves to -9.15, -12.18 and 5.70 uV on samples 1 to 3 (from 1.23, -0.83 and 0.57 uV), and the transistors' to -9.07, -12.14 and 5.33 uV |
+| model_without_main_droop | model_stress: 20.6 uV against 10 (commit 49be931) | as above |
+| aux_degeneration_length (main aux source resistors 200 um long) | doublet_min: 35 kHz at tt against 100 (commit 49be931) | k_main falls from 0.102 to 0.019. At tt the model's offset moves to -9.15, -12.18 and 5.70 uV on samples 1 to 3 (from 1.23, -0.83 and 0.57 uV), and the transistors' to -9.07, -12.14 and 5.33 uV |
 
-With that circuit fault the null run of sample 4 lost its operating point, so the model bench
-stopped there with an error; the fault is aimed at doublet_min, which does not run the model bench.
+On that commit, with that circuit fault, the null run of sample 4 lost its operating point and
+the model bench stopped there with an error. The fault is aimed at doublet_min, which does not run
+the model bench. After the main amplifier's resizing two ss samples of the clean design failed the
+same way at the main run's tolerances, and the null run now has its own (commit cdd493f).
 
 ## What the model leaves out
 
