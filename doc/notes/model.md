@@ -86,3 +86,29 @@ The channel charge drawn as a switch closes is not modelled beyond the charge sh
 because the loop that the switch joins corrects it within its phase. The twins are refreshed at
 once rather than through their 150 kOhm resistors, the main amplifier has one pole, and each droop
 is a constant slope measured at the working levels.
+
+## Noise folding
+
+scripts/fold.py (bench fold) runs .noise on the null amplifier in the null run's set-up, with OUT
+where no crosses VREF, and takes the noise at no referred to OUT as the null amplifier's input
+noise from 1 Hz to 100 MHz. It turns that spectrum into a sequence at 50 ns steps with phases from a
+fixed seed, feeds it to the model's null input for 50 ms of operation at 10 ns steps, and prints
+the mean density of the model's error over 100 Hz to 1 kHz after the first 5 ms (Welch, 10 ms
+Hann segments), where the folded spectrum is flat.
+
+`signoff sim signoff/narcaz.toml fold --corner C` on commit f30bcfa:
+
+| Corner | Folded phase-2 noise (nV/rtHz) |
+|---|---|
+| tt | 219 |
+| ss | 198 |
+| ff | 264 |
+| ss_rlow | 215 |
+| ff_rhigh | 247 |
+
+Auto-zeroing removes the null amplifier's flicker noise at 100 Hz (407 nV/rtHz at ff_rhigh in the
+same run) but samples its wideband noise, about 46 nV/rtHz from 100 kHz to 1 MHz, once a frame
+through the phase-1 self-loop and the phase-2 correction, both several hundred kHz wide. The sample
+is held for the frame, so the density at low frequency is that floor multiplied by roughly the
+square root of twice the loop bandwidth times the frame, about 4.5. The figure stays above 60
+nV/rtHz for the reason of review R14, and the stretch row noise_fold_phase2 is listed as missed.
