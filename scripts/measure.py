@@ -306,19 +306,25 @@ def _print(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def command_loop(args):
-    columns = ["frequency"] + [f"{args.prefix}_{part}" for part in ("vx1r", "vx1i", "iv1r", "iv1i", "vx2r", "vx2i", "iv2r", "iv2i")]
-    table = read_table(args.file, columns)
-    part = {name[len(args.prefix) + 1:]: table[name] for name in columns[1:]}
+def loop_gain(path, prefix):
+    """Frequencies and loop gain of one probe from the table that benches/tian.inc writes."""
+    columns = ["frequency"] + [f"{prefix}_{part}" for part in ("vx1r", "vx1i", "iv1r", "iv1i", "vx2r", "vx2i", "iv2r", "iv2i")]
+    table = read_table(path, columns)
+    part = {name[len(prefix) + 1:]: table[name] for name in columns[1:]}
     gain = tian(part["vx1r"] + 1j * part["vx1i"], part["iv1r"] + 1j * part["iv1i"],
                 part["vx2r"] + 1j * part["vx2i"], part["iv2r"] + 1j * part["iv2i"])
-    unity, margin = crossover(table["frequency"], gain)
+    return table["frequency"], gain
+
+
+def command_loop(args):
+    frequency, gain = loop_gain(args.file, args.prefix)
+    unity, margin = crossover(frequency, gain)
     label = "" if args.prefix == "main" else f"_{args.prefix}"
     _print(f"ugf{label}_mhz", unity / 1e6)
     _print(f"pm{label}_deg", margin)
     _print(f"dc_gain{label}_db", 20 * math.log10(abs(gain[0])))
     if args.doublet:
-        _print("doublet_khz", doublet(table["frequency"], gain, 1e3, unity / 3) / 1e3)
+        _print("doublet_khz", doublet(frequency, gain, 1e3, unity / 3) / 1e3)
 
 
 def _half_supply(table, name):
