@@ -1,0 +1,126 @@
+import hashlib
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import datasheet
+from datasheet import DatasheetError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = Path("tests/cases/datasheet")
+CONFIG = str(CASE / "narcaz.toml")
+ROWS = [("offset", "Input offset"), ("pm_phase1", "Phase margin, phase 1"), ("pd_current", "Power-down current"),
+        ("logic_bench", "Logic bench failures"), ("noise_phase2", "Noise, phase 2"), ("ripple", "Ripple")]
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def case_copy(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASE, run)
+    return run
+
+
+def table(run=CASE):
+    return datasheet.block(str(run), CONFIG, commit="abc1234", rows=ROWS).split("\n")
+
+
+def test_known_table():
+    lines = table()
+    assert "| Input offset | tt, ss; vdd 1.62 and 1.98 V; 2 samples (8 runs) | -3.25 |  | 4.75 | -60 to 60 | uV | transistors | met |" in lines
+    assert "| Phase margin, phase 1 | every corner (3 runs) | 63.6 | 70.2 | 84.4 | ≥ 55 | deg | transistors | met |" in lines
+    assert "| Power-down current | ss | 612 |  | 612 | ≤ 500 | nA | transistors | failed |" in lines
+    assert "| Logic bench failures | | | | | ≤ 0 |  | transistors | pending |" in lines
+    assert "| Noise, phase 2 | every corner (3 runs) | 372 | 387 | 410 | ≤ 60 (stretch) | nV/rtHz | transistors | missed (stretch) |" in lines
+    assert "| Ripple | | | | | ≤ 100 (stretch) | uVpp | model | not measured (stretch) |" in lines
+    assert "| ss_rlow | ss | 1.62 V | -40 C | low |" in lines
+    text = "\n".join(lines)
+    assert "at commit abc1234" in text and "verdict FAIL" in text
+    assert "null_core extracted from its layout" in text and "bias and main_amp as schematics" in text
+    assert lines[0] == datasheet.BEGIN and lines[-1] == datasheet.END
+
+
+def test_min_and_max_in_both_orders(tmp_path):
+    run = case_copy(tmp_path)
+    values = run / "spec" / "values.csv"
+    lines = values.read_text().split("\n")
+    header, body = lines[0], [line for line in lines[1:] if line]
+    values.write_text("\n".join([header] + body[::-1]) + "\n")
+    start = table().index("| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |")
+    assert table(run)[start:] == table()[start:]
+
+
+def test_number_format():
+    assert [datasheet.number(v) for v in (409.841, 0.0830479, -2.94264, 2.86755, 1234.5, 0)] == \
+        ["410", "0.0830", "-2.94", "2.87", "1234", "0"]
+
+
+def test_conditions():
+    assert datasheet.conditions(["ss temp=125"], ["tt", "ss"]) == "ss; temp 125 C"
+    assert datasheet.conditions(["ss sample 1", "ss sample 2"], ["tt", "ss"]) == "ss; 2 samples (2 runs)"
+    with pytest.raises(DatasheetError):
+        datasheet.conditions(["tt vdd 1.62"], ["tt"])
+
+
+@pytest.mark.parametrize("damage", [
+    lambda run: (run / "report.json").unlink(),
+    lambda run: (run / "report.json").write_text("{\"checks\": {}}"),
+    lambda run: (run / "report.json").write_text("{not json"),
+    lambda run: (run / "spec" / "values.csv").unlink(),
+    lambda run: (run / "spec" / "values.csv").write_text(
+        (run / "spec" / "values.csv").read_text().replace("70.24", "70.2x")),
+    lambda run: (run / "spec" / "values.csv").write_text(
+        (run / "spec" / "values.csv").read_text().replace("70.24", "nan")),
+    lambda run: (run / "spec" / "values.csv").write_text("row,where\noffset,tt\n"),
+    lambda run: (run / "spec" / "values.csv").write_text(
+        "\n".join(line for line in (run / "spec" / "values.csv").read_text().split("\n") if "pm_phase1" not in line)),
+    lambda run: (run / "report.json").write_text((run / "report.json").read_text().replace("\"pm_phase1\"", "\"other\"")),
+])
+def test_broken_input_fails(tmp_path, damage):
+    run = case_copy(tmp_path)
+    damage(run)
+    with pytest.raises(DatasheetError):
+        table(run)
+
+
+def test_command_fails_without_report_or_rows(tmp_path, capsys):
+    document = tmp_path / "datasheet.md"
+    document.write_text(f"# narcaz\n\n{datasheet.BEGIN}\nold\n{datasheet.END}\n")
+    assert datasheet.main([str(tmp_path / "absent"), str(document), "--config", CONFIG]) == 1
+    # the typed-in run lacks most rows of the datasheet
+    assert datasheet.main([str(CASE), str(document), "--config", CONFIG]) == 1
+    assert "is not in the" in capsys.readouterr().err
+    assert "old" in document.read_text()
+
+
+def test_insert_between_markers(tmp_path):
+    document = tmp_path / "datasheet.md"
+    document.write_text(f"# narcaz\n\nbefore\n\n{datasheet.BEGIN}\nold\n{datasheet.END}\n\nafter\n")
+    datasheet.insert(document, f"{datasheet.BEGIN}\nnew\n{datasheet.END}")
+    assert document.read_text() == f"# narcaz\n\nbefore\n\n{datasheet.BEGIN}\nnew\n{datasheet.END}\n\nafter\n"
+    for text in ("no markers\n", f"{datasheet.END}\n{datasheet.BEGIN}\n", f"{datasheet.BEGIN}\n{datasheet.BEGIN}\n{datasheet.END}\n"):
+        document.write_text(text)
+        with pytest.raises(DatasheetError):
+            datasheet.insert(document, "new")
+
+
+def test_run_commit_checks_inputs(tmp_path):
+    repository = tmp_path / "repository"
+    (repository / "spice").mkdir(parents=True)
+    (repository / "spice" / "bias.spice").write_text(".subckt bias\n.ends\n")
+    for words in (["init", "-q"], ["add", "."], ["-c", "user.name=test", "-c", "user.email=test@invalid", "commit", "-qm", "one"]):
+        subprocess.run(["git", "-C", str(repository), *words], check=True)
+    head = subprocess.run(["git", "-C", str(repository), "rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True, check=True).stdout.strip()
+    digest = hashlib.sha256((repository / "spice" / "bias.spice").read_bytes()).hexdigest()
+    report = {"inputs": {"benches/../spice/bias.spice": digest, "build/gds/null_core.gds": "0" * 64}}
+    assert datasheet.run_commit(report, repository) == head
+    with pytest.raises(DatasheetError):
+        datasheet.run_commit({"inputs": {"spice/bias.spice": "0" * 64}}, repository)
+    with pytest.raises(DatasheetError):
+        datasheet.run_commit({"inputs": {"build/gds/null_core.gds": "0" * 64}}, repository)
