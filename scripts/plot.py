@@ -62,8 +62,9 @@ def plot_loop(phase1, phase2, output):
     bottom.set_ylim(-270, 30)
     bottom.set_xlabel("frequency (Hz)")
     bottom.set_xlim(1e-2, 1e9)
-    top.set_title(f"loop gain with the switches held, {Path(phase1).name} (phase 1), {Path(phase2).name} (phase 2)",
-                  fontsize=10)
+    corners = {Path(phase1).name, Path(phase2).name}
+    where = corners.pop() if len(corners) == 1 else f"{Path(phase1).name} (phase 1), {Path(phase2).name} (phase 2)"
+    top.set_title(f"loop gain with the switches held, {where}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
 

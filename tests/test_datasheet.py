@@ -38,11 +38,18 @@ def test_known_table():
     assert "| Logic bench failures | | | | | ≤ 0 |  | transistors | pending |" in lines
     assert "| Noise, phase 2 | every corner (3 runs) | 372 | 387 | 410 | ≤ 60 (stretch) | nV/rtHz | transistors | missed (stretch) |" in lines
     assert "| Ripple | | | | | ≤ 100 (stretch) | uVpp | model | not measured (stretch) |" in lines
+    assert "Other rows of the run that are not met: model_agreement (error)." in lines
     assert "| ss_rlow | ss | 1.62 V | -40 C | low |" in lines
     text = "\n".join(lines)
-    assert "at commit abc1234" in text and "verdict FAIL" in text
+    assert "as in commit abc1234" in text and "verdict FAIL" in text
     assert "null_core extracted from its layout" in text and "bias and main_amp as schematics" in text
     assert lines[0] == datasheet.BEGIN and lines[-1] == datasheet.END
+
+
+def test_error_row_in_table():
+    lines = datasheet.block(str(CASE), CONFIG, commit="abc1234", rows=ROWS + [("model_agreement", "Model")]).split("\n")
+    assert "| Model | | | | | -20 to 20 | uV | model | error |" in lines
+    assert "Every other binding row of the run is met." in lines
 
 
 def test_min_and_max_in_both_orders(tmp_path):

@@ -40,3 +40,12 @@ name = "logic_bench"
 figure = "logic.failures"
 max = 0
 corners = ["tt"]
+
+[[spec]]
+name = "model_agreement"
+figure = "model.offset_error_uv"
+min = -20
+max = 20
+unit = "uV"
+corners = ["tt"]
+samples = 4
