@@ -4,7 +4,7 @@ CONFIG := signoff/narcaz.toml
 # klayout's Python module lives in the EDA tree's interpreter
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps rtl gmid layout layout-plot layout-signoff track crossings montecarlo drift flow test check clean
+.PHONY: all deps rtl gmid layout layout-plot layout-signoff track crossings montecarlo drift flow datasheet test check clean
 
 all: rtl gmid
 
@@ -73,6 +73,24 @@ FLOW_WORK ?= build/flow
 flow:
 	flow/run.sh $(FLOW_WORK)
 	$(PYTHON) scripts/flow_report.py $(FLOW_WORK)
+
+# plots and the electrical table of doc/datasheet.md from the folders of a finished whole sign-off
+# run (RUN) and from build/gds; this target starts no sign-off run of its own
+RUN ?= build/signoff/narcaz
+
+datasheet:
+	mkdir -p build/datasheet
+	iverilog -g2012 -o build/datasheet/wake_sequence.vvp benches/wake_sequence_tb.sv rtl/sequencer.sv
+	vvp -n build/datasheet/wake_sequence.vvp +pd_fall_ns=2000 +stop_ns=75000 +table=build/datasheet/wake_sequence.txt
+	$(PYTHON) scripts/plot.py timing build/datasheet/wake_sequence.txt doc/wake_sequence.png
+	$(PYTHON) scripts/plot.py wake $(RUN)/spec/wake/ss_sample_1 doc/wake_ss.png
+	for corner in tt ff; do \
+		$(PYTHON) scripts/plot.py loop $(RUN)/spec/loop1/$$corner $(RUN)/spec/loop2/$$corner doc/loop_$$corner.png || exit 1; \
+	done
+	$(PYTHON) scripts/plot.py track $(RUN)/spec/track/tt doc/track_tt.png
+	$(PYTHON) scripts/plot.py noise $(RUN)/spec/values.csv doc/noise.png
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/null_core.gds doc/null_core_layout.png
+	$(PYTHON) scripts/datasheet.py $(RUN) doc/datasheet.md
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests

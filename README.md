@@ -108,6 +108,8 @@ make check    # tests: pytest, then every configuration in signoff/, the whole c
 Longer records, run by hand: `make crossings` (about 11 minutes on 8 cores) and `make montecarlo`
 (about 26 minutes).
 
+`make datasheet` redraws the plots and the electrical table of doc/datasheet.md from the folders of the last `signoff run signoff/narcaz.toml` (RUN=build/signoff/narcaz), and starts no run itself.
+
 `make check` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 
@@ -134,4 +136,4 @@ Longer records, run by hand: `make crossings` (about 11 minutes on 8 cores) and 
 | signoff/ | the locked limits, the configurations of the whole circuit (narcaz) and of the drawn null_core, and the pending list |
 | sweeps/ | the configuration of the crossings that run outside CI |
 | tests/ | pytest tests, their input cases, and the planted faults |
-| doc/ | the design review table, the design notes and the plots |
+| doc/ | the datasheet, the design review table, the design notes and the plots |

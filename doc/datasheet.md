@@ -1,0 +1,202 @@
+# narcaz continuous auto-zero amplifier
+
+narcaz is a precision amplifier IP for the bridge front end of an automotive pressure and strain
+sensing chip on SKY130 (sky130A). A two-stage Miller main amplifier carries the signal and never
+leaves the input. A folded-cascode null amplifier removes the main amplifier's offset through an
+auxiliary input pair, and it nulls its own offset in the other half of each cycle in the same way.
+Both corrections are held on cap_mim_m3_1 storage capacitors, each with a twin that cancels charge
+injection in common mode. A beta-multiplier bias, transmission-gate switches and a sequencer in
+sky130_fd_sc_hd complete the IP. It powers down between measurement bursts and wakes to a known
+state.
+
+## Features
+
+- Input offset within ±60 uV without trim over process, supply, temperature and mismatch
+- Continuous signal path, since the main amplifier is never switched away from the input
+- Wake from power-down to a settled correction in at most 100 us, signalled by READY
+- Analog supply current of at most 220 uA running and 500 nA in power-down
+- 1.62 to 1.98 V, -40 to 125 C, 200 kHz clock
+- Drives 20 pF in parallel with 100 kOhm in unity gain
+
+## Block diagram
+
+```
+          INP ───────────────────────────────+┐
+          INN ───────────────────────────────-┤ main_amp         ├── OUT
+                                     VCM ── a+┤ two-stage Miller │
+                                     VCMR ─ a-┤ + aux pair       │
+ ┌─ null_core ────────────────────────────────┼──────────────────────────────┐
+ │ INP ──S(PH2)──┐                            │                              │
+ │ INN ──S(/PH2)─┴─ NP ─+┐                    │                              │
+ │ INN ──────────── NN ─-┤ null amplifier ├─ NO ─S(PH1)─ VCN ─ Cn ··· NAUX a- │
+ │       NAUX ───────── a-┤ folded cascode │     └S(PH2)─ VCM ─ Cm ─ a+ main  │
+ │       VCNR ───────── a+┤ + aux pair     │ VREF ─S(PH1)─ VCNR ─ Cnr         │
+ │                                          VREF ─S(PH2)─ VCMR ─ Cmr         │
+ └───────────────────────────────────────────────────────────────────────────┘
+ bias: constant-gm beta multiplier, start-up, power-down ── VBN VBNT VBP VBNC VBPC VREF
+ sequencer ── CLK, PD in; PH1 PH2 CLEAR HOLD out to null_core, READY out
+```
+
+Cn and Cnr are 3.07 pF, Cm and Cmr 5.03 pF. VREF is 0.57 AVDD.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| AVDD | supply | analog | analog supply of bias, main_amp and null_core |
+| AVSS | supply | analog | analog ground, reference of the load |
+| DVDD | supply | digital | supply of the sequencer and its output buffers, at the same voltage as AVDD |
+| DVSS | supply | digital | digital ground |
+| INP | input | analog | non-inverting input, from the bridge |
+| INN | input | analog | inverting input, connected to OUT for unity gain |
+| OUT | output | analog | amplifier output, pulled to AVSS by an NMOS in power-down |
+| CLK | input | DVDD | 200 kHz clock, both edges used |
+| PD | input | DVDD | power-down, active high, asserted asynchronously and released through a two-stage synchroniser on CLK |
+| READY | output | DVDD | high once the correction has settled after a wake, low in power-down |
+
+CLK and PD are CMOS levels. Every bench drives them through 100 Ohm with 2 ns edges.
+
+## Absolute maximum ratings
+
+No stress condition beyond the recommended operating conditions has been simulated, and no
+rating beyond them is claimed. The IP is built from the kit's 1.8 V devices (nfet_01v8,
+nfet_01v8_lvt, pfet_01v8_lvt, pfet_01v8_hvt), cap_mim_m3_1 and res_high_po, whose limits are
+those of the PDK. Every pin must stay between its ground and its supply. The IP contains no ESD
+protection, since its pins are nets inside the chip.
+
+## Recommended operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply AVDD, DVDD (equal) | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 125 | C |
+| CLK frequency | | 200 | | kHz |
+| CLK high time | | 2.5 | | us |
+| Input common mode (INP) | AVDD/2 - 0.1 | AVDD/2 | AVDD/2 + 0.1 | V |
+| Source resistance at INP (bridge) | | 1.5 | | kOhm |
+| Load capacitance at OUT, to AVSS | | 20 | | pF |
+| Load resistance at OUT, to AVSS | | 100 | | kOhm |
+
+The amplifier has been verified in unity gain only (INN tied to OUT). The input common-mode range
+is the one over which the headroom bench holds every current source and cascode at least 50 mV
+above saturation. The timing of the sequencer, and with it every figure below, assumes the clock
+given here.
+
+## Operation
+
+A frame lasts four CLK periods (20 us at 200 kHz) and is made of eight half-periods, so the
+sequencer uses both clock edges. PH1 is high in half-periods 0 to 2 and PH2 in half-periods 4 to 6,
+and both are low in the gaps (half-periods 3 and 7). PH1 and PH2 are decoded from one frame
+counter and cannot overlap from any state.
+
+| Interval | Null amplifier inputs | Null amplifier output | Main amplifier |
+|---|---|---|---|
+| PH1 | both on INN | closes its own loop through its aux pair onto Cn | held correction on Cm |
+| gap | both on INN | open, every storage node held | held correction on Cm |
+| PH2 | INP and INN | integrates the main amplifier's input error onto Cm | correction refreshed |
+
+The null path adds a pole-zero doublet to the phase-2 loop. It is reported in the electrical
+characteristics, and it must stay at or above 100 kHz for the correction to settle to 1 percent
+within one phase 2.
+
+### Power-down and wake
+
+In power-down (PD high) the bias, VREF and every amplifier stage are off, OUT is pulled to AVSS,
+each storage node is shorted to its twin, and the sequencer is held in reset.
+
+| Signal | Power-down | Wake window | Running |
+|---|---|---|---|
+| PH1, PH2 | low | low | as in the frame |
+| CLEAR (VCN, VCNR to VREF) | high | high until the first PH1 starts | low |
+| HOLD (VCM, VCMR to VREF) | high | high until the first PH1 ends | low |
+| READY | low | low | high from the end of the second whole frame |
+
+After PD falls, the reset release passes through the two-stage synchroniser, and the bias gets
+two CLK periods to start while CLEAR and HOLD tie all four storage nodes to VREF. The first frame
+therefore starts from the same state however long the power-down lasted. CLEAR falls as the first
+PH1 begins, and HOLD falls when it ends. Until then OUT follows the input with the main
+amplifier's raw offset. READY rises on the twelfth rising CLK edge after PD falls, which at
+200 kHz is 55 to 60 us after PD falls, depending on where PD falls within the clock period.
+
+![wake sequence](wake_sequence.png)
+
+The wake sequence above is drawn by `make datasheet` from a run of rtl/sequencer.sv in Icarus
+(benches/wake_sequence_tb.sv, PD falling at 2 us and the first CLK rising edge at 1 us, as in the
+whole-circuit benches). Dotted lines mark PD falling and READY rising.
+
+![wake waveform](wake_ss.png)
+
+The wake waveform is the wake bench of the sign-off run named under Electrical characteristics
+(spec/wake/ss_sample_1: ss, 1.62 V, -40 C, mismatch sample 1), starting with the four storage
+nodes at AVSS as after a long power-down. The row wake requires the frame-averaged offset to be
+within 100 uV from READY onwards.
+
+### PD at power-up
+
+PD must be high while the supplies ramp, as the chip's power-on reset keeps it. PD is the
+sequencer's only reset. If the supplies ramp with PD low, READY can start high, HOLD low, and both
+phases high for a half-period, which joins Cn to Cm through the null amplifier's output (design
+review, R7). The bias alone starts within the limit of the row startup both after PD falls and
+after a 10 us supply ramp.
+
+### READY and a stopped clock
+
+READY assumes that CLK runs. The sequencer has no clock monitor, so a stopped CLK leaves the last
+phase in place and READY high. The storage nodes then hold without refresh and drift with their
+leakage, and the offset moves with them. The design review (R8) estimates that at 125 C a
+20 percent leakage mismatch between Cm and Cmr moves the offset by about 20 uV per millisecond,
+past 60 uV within a few milliseconds. No run has measured this. Where CLK can stop, the chip must
+assert PD and wake the IP again before it uses OUT.
+
+## Electrical characteristics
+
+<!-- characteristics begin: generated by scripts/datasheet.py, edit the generator and not this block -->
+<!-- characteristics end -->
+
+The noise rows are .noise estimates on transistors with the switches held, because ngspice has
+no periodic noise analysis. They omit auto-zero folding. In phase 2 the held estimate is the null
+amplifier's own flicker noise (design review, R14), and the row noise_fold_phase2 gives the
+model's estimate with auto-zeroing and folding.
+
+## Typical performance
+
+![offset histogram](offset_histogram.png)
+
+Offset over 300 mismatch samples at 1.62 V (200 at tt, 50 at ss and 50 at ff), from
+`make montecarlo` on commit 916dd3d with null_core extracted. The worst sample is 5.8 uV and the
+largest sigma 2.1 uV, at ff. The plot is made by that target and not by `make datasheet`.
+
+![loop gain at tt](loop_tt.png)
+
+![loop gain at ff](loop_ff.png)
+
+Loop gain by Tian's method with the switches held, at tt and at ff (1.98 V, 125 C, low R and C),
+from the loop1 (phase 1 and the null self-loop) and loop2 (phase 2) benches of the sign-off run.
+In phase 2 the null path's integrator turns the phase toward -180 deg at low frequency, and the
+phase returns above the doublet.
+
+![tracking at tt](track_tt.png)
+
+Unity-gain tracking of a 0.2 Vpp 1 kHz sine after READY, at tt, from the track bench of the
+sign-off run.
+
+![noise](noise.png)
+
+Input noise per corner from the sign-off run's values: the held .noise estimates of both phases
+at 100 Hz and the model's folded phase-2 estimate, averaged over 100 Hz to 1 kHz.
+
+Outside CI, `make crossings` on commit 916dd3d ran each block's shortest bench at five more
+crossings of the ranges and at ff_rhigh with a 1.62 V supply. Every binding figure held. The least
+A_null was 81.4 dB (ff, 1.62 V, 125 C, low R and C) and the least phase-2 unity-gain frequency
+2.65 MHz (ff_rhigh at 1.62 V).
+
+## Layout
+
+![null_core layout](null_core_layout.png)
+
+Only null_core is drawn (layout/null_core.py, 128.8 by 203.4 um), with both input pairs in common
+centroid, dummies and guard rings, and each storage capacitor beside its twin. Its DRC, LVS and
+extracted gain are judged by `signoff run signoff/null_core.toml`. The view above is rendered
+from build/gds/null_core.gds by `make datasheet` (or `make layout-plot`). bias and main_amp are
+schematics. The sequencer was routed by the stock OpenROAD flow into a 60 by 60 um die on commit
+31f69e5.
