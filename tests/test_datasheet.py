@@ -40,7 +40,7 @@ def test_known_table():
     assert "| Ripple | | | | | ≤ 100 (stretch) | uVpp | model | not measured (stretch) |" in lines
     assert "Other rows of the run that are not met: model_agreement (error)." in lines
     assert "| ss_rlow | ss | 1.62 V | -40 C | low |" in lines
-    text = "\n".join(lines)
+    text = " ".join(" ".join(lines).split())
     assert "as in commit abc1234" in text and "verdict FAIL" in text
     assert "null_core extracted from its layout" in text and "bias and main_amp as schematics" in text
     assert lines[0] == datasheet.BEGIN and lines[-1] == datasheet.END
