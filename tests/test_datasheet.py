@@ -41,7 +41,7 @@ def test_known_table():
     assert "Other rows of the run that are not met: model_agreement (error)." in lines
     assert "| ss_rlow | ss | 1.62 V | -40 C | low |" in lines
     text = " ".join(" ".join(lines).split())
-    assert "as in commit abc1234" in text and "verdict FAIL" in text
+    assert "of commit abc1234" in text and "verdict FAIL" in text
     assert "null_core extracted from its layout" in text and "bias and main_amp as schematics" in text
     assert lines[0] == datasheet.BEGIN and lines[-1] == datasheet.END
 
@@ -58,8 +58,9 @@ def test_min_and_max_in_both_orders(tmp_path):
     lines = values.read_text().split("\n")
     header, body = lines[0], [line for line in lines[1:] if line]
     values.write_text("\n".join([header] + body[::-1]) + "\n")
-    start = table().index("| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |")
-    assert table(run)[start:] == table()[start:]
+    header = "| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |"
+    reversed_lines, lines = table(run), table()
+    assert reversed_lines[reversed_lines.index(header):] == lines[lines.index(header):]
 
 
 def test_number_format():
@@ -124,6 +125,9 @@ def test_run_commit_checks_inputs(tmp_path):
         subprocess.run(["git", "-C", str(repository), *words], check=True)
     head = subprocess.run(["git", "-C", str(repository), "rev-parse", "--short", "HEAD"], capture_output=True,
                           text=True, check=True).stdout.strip()
+    (repository / "README.md").write_text("narcaz\n")
+    for words in (["add", "."], ["-c", "user.name=test", "-c", "user.email=test@invalid", "commit", "-qm", "two"]):
+        subprocess.run(["git", "-C", str(repository), *words], check=True)
     digest = hashlib.sha256((repository / "spice" / "bias.spice").read_bytes()).hexdigest()
     report = {"inputs": {"benches/../spice/bias.spice": digest, "build/gds/null_core.gds": "0" * 64}}
     assert datasheet.run_commit(report, repository) == head
