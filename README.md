@@ -108,7 +108,8 @@ make check    # tests: pytest, then every configuration in signoff/, the whole c
 Longer records, run by hand: `make crossings` (about 11 minutes on 8 cores) and `make montecarlo`
 (about 26 minutes).
 
-`make datasheet` redraws the plots and the electrical table of doc/datasheet.md from the folders of the last `signoff run signoff/narcaz.toml` (RUN=build/signoff/narcaz), and starts no run itself.
+`make datasheet` redraws the plots and the electrical table of doc/datasheet.md from the folders of
+the last `signoff run signoff/narcaz.toml` (RUN=build/signoff/narcaz), and starts no run itself.
 
 `make check` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
