@@ -7,7 +7,6 @@ it, and the input noise density of the whole loop is read from the model's error
 
     SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=... SIGNOFF_VDD=... python3 scripts/fold.py
 """
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -35,25 +34,10 @@ SEED = 20261223
 def noise_deck(header, circuit, folder):
     """The null amplifier as in the model bench's null run, OUT set where no crosses VREF, and
     the noise at no referred to OUT."""
-    no, vref = f"v({model.NODES['vcm']})", f"v({model.NODES['vref']})"
-    return model.head("narcaz fold: null amplifier noise", header, circuit, folder) + [
-        "vsource source 0 {vdd/2}", "vpd pd_source 0 0",
-        *model.forced({"ph1": 0, "ph2": "{vdd}", "clear": 0, "hold": 0, "out": "{vdd/2}",
-                       "vcn": "{0.57*vdd}", "vcnr": "{0.57*vdd}"}),
-        model.NULL_OPTIONS, ".control",
-        *["op", f"let level = {vref}", 'set reference = "$&level"', "alter vf_vcn dc = $reference",
-          "alter vf_vcnr dc = $reference"] * 2,
-        "let low = @vavdd[dc] / 2 - 20e-3", "let high = @vavdd[dc] / 2 + 20e-3",
-        "dc vf_out $&low $&high 20e-6",
-        f"let offset_no = {no} - {vref}", "meas dc coarse when offset_no = 0 cross = 1",
-        'set coarse = "$&coarse"',
-        "let low = $coarse - 200e-6", "let high = $coarse + 200e-6",
-        "dc vf_out $&low $&high 1e-6",
-        f"let offset_no = {no} - {vref}", "meas dc fine when offset_no = 0 cross = 1", 'set fine = "$&fine"',
+    return model.null_setup("narcaz fold: null amplifier noise", header, circuit, folder, []) + [
         "alter vf_out dc = $fine", "alter @vf_out[acmag] = 1",
         f"noise v({model.NODES['vcm']}) vf_out dec 20 1 100meg",
         "setplot previous",
-        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         "wrdata fold_noise.txt inoise_spectrum",
         ".endc", ".end", ""]
 
@@ -108,15 +92,7 @@ def write_sequence(path, values, step):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, circuit = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"fold: {error} is not set or not a number", file=sys.stderr)
-        return 1
-    try:
-        spice = measure.spice_init()
-        (folder / ".spiceinit").write_text("\n".join(["set ngbehavior=hsa", "set ng_nomodcheck"] + spice) + "\n")
+        folder, header, circuit, supply = model.environment()
         model.prepare(folder, 1)
         model.simulate(folder, "noise", noise_deck(header, circuit, folder))
         frequency, density = spectrum(folder / "fold_noise.txt")
@@ -127,11 +103,8 @@ def main():
         model_folder = folder / "model"
         model_folder.mkdir(exist_ok=True)
         (model_folder / ".spiceinit").write_text((folder / ".spiceinit").read_text())
-        devices = model.mos_devices(circuit)
         model.prepare(model_folder, 1)
-        logs = {name: model.simulate(model_folder, name, deck(header, circuit, model_folder, devices))
-                for name, deck in (("main", model.main_deck), ("null", model.null_deck),
-                                   ("capacitance", model.capacitance_deck), ("edges", model.edge_deck))}
+        logs = model.block_runs(model_folder, header, circuit, model.mos_devices(circuit))
         values = model.block_parameters(logs, model_folder)
         model.write_parameters(folder / "parameters.txt", values)
         table = model.run_model(folder, folder / "parameters.txt", supply, 1,

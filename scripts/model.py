@@ -202,15 +202,12 @@ def main_deck(header, circuit, folder, devices):
     return lines
 
 
-def null_deck(header, circuit, folder, devices):
-    """Null amplifier in phase 2 with OUT and the null storage pair forced, its output no on the
-    vcm node: a sweep of OUT through the point where no crosses VREF, a sweep of vcn with OUT
-    moved, and the transconductance into the vcm node there."""
+def null_setup(title, header, circuit, folder, devices, record=()):
+    """The null amplifier in phase 2 with OUT and the null storage pair forced, its output no on
+    the vcm node, and OUT swept coarsely and then finely through the point where no crosses VREF,
+    which is left in the variable `fine`. `record` runs on the fine sweep's plot."""
     no, vref = f"v({NODES['vcm']})", f"v({NODES['vref']})"
-    columns = "offset_no out source pair"
-    sweep = [f"let offset_no = {no} - {vref}", "let out = v(OUT)", "let source = v(source)",
-             f"let pair = v({NODES['vcnr']}) - v({NODES['vcn']})"]
-    return head("narcaz model: null amplifier", header, circuit, folder) + [
+    return head(title, header, circuit, folder) + [
         "vsource source 0 {vdd/2}", "vpd pd_source 0 0",
         *forced({"ph1": 0, "ph2": "{vdd}", "clear": 0, "hold": 0, "out": "{vdd/2}",
                  "vcn": "{0.57*vdd}", "vcnr": "{0.57*vdd}"}),
@@ -223,8 +220,18 @@ def null_deck(header, circuit, folder, devices):
         f"let offset_no = {no} - {vref}", "meas dc coarse when offset_no = 0 cross = 1",
         'set coarse = "$&coarse"',
         "let low = $coarse - 200e-6", "let high = $coarse + 200e-6",
-        "dc vf_out $&low $&high 1e-6", *sweep, f"wrdata null_out.txt {columns}",
-        "meas dc fine when offset_no = 0 cross = 1", 'set fine = "$&fine"',
+        "dc vf_out $&low $&high 1e-6", f"let offset_no = {no} - {vref}", *record,
+        "meas dc fine when offset_no = 0 cross = 1", 'set fine = "$&fine"']
+
+
+def null_deck(header, circuit, folder, devices):
+    """Null amplifier as in null_setup, then a sweep of vcn with OUT moved, and the
+    transconductance into the vcm node at the crossing."""
+    columns = "offset_no out source pair"
+    sweep = [f"let offset_no = v({NODES['vcm']}) - v({NODES['vref']})", "let out = v(OUT)",
+             "let source = v(source)", f"let pair = v({NODES['vcnr']}) - v({NODES['vcn']})"]
+    return null_setup("narcaz model: null amplifier", header, circuit, folder, devices,
+                      record=[*sweep, f"wrdata null_out.txt {columns}"]) + [
         "let moved = $fine + 200e-6", "alter vf_out dc = $&moved",
         "let low = $reference - 6e-3", "let high = $reference + 6e-3",
         "dc vf_vcn $&low $&high 10e-6", *sweep, f"wrdata null_aux.txt {columns}",
@@ -506,26 +513,39 @@ def compare(model_table, transistor_offset, transistor_steps, slow):
     return result
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--slow", type=int, default=1, help="clock period as a multiple of 5 us")
-    args = parser.parse_args(argv)
+def environment():
+    """The run folder, header, netlist and supply that signoff gives a command, with the folder
+    set up for ngspice."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, circuit = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         supply = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
-        print(f"model: {error} is not set or not a number", file=sys.stderr)
-        return 1
+        raise ModelError(f"{error} is not set or not a number") from None
     try:
         spice = measure.spice_init()
-        (folder / ".spiceinit").write_text("\n".join(["set ngbehavior=hsa", "set ng_nomodcheck"] + spice) + "\n")
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    (folder / ".spiceinit").write_text("\n".join(["set ngbehavior=hsa", "set ng_nomodcheck"] + spice) + "\n")
+    return folder, header, circuit, supply
+
+
+def block_runs(folder, header, circuit, devices):
+    """The logs of the four block runs, made in `folder`."""
+    return {name: simulate(folder, name, deck(header, circuit, folder, devices))
+            for name, deck in (("main", main_deck), ("null", null_deck), ("capacitance", capacitance_deck),
+                               ("edges", edge_deck))}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--slow", type=int, default=1, help="clock period as a multiple of 5 us")
+    args = parser.parse_args(argv)
+    try:
+        folder, header, circuit, supply = environment()
         devices = mos_devices(circuit)
         prepare(folder, args.slow)
-        logs = {}
-        for name, deck in (("main", main_deck), ("null", null_deck), ("capacitance", capacitance_deck),
-                           ("edges", edge_deck)):
-            logs[name] = simulate(folder, name, deck(header, circuit, folder, devices))
+        logs = block_runs(folder, header, circuit, devices)
         logs["offset"] = simulate(folder, "offset", offset_deck(header, circuit, folder, devices, args.slow))
 
         # the block runs share the offset run's mismatch draws, device by device
