@@ -74,7 +74,7 @@ case that the review could show, and the plan was changed for it. No limit was e
      - medium
      - None, because the specification asks for no clock monitor. The datasheet states that READY
        assumes a running CLK. A clock-loss detector is a candidate addition.
-     - No test. Open.
+     - No test; the caveat stands in doc/datasheet.md (READY and a stopped clock).
    * - R9
      - ngspice's default truncation allowance on a 3 pF storage node is millivolts on Cm, and the
        CPU time of one offset run at microvolt tolerances was not shown.
