@@ -10,7 +10,8 @@ extracted:
 It runs sweeps/crossings.toml, which shares the bench list of signoff/narcaz.toml
 (benches/benches.toml) and holds the five corners below, and then loop2 and headroom at ff_rhigh
 with the supply at 1.62 V, the corner of least core current. The logs and values.csv files are
-left in build/crossings/. The figures below are from that run on commit 916dd3d.
+left in build/crossings/. The figures below are from that run on commit 76218b3, after the main
+amplifier's pair and mirror were resized for phase-1 noise.
 
 | Corner | Process | Supply (V) | Temperature (C) | R and C |
 |---|---|---|---|---|
@@ -25,27 +26,28 @@ left in build/crossings/. The figures below are from that run on commit 916dd3d.
 
 | Figure | Limit | ss_hot | ss_hot_rlow | ff_cold | ff_low_hot | ss_high_cold | ff_rhigh, 1.62 V |
 |---|---|---|---|---|---|---|---|
-| loop2 ugf (MHz) | at least 2 | 3.14 | 4.54 | 4.94 | 3.88 | 4.28 | 2.65 |
-| loop2 phase margin (deg) | at least 55 | 80.5 | 65.5 | 66.7 | 64.1 | 84.4 | 78.7 |
-| loop2 doublet (kHz) | | 155 | 244 | 289 | 250 | 172 | 157 |
-| loop1 phase margin (deg) | at least 55 | 80.4 | 64.5 | 66.3 | 63.3 | 84.4 | |
+| loop2 ugf (MHz) | at least 2 | 3.23 | 4.60 | 5.69 | 3.90 | 5.39 | 2.70 |
+| loop2 phase margin (deg) | at least 55 | 77.7 | 63.3 | 63.9 | 62.1 | 79.4 | 75.9 |
+| loop2 doublet (kHz) | at least 100 | 137 | 211 | 219 | 218 | 133 | 140 |
+| loop1 phase margin (deg) | at least 55 | 77.6 | 62.7 | 63.5 | 61.6 | 79.0 | |
 | null self-loop phase margin (deg) | at least 55 | 85.7 | 84.6 | 84.7 | 83.7 | 86.5 | |
 | A_null (dB) | at least 80 | 85.8 | 83.1 | 93.2 | 81.4 | 92.7 | |
-| headroom (mV) | at least 50 | 104.6 | 75.8 | 163.5 | 104.9 | 156.2 | 93.2 |
+| headroom (mV) | at least 50 | 104.6 | 75.8 | 163.5 | 105.0 | 156.2 | 93.2 |
 | bias start-up (us) | at most 10 | 1.20 | 1.05 | 0.87 | 1.02 | 1.03 | |
-| offset (uV) | within 60 | 0.17 | 0.19 | 0.37 | 0.48 | 0.37 | |
+| offset (uV) | within 60 | 0.25 | 0.31 | 0.26 | 0.70 | 0.33 | |
 | step of vcn - vcnr (uV) | within 60 | -1.03 | -1.77 | 1.97 | -1.93 | -0.56 | |
-| step of vcm - vcmr (uV) | within 60 | 3.74 | 3.90 | 9.27 | 5.35 | 5.18 | |
+| step of vcm - vcmr (uV) | within 60 | 3.66 | 3.78 | 9.03 | 5.23 | 5.10 | |
 | wake to READY (us) | at most 100 | 59.0 | 59.0 | 59.0 | 59.0 | 59.0 | |
-| tracking error (mV) | at most 1 | 0.083 | 0.069 | 0.086 | 0.081 | 0.087 | |
-| noise, phase 1 (nV/rtHz, stretch) | at most 60 | 69.8 | 68.7 | 56.1 | 66.3 | 59.6 | |
+| tracking error (mV) | at most 1 | 0.079 | 0.065 | 0.080 | 0.076 | 0.079 | |
+| noise, phase 1 (nV/rtHz, stretch) | at most 60 | 56.4 | 54.6 | 39.4 | 53.7 | 41.7 | |
 | noise, phase 2 (nV/rtHz, stretch) | at most 60 | 432 | 434 | 341 | 422 | 357 | |
 
 Every block works at every crossing and every binding figure is met. The thinnest margins are
 A_null at ff_low_hot (81.4 dB against 80), where the hot low-supply corner leaves the fold node
 and the PMOS cascode the least output resistance, and the unity-gain frequency at ff_rhigh with a
-1.62 V supply (2.65 MHz against 2, and against the 2.4 MHz designed), where the core current is
-least. The phase-1 noise stretch row is missed at four crossings, as at the CI corners.
+1.62 V supply (2.70 MHz against 2, and against the 2.4 MHz designed), where the core current is
+least. The phase-1 noise stretch row is met at every crossing since the resizing, and the phase-2
+held estimate is missed at every one (review R14).
 
 ## Earlier runs
 
