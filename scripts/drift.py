@@ -9,6 +9,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
 FIGURES = ("offset_uv", "transistor_offset_uv")
 LINE = re.compile(r"^(\w+) = (\S+)$")
 TEMPERATURE = re.compile(r"_temp_-?[0-9.]+")
@@ -23,18 +26,10 @@ def read_run(path):
     path = Path(path)
     if not path.is_file():
         raise DriftError(f"{path}: no such file")
-    values = {}
-    for line in path.read_text().split("\n"):
-        match = LINE.match(line.strip())
-        if match and match.group(1) in FIGURES:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise DriftError(f"{path}: unparsed value in '{line.strip()}'") from None
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise DriftError(f"{path}: no {', '.join(missing)}")
-    return values
+    try:
+        return measure.named_values(path.read_text(), FIGURES, LINE, path)
+    except measure.MeasureError as error:
+        raise DriftError(str(error)) from None
 
 
 def read_temperature(folder):

@@ -280,22 +280,28 @@ def log_trouble(text):
     return list(dict.fromkeys(found))
 
 
-def logged_figures(text, names):
-    """The values that a deck logged as `figure NAME VALUE`, for each of `names` exactly once."""
+def named_values(text, names, pattern, source="the log"):
+    """The value given for each of `names` exactly once in `text`, by lines that `pattern`
+    matches with the name and the value as its two groups."""
     values = {}
     for line in text.split("\n"):
-        match = FIGURE.match(line.strip())
+        match = pattern.match(line.strip())
         if match and match.group(1) in names:
             if match.group(1) in values:
-                raise MeasureError(f"{match.group(1)} is logged twice")
+                raise MeasureError(f"{source}: {match.group(1)} is given twice")
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
-                raise MeasureError(f"{match.group(1)} is logged as {match.group(2)!r}") from None
+                raise MeasureError(f"{source}: {match.group(1)} is given as {match.group(2)!r}") from None
     missing = [name for name in names if name not in values]
     if missing:
-        raise MeasureError(f"no figure {', '.join(missing)} in the log")
+        raise MeasureError(f"{source}: no {', '.join(missing)}")
     return values
+
+
+def logged_figures(text, names):
+    """The values that a deck logged as `figure NAME VALUE`, for each of `names` exactly once."""
+    return named_values(text, names, FIGURE)
 
 
 # commands

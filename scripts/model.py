@@ -380,20 +380,10 @@ PRINTED = re.compile(r"^(\w+)\s*=\s*([-+]?\d[^\s,]*)")
 
 def printed(log, names, source):
     """Values that a run printed as `name = value`, each of `names` exactly once."""
-    values = {}
-    for line in log.split("\n"):
-        match = PRINTED.match(line.strip())
-        if match and match.group(1) in names:
-            if match.group(1) in values:
-                raise ModelError(f"{source}: {match.group(1)} is printed twice")
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ModelError(f"{source}: unparsed value in '{line.strip()}'") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ModelError(f"{source}: {', '.join(missing)} not printed")
-    return values
+    try:
+        return measure.named_values(log, names, PRINTED, source)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def crossing(sweep, response):

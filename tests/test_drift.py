@@ -35,7 +35,7 @@ def test_drift_refuses_missing_and_garbled(tmp_path):
     with pytest.raises(DriftError, match="no run folder"):
         drift.read_temperature(tmp_path / "none")
     (tmp_path / "cold" / "tt" / "command.log").write_text("offset_uv = 1.x\ntransistor_offset_uv = 2\n")
-    with pytest.raises(DriftError, match="unparsed"):
+    with pytest.raises(DriftError, match="given as"):
         drift.read_temperature(tmp_path / "cold")
     (tmp_path / "cold" / "tt" / "command.log").write_text("offset_uv = 1.0\n")
     with pytest.raises(DriftError, match="transistor_offset_uv"):
