@@ -73,12 +73,27 @@ the size of that one term and fails model_stress.
 | Fault | Caught by | Effect on the model |
 |---|---|---|
 | model_without_main_droop | model_stress: 20.6 uV against 10 (commit 49be931) | as above |
-| aux_degeneration_length (main aux source resistors 200 um long) | doublet_min: 35 kHz at tt against 100 (commit 49be931) | k_main falls from 0.102 to 0.019. At tt the model's offset moves to -9.15, -12.18 and 5.70 uV on samples 1 to 3 (from 1.23, -0.83 and 0.57 uV), and the transistors' to -9.07, -12.14 and 5.33 uV |
+| aux_degeneration_length (main aux source resistors 200 um long) | doublet_min: 35 kHz at tt against 100 (commit 49be931) | k_main falls from 0.085 to 0.016, so each correction needs five times the storage level and settles five times slower |
 
-On that commit, with that circuit fault, the null run of sample 4 lost its operating point and
-the model bench stopped there with an error. The fault is aimed at doublet_min, which does not run
-the model bench. After the main amplifier's resizing two ss samples of the clean design failed the
-same way at the main run's tolerances, and the null run now has its own (commit cdd493f).
+The circuit fault moves the model's figures and the transistors' together. On commit a5d00f1, with
+the patch applied to a copy (`signoff sim signoff/narcaz.toml model --corner tt` and
+`model_stress --corner ff`):
+
+| Run | Model offset, clean (uV) | Transistors, clean (uV) | Model offset, fault (uV) | Transistors, fault (uV) | VCM - VCMR, clean (mV) | VCM - VCMR, fault (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.69 | 0.45 | 3.79 | 3.47 | -1.73 | -6.80 |
+| tt sample 1 | 1.12 | 0.81 | -8.91 | -8.83 | 3.39 | 17.96 |
+| tt sample 2 | -0.72 | -1.08 | -11.74 | -11.73 | 3.07 | 19.95 |
+| tt sample 3 | 0.47 | 0.21 | 7.56 | 7.14 | -2.88 | -14.18 |
+| tt sample 4 | -1.10 | -1.27 | -9.93 | -9.64 | 2.78 | 18.83 |
+| stress, ff | 0.51 | 0.46 | 0.29 | 0.42 | -2.1 | -20.1 |
+
+Every agreement row still holds under the fault (model minus transistors at most 0.42 uV, levels
+within 0.25 percent), as it should for a model whose parameters come from the faulty blocks. On
+commit 49be931, before the null run had its own tolerances, the null run of one sample lost its
+operating point under this fault; after the main amplifier's resizing two ss samples of the clean
+design failed the same way at the main run's tolerances, and the null run now has its own (commit
+cdd493f).
 
 ## What the model leaves out
 
