@@ -146,7 +146,8 @@ def prepare(folder, slow):
     whole = (ROOT / "benches/narcaz.inc").read_text()
     if "$ROOT/build/rtl/narcaz_cosim.vvp" not in whole:
         raise ModelError("benches/narcaz.inc does not name the co-simulation as expected")
-    whole = whole.replace("$ROOT/build/rtl/narcaz_cosim.vvp", str(cosim))
+    # relative to the run folder, because ngspice lowers the case of a model's string parameters
+    whole = whole.replace("$ROOT/build/rtl/narcaz_cosim.vvp", f"./{cosim.name}")
     (folder / "narcaz.inc").write_text(whole)
 
     # the block runs force the sequencer's outputs and leave out its co-simulation, which ngspice
@@ -332,6 +333,8 @@ def simulate(folder, name, lines):
     if done.returncode:
         raise ModelError(f"{name}: ngspice exited with {done.returncode}")
     trouble = measure.log_trouble(log)
+    if "Unable to open input file" in log:
+        trouble.append("the sequencer's co-simulation did not start")
     if trouble:
         raise ModelError(f"{name}: {'; '.join(trouble)}")
     return log
