@@ -30,8 +30,8 @@ to 1.98 V and -40 to 125 C with a 200 kHz clock, and powers down between measure
 The whole circuit is simulated at transistor level: bias and main_amp as schematics, null_core as
 the netlist extracted from its drawn layout (capacitance only), the sequencer as RTL in d_cosim
 with sky130_fd_sc_hd output buffers. signoff marks these figures "on the schematic" because two of
-the three blocks are. The worst case is from the whole sign-off run of `.ci/run` on a fresh clone
-at commit d53625d (`signoff run signoff/narcaz.toml`, SIGNOFF OPEN, spec/table.md under
+the three blocks are. The figures are from the whole sign-off run of `.ci/run` on a fresh clone at
+commit 34df611 (`signoff run signoff/narcaz.toml`, SIGNOFF PASS, spec/table.md under
 build/signoff/narcaz/), over five corners:
 
 | Corner | Process | Supply | Temperature | R and C |
@@ -44,43 +44,75 @@ build/signoff/narcaz/), over five corners:
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| offset, 10 samples at 1.62 and 1.98 V, tt, ss, ff | within 60 uV | | -2.94 uV, ff 1.62 V sample 2 | met |
-| offset, 10 samples, ss_rlow and ff_rhigh (project row) | within 60 uV | | 1.39 uV, ff_rhigh sample 9 | met |
-| unity-gain frequency, phase 2 | at least 2 MHz at ss, 125 C | | 3.14 MHz, ss 125 C | met |
-| unity-gain frequency, phase 2, ss and ff_rhigh (project row) | at least 2 MHz | | 2.87 MHz, ff_rhigh | met |
-| phase margin, phase 1 | at least 55 deg | | 63.6 deg, ff | met |
-| phase margin, null self-loop in phase 1 | at least 55 deg | | 83.4 deg, ff | met |
-| phase margin, phase 2 | at least 55 deg | | 64.6 deg, ff | met |
-| doublet fz, phase 2 (project row) | at least 100 kHz | 204 kHz | 161 kHz, ff_rhigh | met |
+| offset, 10 samples at 1.62 and 1.98 V, tt, ss, ff | within 60 uV | | 2.70 uV, ff 1.62 V sample 9 | met |
+| offset, 10 samples, ss_rlow and ff_rhigh (project row) | within 60 uV | | 1.54 uV, ff_rhigh sample 9 | met |
+| unity-gain frequency, phase 2 | at least 2 MHz at ss, 125 C | | 3.23 MHz, ss 125 C | met |
+| unity-gain frequency, phase 2, ss and ff_rhigh (project row) | at least 2 MHz | | 2.95 MHz, ff_rhigh | met |
+| phase margin, phase 1 | at least 55 deg | 70.7 deg | 62.2 deg, ff | met |
+| phase margin, null self-loop in phase 1 | at least 55 deg | 85.3 deg | 83.4 deg, ff | met |
+| phase margin, phase 2 | at least 55 deg | 70.8 deg | 62.8 deg, ff | met |
+| doublet fz, phase 2 (project row) | at least 100 kHz | 167 kHz | 129 kHz, ss | met |
 | A_null, NP to NO (project row) | at least 80 dB | 91.8 dB | 90.6 dB, ff | met |
 | A_null, 10 samples at ss_rlow (project row) | at least 80 dB | | 87.8 dB, sample 10 | met |
-| headroom above saturation, both phases, over the input range (project rows) | at least 50 mV | 168 mV | 68.6 mV, ss_rlow | met |
+| headroom above saturation, both phases, over the input range (project rows) | at least 50 mV | 168 mV | 68.7 mV, ss_rlow | met |
 | step of vcn - vcnr as PH1 falls (project row) | within 60 uV | | -1.83 uV, ss_rlow | met |
-| step of vcm - vcmr as PH2 falls (project row) | within 60 uV | | 10.0 uV, ff | met |
+| step of vcm - vcmr as PH2 falls (project row) | within 60 uV | | 9.72 uV, ff | met |
 | wake to READY, offset within 100 uV, 8 samples | at most 100 us at ss | | 59.0 us, ss | met |
-| power-down analog current | at most 500 nA at ff | | 42.4 nA, ff | met |
-| active analog current | at most 220 uA at tt | 187.1 uA | | met |
-| tracking error, 0.2 Vpp 1 kHz, typical | at most 0.5 mV at tt | 0.083 mV | | met |
-| tracking error, 0.2 Vpp 1 kHz, every corner | at most 1 mV | 0.083 mV | 0.103 mV, ff_rhigh | met |
-| bias start-up after PD falls or a supply ramp | at most 10 us | | 1.33 us, ss | met |
-| input noise at 100 Hz, phase 1 (stretch, .noise estimate) | at most 60 nV/rtHz | 61.4 nV/rtHz | 67.1 nV/rtHz, ff_rhigh | missed |
+| power-down analog current | at most 500 nA at ff | | 48.5 nA, ff | met |
+| active analog current | at most 220 uA at tt | 187.2 uA | | met |
+| tracking error, 0.2 Vpp 1 kHz, typical | at most 0.5 mV at tt | 0.078 mV | | met |
+| tracking error, 0.2 Vpp 1 kHz, every corner | at most 1 mV | 0.078 mV | 0.097 mV, ff_rhigh | met |
+| bias start-up after PD falls or a supply ramp | at most 10 us | 1.03 us | 1.33 us, ss | met |
+| model minus transistors, settled offset, 4 samples at tt, ss, ff | within 20 uV | | 0.53 uV, ff sample 2 | met |
+| model minus transistors, VCN - VCNR at the end of the run (project row) | within 3 percent | | 0.32 percent, ss sample 2 | met |
+| model minus transistors, VCM - VCMR at the end of the run (project row) | within 3 percent | | 0.62 percent, ff sample 2 | met |
+| model minus transistors, offset with CLK eight times slower (project row) | within 10 uV | | 0.05 uV, ff | met |
+| clock ripple at the input, from the model (stretch) | at most 100 uVpp | 5.2 uVpp | 6.4 uVpp, ff | met |
+| failed checks of the sequencer's cocotb bench around the model | 0 | 0 | | met |
+| unknown outputs in the Icarus reset test | 0 | 0 | | met |
+| routed sequencer, worst slack at the slow corner, 5 percent derate | at least 0 ns | | 0.638 ns | met |
+| routed sequencer, worst slack at the fast corner, 5 percent derate | at least 0 ns | | 0.154 ns | met |
+| routed sequencer, routing DRC violations | 0 | | 0 | met |
+| input noise at 100 Hz, phase 1 (stretch, .noise estimate) | at most 60 nV/rtHz | 46.4 nV/rtHz | 54.3 nV/rtHz, ff_rhigh | met |
 | input noise at 100 Hz, phase 2 (stretch, .noise estimate) | at most 60 nV/rtHz | 387 nV/rtHz | 410 nV/rtHz, ff | missed |
-| model agreement, ripple, logic bench, reset test, flow | see signoff/pending | | | not built |
+| input noise, phase 2 with auto-zero folding, from the model (stretch) | at most 60 nV/rtHz | 219 nV/rtHz | 264 nV/rtHz, ff | missed |
 
-The tt column is filled where the run printed it in the table's range or where
-`signoff sim signoff/narcaz.toml BENCH --corner tt` gave it on the same commit. The noise rows are
-.noise estimates with the switches held, so they omit auto-zero folding. In phase 2 the held
-estimate is the null amplifier's own flicker noise (review R14).
+The tt column is filled where the run printed it. The held noise rows are .noise estimates with
+the switches held, so they omit auto-zero folding; in phase 2 the held estimate is the null
+amplifier's own flicker noise (review R14). The folded figure is the model's, fed with the null
+amplifier's .noise spectrum (doc/notes/model.md). All four planted faults were caught in the same
+run: the nulling resistor length (pm_phase2), the aux source resistor length (doublet_min), the
+model without one droop term (model_stress) and a phase decoded from the wrong counts
+(logic_bench).
+
+### The model beside the transistors
+
+The model bench (scripts/model.py) takes every parameter of the real-number model
+(rtl/narcaz_model.sv) from block runs at the same corner and mismatch sample, checks that the
+threshold of every MOS of the IP is drawn alike in its block runs and in its own offset run, and
+runs both. Settled offset in uV, same run:
+
+| Sample | tt model | tt transistors | ss model | ss transistors | ff model | ff transistors |
+|---|---|---|---|---|---|---|
+| 1 | 1.12 | 0.81 | 0.79 | 0.82 | 1.34 | 0.87 |
+| 2 | -0.72 | -1.08 | -1.10 | -1.12 | -0.55 | -1.08 |
+| 3 | 0.47 | 0.21 | 0.18 | 0.24 | 0.73 | 0.31 |
+| 4 | -1.10 | -1.27 | -0.95 | -0.79 | -1.03 | -1.38 |
+
+Offset drift from the model bench at -40, 27 and 125 C at tt is at most 1.75 nV/C in magnitude in the model and
+2.29 nV/C in the transistors (`make drift`, doc/notes/drift.md).
 
 Outside CI, `make crossings` ran each block's shortest bench at five more crossings of the ranges
 and at ff_rhigh with a 1.62 V supply, and every binding figure held (doc/notes/crossings.md; the
-least A_null is 81.4 dB at ff, 1.62 V, 125 C, and the least unity-gain frequency 2.65 MHz at
+least A_null is 81.4 dB at ff, 1.62 V, 125 C, and the least unity-gain frequency 2.70 MHz at
 ff_rhigh, 1.62 V). `make montecarlo` ran 300 mismatch samples of the offset at 1.62 V (200 at tt,
-50 at ss and at ff): the worst is 5.8 uV and sigma at most 2.1 uV (doc/notes/montecarlo.md).
+50 at ss and at ff): the worst is 5.8 uV and sigma at most 2.0 uV (doc/notes/montecarlo.md).
 
 One offset run on the extracted core (110 us of the whole circuit at the tolerances of
-doc/notes/offset-convergence.md) takes 21.7 s of CPU time at tt, 1.62 V. The whole sign-off run of
-the fresh clone took 401 s for its spec check on 8 cores.
+doc/notes/offset-convergence.md) takes about 22 s of CPU time at tt, 1.62 V. The whole `.ci/run` of
+the fresh clone took 22 minutes on 8 cores, shared with a Monte Carlo run.
+
+The full characteristics, with plots, are in doc/datasheet.md.
 
 ![tracking at tt](doc/track_tt.png)
 
@@ -105,8 +137,9 @@ make track    # main job: the whole circuit tracking a 0.2 Vpp 1 kHz sine at tt,
 make check    # tests: pytest, then every configuration in signoff/, the whole circuit (signoff/narcaz.toml) last
 ```
 
-Longer records, run by hand: `make crossings` (about 11 minutes on 8 cores) and `make montecarlo`
-(about 26 minutes).
+Longer records, run by hand: `make crossings` (about 11 minutes on 8 cores), `make montecarlo`
+(about 26 minutes) and `make drift` (about 4 minutes). `make logic` and `make flow` run the
+sequencer's benches and its OpenROAD flow alone.
 
 `make datasheet` redraws the plots and the electrical table of doc/datasheet.md from the folders of
 the last `signoff run signoff/narcaz.toml` (RUN=build/signoff/narcaz), and starts no run itself.
@@ -120,10 +153,12 @@ the last `signoff run signoff/narcaz.toml` (RUN=build/signoff/narcaz), and start
 |---|---|
 | signoff | the project's sign-off command, installed on the machine (`signoff help`); it runs the benches at the corners and judges every figure against signoff/narcaz.limits.toml |
 | ngspice 45 with XSPICE d_cosim | all benches |
-| Icarus Verilog 13 | the sequencer, co-simulated in the whole-circuit benches |
+| Icarus Verilog 13 | the sequencer, co-simulated in the whole-circuit benches; the real-number model; the reset test |
+| cocotb (PyPI, pinned in requirements.txt) | the sequencer's bench around the model, on Icarus |
+| OpenROAD, Yosys and the flow scripts in $FLOW_HOME | the sequencer through the stock sky130hd flow (flow/run.sh) |
 | sky130A under $PDK_ROOT | device models, sky130_fd_sc_hd cells |
 | Magic, Netgen and KLayout | DRC, extraction and LVS of the drawn null_core, run by signoff; KLayout's Python module ($PYTHON_EXE) renders doc/null_core_layout.png |
-| Python 3 with numpy, scipy, pytest, matplotlib, gdstk | gm/ID tables, measurements, tests, plots and the layout script (requirements.txt) |
+| Python 3 with numpy, scipy, pytest, matplotlib, gdstk, cocotb | gm/ID tables, measurements, the model and logic benches, tests, plots and the layout script (requirements.txt) |
 
 ## Layout of the repository
 
@@ -131,10 +166,11 @@ the last `signoff run signoff/narcaz.toml` (RUN=build/signoff/narcaz), and start
 |---|---|
 | spice/ | bias, main_amp, null_core, and the analog top level narcaz_analog |
 | layout/ | the gdstk script of the null_core layout (`make layout` writes build/gds/null_core.gds) |
-| rtl/ | the sequencer and the wrapper that d_cosim loads |
+| rtl/ | the sequencer, the wrapper that d_cosim loads, and the real-number model (narcaz_model.sv) |
+| flow/ | the OpenROAD flow script of the sequencer with its config.mk and SDC |
 | benches/ | one ngspice deck a bench, narcaz.inc, which joins the analog top level to the sequencer, held.inc, the analog top level with its phase pins held, benches.toml, the bench list that the configurations share, and spice.toml, the ngspice settings of every simulation |
-| scripts/ | gm/ID tables (`make gmid`), the netlist reader, measurements that the benches' post steps call, the headroom command, plots |
+| scripts/ | gm/ID tables (`make gmid`), the netlist reader, measurements that the benches' post steps call, the headroom, model, fold, logic and flow commands, drift and Monte Carlo summaries, plots |
 | signoff/ | the locked limits, the configurations of the whole circuit (narcaz) and of the drawn null_core, and the pending list |
 | sweeps/ | the configuration of the crossings that run outside CI |
-| tests/ | pytest tests, their input cases, and the planted faults |
+| tests/ | pytest tests, their input cases, the planted faults, and the sequencer's reset test and cocotb bench (tests/logic/) |
 | doc/ | the datasheet, the design review table, the design notes and the plots |
