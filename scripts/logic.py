@@ -17,6 +17,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "logic"
+LINE = re.compile(r"^(\w+)\s*=\s*(.*?)$")
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import measure  # noqa: E402
 MODEL_PARAMETERS = ROOT / "tests" / "cases" / "model_tt.txt"
 SEED = 7
 
@@ -31,16 +35,14 @@ class LogicError(RuntimeError):
 
 
 def figure(text, name):
-    """The integer printed once as `name = N` on a line of its own."""
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$")
-    values = [match.group(1) for match in map(pattern.match, text.splitlines()) if match]
-    if not values:
-        raise LogicError(f"{name} was not printed")
-    if len(values) > 1:
-        raise LogicError(f"{name} was printed {len(values)} times")
-    if not re.fullmatch(r"\d+", values[0]):
-        raise LogicError(f"{name} = {values[0]!r} is not a count")
-    return int(values[0])
+    """The count printed once as `name = N` on a line of its own."""
+    try:
+        value = measure.named_values(text, [name], LINE, "the bench")[name]
+    except measure.MeasureError as error:
+        raise LogicError(str(error)) from None
+    if value < 0 or value != int(value):
+        raise LogicError(f"{name} = {value:g} is not a count")
+    return int(value)
 
 
 def results(text):
