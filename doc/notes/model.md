@@ -102,6 +102,14 @@ because the loop that the switch joins corrects it within its phase. The twins a
 once rather than through their 150 kOhm resistors, the main amplifier has one pole, and each droop
 is a constant slope measured at the working levels.
 
+VREF is the model's ground. The edge run of the CI sign-off run at ff, sample 2 (commit 9c1a0cc,
+edges.txt of the model bench) shows what that leaves out. VREF itself jumps by about 2 mV at each
+switch edge and is back within 0.3 us, and while PH1 and PH2 are high the twins sit about 2 mV above
+VREF, held there by the leakage of the twin nodes' dummy drains through the 150 kOhm resistors.
+Both reach a storage node and its twin alike, and only the difference of each pair drives an aux
+pair, so the model's levels still agree within 0.62 percent. The steps are read on the absolute
+node voltages 5 ns before and 20 ns after each edge, so the VREF kick does not enter them.
+
 ## Noise folding
 
 scripts/fold.py (bench fold) runs .noise on the null amplifier in the null run's set-up, with OUT
