@@ -13,6 +13,7 @@ vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 
 .control
 save v(OUT) v(source) v(READY) v(DVDD) v(xdut.ph1) v(xdut.ph2)
+save vsource#branch
 save v(xdut.xanalog.vcn) v(xdut.xanalog.xcore.xnull.vcnr) v(xdut.xanalog.xcore.vcm) v(xdut.xanalog.xcore.vcmr)
 tran 5n 110u 0 20n
 rusage totaltime
@@ -33,5 +34,9 @@ let vcnr = v(xdut.xanalog.xcore.xnull.vcnr)
 let vcm = v(xdut.xanalog.xcore.vcm)
 let vcmr = v(xdut.xanalog.xcore.vcmr)
 wrdata steps.txt ready supply ph1 ph2 vcn vcnr vcm vcmr
+
+* bridge current into INP
+let current = i(vsource)
+wrdata input.txt current ready supply
 .endc
 .end

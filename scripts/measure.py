@@ -180,6 +180,15 @@ def frame_averages(time, signal, start, frames):
     return [average(time, signal, start + k * FRAME, start + (k + 1) * FRAME) for k in range(frames)]
 
 
+def peak(time, signal, start, stop):
+    """The sample of largest magnitude within [start, stop], with its sign."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
+    inside = signal[(time >= start) & (time <= stop)]
+    return float(inside[np.argmax(np.abs(inside))])
+
+
 def largest_error(time, signal, start, stop):
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     if not (time[0] <= start < stop <= time[-1]):
@@ -394,8 +403,8 @@ def command_coupling(args):
 
 
 def command_current(args):
-    """Mean current drawn from a supply source (ngspice counts it negative), over a fixed window
-    or over whole frames from READY."""
+    """Mean current drawn from a source (ngspice counts it negative), over a fixed window or over
+    whole frames from READY; with --peak, the sample of largest magnitude in that window instead."""
     if args.frames:
         table = read_table(args.file, ["time", args.column, "ready", "supply"])
         start = crossing(table["time"], _half_supply(table, "ready"), 0)
@@ -403,7 +412,10 @@ def command_current(args):
     else:
         table = read_table(args.file, ["time", args.column])
         start, stop = args.start, args.stop
-    _print(args.name, -average(table["time"], table[args.column], start, stop) * args.scale)
+    if args.peak:
+        _print(args.name, -peak(table["time"], table[args.column], start, stop) * args.scale)
+    else:
+        _print(args.name, -average(table["time"], table[args.column], start, stop) * args.scale)
 
 
 def spice_init():
@@ -471,6 +483,7 @@ def main(argv=None):
     current.add_argument("--name", required=True)
     current.add_argument("--scale", type=float, required=True)
     current.add_argument("--column", default="current")
+    current.add_argument("--peak", action="store_true")
     window = current.add_mutually_exclusive_group(required=True)
     window.add_argument("--frames", type=int)
     window.add_argument("--start", type=float)

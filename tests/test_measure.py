@@ -320,3 +320,43 @@ def test_found_operating_point_passes(tmp_path, capsys):
     assert returncode == 0
     assert measure.main(["log", str(tmp_path / "run.log"), "gain"]) == 0
     assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(0.5, rel=1e-3)
+
+
+def _input_case(tmp_path, spikes):
+    """A bridge current of -2 nA with charge spikes once a frame, READY rising at 60 us."""
+    time = np.linspace(0, 110e-6, 110001)
+    current = np.full_like(time, -2e-9)
+    for at, value in spikes:
+        current[(time >= at) & (time < at + 0.1e-6)] = value
+    write(tmp_path / "input.txt", ["time", "current", "ready", "supply"],
+          np.column_stack([time, current, np.where(time > 60e-6, 1.8, 0.0), np.full_like(time, 1.8)]))
+    return tmp_path / "input.txt"
+
+
+def test_input_current_mean_and_peak_both_orders(tmp_path, capsys):
+    path = _input_case(tmp_path, [(70e-6, -3e-6), (90e-6, 5e-6)])
+    assert measure.main(["current", str(path), "--name", "input_na", "--scale", "1e9", "--frames", "2"]) == 0
+    mean = float(capsys.readouterr().out.split(" = ")[1])
+    assert mean == pytest.approx(2 + (3e-6 - 5e-6) * 0.1e-6 / 40e-6 * 1e9, rel=0.02)
+    assert measure.main(["current", str(path), "--name", "input_peak_ua", "--scale", "1e6", "--frames", "2",
+                         "--peak"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(-5, rel=1e-6)
+    path = _input_case(tmp_path, [(70e-6, 5e-6), (90e-6, -3e-6)])
+    assert measure.main(["current", str(path), "--name", "input_peak_ua", "--scale", "1e6", "--frames", "2",
+                         "--peak"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(-5, rel=1e-6)
+
+
+def test_input_current_peak_outside_frames_ignored(tmp_path, capsys):
+    path = _input_case(tmp_path, [(30e-6, 9e-6), (80e-6, 1e-6)])
+    assert measure.main(["current", str(path), "--name", "input_peak_ua", "--scale", "1e6", "--frames", "2",
+                         "--peak"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(-1, rel=1e-6)
+
+
+def test_input_current_missing_column_fails(tmp_path):
+    time = np.linspace(0, 110e-6, 1101)
+    write(tmp_path / "input.txt", ["time", "ready", "supply"],
+          np.column_stack([time, np.where(time > 60e-6, 1.8, 0.0), np.full_like(time, 1.8)]))
+    assert measure.main(["current", str(tmp_path / "input.txt"), "--name", "input_na", "--scale", "1e9",
+                         "--frames", "2", "--peak"]) == 1
