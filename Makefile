@@ -104,6 +104,7 @@ OTHER_CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)
 
 check: test gmid layout
 	for config in $(OTHER_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	$(PYTHON) scripts/datasheet.py $(RUN) --record
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -41,7 +41,7 @@ def test_known_table():
     assert "Other rows of the run that are not met: model_agreement (error)." in lines
     assert "| ss_rlow | ss | 1.62 V | -40 C | low |" in lines
     text = " ".join(" ".join(lines).split())
-    assert "of commit abc1234" in text and "verdict FAIL" in text
+    assert "started on commit abc1234" in text and "verdict FAIL" in text
     assert "null_core extracted from its layout" in text and "bias and main_amp as schematics" in text
     assert lines[0] == datasheet.BEGIN and lines[-1] == datasheet.END
 
@@ -117,21 +117,54 @@ def test_insert_between_markers(tmp_path):
             datasheet.insert(document, "new")
 
 
-def test_run_commit_checks_inputs(tmp_path):
+def _commit(repository, message):
+    for words in (["add", "."], ["-c", "user.name=test", "-c", "user.email=test@invalid", "commit", "-qm", message]):
+        subprocess.run(["git", "-C", str(repository), *words], check=True)
+    return subprocess.run(["git", "-C", str(repository), "rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True, check=True).stdout.strip()
+
+
+def test_run_commit_is_the_recorded_one(tmp_path):
     repository = tmp_path / "repository"
     (repository / "spice").mkdir(parents=True)
     (repository / "spice" / "bias.spice").write_text(".subckt bias\n.ends\n")
-    for words in (["init", "-q"], ["add", "."], ["-c", "user.name=test", "-c", "user.email=test@invalid", "commit", "-qm", "one"]):
-        subprocess.run(["git", "-C", str(repository), *words], check=True)
-    head = subprocess.run(["git", "-C", str(repository), "rev-parse", "--short", "HEAD"], capture_output=True,
-                          text=True, check=True).stdout.strip()
+    subprocess.run(["git", "-C", str(repository), "init", "-q"], check=True)
+    first = _commit(repository, "one")
     (repository / "README.md").write_text("narcaz\n")
-    for words in (["add", "."], ["-c", "user.name=test", "-c", "user.email=test@invalid", "commit", "-qm", "two"]):
-        subprocess.run(["git", "-C", str(repository), *words], check=True)
+    second = _commit(repository, "two")
+    assert first != second
+    run = tmp_path / "build" / "narcaz"
+    datasheet.record(str(run) + ".commit", repository)
+    commit, changed = datasheet.recorded(run)
+    assert (commit, changed) == (second, [])
     digest = hashlib.sha256((repository / "spice" / "bias.spice").read_bytes()).hexdigest()
     report = {"inputs": {"benches/../spice/bias.spice": digest, "build/gds/null_core.gds": "0" * 64}}
-    assert datasheet.run_commit(report, repository) == head
+    assert datasheet.run_commit(report, commit, changed, repository) == second
     with pytest.raises(DatasheetError):
-        datasheet.run_commit({"inputs": {"spice/bias.spice": "0" * 64}}, repository)
+        datasheet.run_commit({"inputs": {"spice/bias.spice": "0" * 64}}, commit, changed, repository)
     with pytest.raises(DatasheetError):
-        datasheet.run_commit({"inputs": {"build/gds/null_core.gds": "0" * 64}}, repository)
+        datasheet.run_commit({"inputs": {"build/gds/null_core.gds": "0" * 64}}, commit, changed, repository)
+
+
+def test_run_commit_names_a_dirty_tree(tmp_path):
+    repository = tmp_path / "repository"
+    (repository / "spice").mkdir(parents=True)
+    (repository / "spice" / "bias.spice").write_text(".subckt bias\n.ends\n")
+    subprocess.run(["git", "-C", str(repository), "init", "-q"], check=True)
+    head = _commit(repository, "one")
+    (repository / "spice" / "bias.spice").write_text(".subckt bias\n* changed\n.ends\n")
+    run = tmp_path / "narcaz"
+    datasheet.record(str(run) + ".commit", repository)
+    text = datasheet.run_commit({"inputs": {}}, *datasheet.recorded(run), repository)
+    assert text == f"{head} with uncommitted changes to spice/bias.spice"
+
+
+def test_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.recorded(tmp_path / "narcaz")
+    (tmp_path / "narcaz.commit").write_text("{not json\n")
+    with pytest.raises(DatasheetError):
+        datasheet.recorded(tmp_path / "narcaz")
+    (tmp_path / "narcaz.commit").write_text('{"changed": []}\n')
+    with pytest.raises(DatasheetError):
+        datasheet.recorded(tmp_path / "narcaz")
