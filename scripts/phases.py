@@ -40,8 +40,9 @@ def edges(record, value):
 def overlaps(first, second):
     """Intervals (start, end) in which a pulse of first and a pulse of second are both high.
 
-    An interval of zero length, a pulse ending as the other begins, is no overlap. end is None
-    when both are still high at the end of the recording.
+    A pulse that ends as the other begins gives an interval of zero length, which counts: in
+    gates the two edges become an overlap of a gate delay. end is None when both are still high
+    at the end of the recording.
     """
     result = []
     for rise_a, fall_a in first:
@@ -49,22 +50,24 @@ def overlaps(first, second):
             start = max(rise_a, rise_b)
             ends = [fall for fall in (fall_a, fall_b) if fall is not None]
             end = min(ends) if ends else None
-            if end is None or start < end:
+            if end is None or start <= end:
                 result.append((start, end))
     return sorted(result, key=lambda interval: interval[0])
 
 
 def sequence(named):
-    """Every complete pulse of the named pulse lists as (name, rise, fall), in order of rise."""
-    merged = [(rise, fall, name) for name, pulse_list in named.items()
-              for rise, fall in pulse_list if fall is not None]
-    return [(name, rise, fall) for rise, fall, name in sorted(merged)]
+    """Every pulse of the named pulse lists as (name, rise, fall), in order of rise; fall is None
+    for a pulse still high at the end."""
+    merged = [(rise, name, fall) for name, pulse_list in named.items() for rise, fall in pulse_list]
+    return [(name, rise, fall) for rise, name, fall in sorted(merged, key=lambda pulse: pulse[:2])]
 
 
 def gaps(named):
-    """Time from each pulse's fall to the next pulse's rise, over every named pulse list."""
+    """Time from each pulse's fall to the next pulse's rise, over every named pulse list; a
+    pulse still high at the end is counted by its rise."""
     order = sequence(named)
-    return [following[1] - current[2] for current, following in zip(order, order[1:])]
+    return [following[1] - current[2] for current, following in zip(order, order[1:])
+            if current[2] is not None]
 
 
 def alternates(named):
@@ -81,6 +84,23 @@ def intervals(times):
 def smallest(values):
     """The least value, inf for none."""
     return min(values, default=math.inf)
+
+
+def frame_at(ph1, ph2, start, half):
+    """True when a frame starts at `start`: PH1 alone high in half-periods 0 to 2, PH2 alone in
+    4 to 6, and PH1 rising again at half-period 8."""
+    end = start + 8 * half
+    order = sequence({"ph1": ph1, "ph2": ph2})
+    held = [pulse for pulse in order if pulse[1] < start and (pulse[2] is None or pulse[2] > start)]
+    within = [pulse for pulse in order if start <= pulse[1] <= end]
+    expected = [("ph1", start, start + 3 * half), ("ph2", start + 4 * half, start + 7 * half)]
+    return not held and within[:2] == expected and len(within) >= 3 and within[2][:2] == ("ph1", end)
+
+
+def first_among(times, among, after):
+    """The first of `times` strictly after `after` that is also in `among`, or None."""
+    chosen = set(among)
+    return next((time for time in times if time > after and time in chosen), None)
 
 
 def nth_after(times, start, count):

@@ -52,11 +52,23 @@ def test_phase_moved_early_overlaps_in_either_order():
     assert phases.overlaps(second, first) == expected
 
 
-def test_touching_pulses_do_not_overlap_but_leave_no_gap():
+def test_touching_pulses_overlap_for_no_time_in_either_order():
     ph1, ph2 = frame_records(2, ph2_shift=-HALF)
     named = {"ph1": phases.pulses(ph1), "ph2": phases.pulses(ph2)}
-    assert not phases.overlaps(named["ph1"], named["ph2"])
+    assert phases.overlaps(named["ph1"], named["ph2"]) == [(112, 112), (144, 144)]
+    assert phases.overlaps(named["ph2"], named["ph1"]) == [(112, 112), (144, 144)]
     assert phases.smallest(phases.gaps(named)) == 0
+
+
+def test_ph2_falling_as_ph1_rises_overlaps_for_no_time():
+    ph1 = [(0, 0), (100, 1), (112, 0), (132, 1), (144, 0)]
+    ph2 = [(0, 0), (116, 1), (132, 0)]
+    assert phases.overlaps(phases.pulses(ph1), phases.pulses(ph2)) == [(132, 132)]
+
+
+def test_pulses_one_tick_apart_do_not_overlap():
+    assert phases.overlaps([(0, 10)], [(11, 20)]) == []
+    assert phases.overlaps([(11, 20)], [(0, 10)]) == []
 
 
 def test_open_pulses_overlap_to_the_end():
@@ -71,6 +83,17 @@ def test_smallest_gap_in_both_orders():
     assert phases.smallest(phases.gaps(late_short)) == 1
     assert phases.smallest(phases.gaps(early_short)) == 1
     assert phases.smallest([]) == math.inf
+
+
+def test_gap_to_a_pulse_still_high_at_the_end():
+    named = {"ph1": [(0, 10)], "ph2": [(12, None)]}
+    assert phases.gaps(named) == [2]
+    assert phases.gaps({"ph1": [(0, None)], "ph2": []}) == []
+
+
+def test_coincident_rises_sort_in_a_fixed_order():
+    named = {"ph2": [(5, 9)], "ph1": [(5, 7)]}
+    assert phases.sequence(named) == [("ph1", 5, 7), ("ph2", 5, 9)]
 
 
 def test_same_phase_twice_does_not_alternate():
@@ -102,3 +125,39 @@ def test_nth_after_counts_strictly_later_times():
 def test_garbled_records_fail(record):
     with pytest.raises(ValueError):
         phases.pulses(record)
+
+
+def test_frame_at_the_start_of_a_good_frame():
+    ph1, ph2 = frame_records(3)
+    first, second = phases.pulses(ph1), phases.pulses(ph2)
+    assert phases.frame_at(first, second, 100, HALF)
+    assert phases.frame_at(first, second, 100 + FRAME, HALF)
+    assert not phases.frame_at(first, second, 100 + 2 * FRAME, HALF)
+    assert not phases.frame_at(first, second, 100 + HALF, HALF)
+
+
+@pytest.mark.parametrize("shift", [-HALF, -1, 1, HALF])
+def test_frame_at_refuses_a_moved_phase(shift):
+    ph1, ph2 = frame_records(3, ph2_shift=shift)
+    assert not phases.frame_at(phases.pulses(ph1), phases.pulses(ph2), 100, HALF)
+
+
+def test_frame_at_refuses_swapped_phases_and_a_doubled_frame():
+    ph1, ph2 = frame_records(3)
+    first, second = phases.pulses(ph1), phases.pulses(ph2)
+    assert not phases.frame_at(second, first, 100, HALF)
+    slow, _ = frame_records(3, frame=2 * FRAME)
+    assert not phases.frame_at(phases.pulses(slow), second, 100, HALF)
+
+
+def test_frame_at_refuses_a_pulse_held_over_its_start_or_an_extra_pulse():
+    assert not phases.frame_at([(96, 112), (132, 144)], [(116, 128)], 100, HALF)
+    assert not phases.frame_at([(100, 112), (132, 144)], [(90, 101), (116, 128)], 100, HALF)
+    assert not phases.frame_at([(100, 112), (113, 114), (132, 144)], [(116, 128)], 100, HALF)
+    assert phases.frame_at([(90, 95), (100, 112), (132, 144)], [(116, 128)], 100, HALF)
+
+
+def test_first_among_is_strictly_later_and_in_both_lists():
+    assert phases.first_among([5, 10, 15, 20], [0, 10, 20], 5) == 10
+    assert phases.first_among([5, 10, 15, 20], [0, 10, 20], 10) == 20
+    assert phases.first_among([5, 15], [0, 10, 20], 0) is None
