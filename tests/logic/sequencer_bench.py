@@ -1,11 +1,12 @@
 import functools
+import itertools
 import os
 import random
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import ReadOnly, RisingEdge, Timer, with_timeout
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, with_timeout
 
 import phases
 
@@ -15,12 +16,14 @@ FRAME = 4 * PERIOD
 OFFSET_LIMIT = 100e-6
 SEED = 7
 TRIALS = 40
+UPSET_FRAMES = 3
 
 OUTPUTS = ("ph1", "ph2", "clear", "hold", "ready")
 RESET = {"ph1": 0, "ph2": 0, "clear": 1, "hold": 1, "ready": 0}
 REGISTERS = {"sync": 2, "period": 2, "frames": 2, "active": 1, "ph1_late": 1, "ph2_late": 1,
              "clear": 1, "hold": 1, "ready": 1}
-CASES = os.environ.get("LOGIC_CASES", "wake_from_power_down power_down_mid_frame random_register_states").split()
+CASES = os.environ.get("LOGIC_CASES", " ".join(["wake_from_power_down", "power_down_mid_frame",
+                                             "random_register_states", "phase_register_states"])).split()
 
 tally = {}
 
@@ -221,32 +224,66 @@ async def power_down_mid_frame(dut, checks):
         await wake(dut, checks, frames=3)
 
 
+async def upset(dut, checks, state):
+    """Deposit a register state with PD low, run three frames and check the phases."""
+    sequencer = dut.sequencer
+    for name, value in state.items():
+        getattr(sequencer, name).value = value
+    await ReadOnly()
+    deposit = now()
+    read = {name: level(getattr(sequencer, name)) for name in REGISTERS}
+    checks.check("deposited register states read back", read == state, f"wrote {state}, read {read}")
+
+    # the deposit itself may switch both phases at once, so recording starts just after it
+    await Timer(1, unit="ps")
+    recorder = Recorder(dut).start()
+    await Timer(UPSET_FRAMES * FRAME - 1, unit="ps")
+    records = recorder.stop()
+
+    ph1 = phases.pulses(records["ph1"])
+    ph2 = phases.pulses(records["ph2"])
+    where = f"after {state} at {microseconds(deposit)}"
+    both = phases.overlaps(ph1, ph2)
+    checks.check("PH1 and PH2 never both high, nor one falling as the other rises, after an upset",
+                 not both, f"both high {both[:3]} {where}")
+    gap = phases.smallest(phases.gaps({"ph1": ph1, "ph2": ph2}))
+    checks.check("every gap between the phases at least a half-period after an upset", gap >= HALF,
+                 f"least gap {gap} ps {where}")
+    # an upset synchroniser can hold the frame counter for one more edge, as after PD falls, so
+    # the frame checked is the first to start once it has refilled
+    clock_rises = phases.edges(records["clk"], 1)
+    refilled = phases.nth_after(clock_rises, deposit, 2)
+    start = phases.first_among([rise for rise, _ in ph1], clock_rises, refilled - 1)
+    checks.check("the first frame after an upset is a normal frame",
+                 start is not None and phases.frame_at(ph1, ph2, start, HALF),
+                 f"first frame at {start} ps, PH1 {ph1[:4]}, PH2 {ph2[:4]} {where}")
+
+
 @case
 async def random_register_states(dut, checks):
-    # PD stays low, so every state comes from the deposits
+    # PD stays low, so every state comes from the deposits, each placed at least 1 ns off the
+    # CLK edges in a random half of the period
     generator = random.Random(SEED)
     dut.pd.value = 0
     Clock(dut.clk, PERIOD, unit="ps").start(start_high=False)
-    sequencer = dut.sequencer
-    recorder = None
     for _ in range(TRIALS):
-        await Timer(generator.randrange(1, HALF), unit="ps")
-        state = {name: generator.getrandbits(width) for name, width in REGISTERS.items()}
-        for name, value in state.items():
-            getattr(sequencer, name).value = value
-        await ReadOnly()
-        read = {name: level(getattr(sequencer, name)) for name in REGISTERS}
-        checks.check("deposited register states read back", read == state, f"wrote {state}, read {read}")
-        if recorder is None:
-            await Timer(1, unit="ps")
-            recorder = Recorder(dut).start()
-        await Timer(FRAME, unit="ps")
-    records = recorder.stop()
-
-    both = phases.overlaps(phases.pulses(records["ph1"]), phases.pulses(records["ph2"]))
-    checks.check("PH1 and PH2 never both high from random register states", not both,
-                 f"both high {both[:3]}")
+        await (RisingEdge(dut.clk) if generator.getrandbits(1) else FallingEdge(dut.clk))
+        await Timer(generator.randrange(1000, HALF - 1000), unit="ps")
+        await upset(dut, checks, {name: generator.getrandbits(width) for name, width in REGISTERS.items()})
     dut._log.info("%d random register states, seed %d", TRIALS, SEED)
+
+
+@case
+async def phase_register_states(dut, checks):
+    # every state of the registers that decode the phases, running, in either half of the period
+    dut.pd.value = 0
+    Clock(dut.clk, PERIOD, unit="ps").start(start_high=False)
+    running = {"sync": 3, "frames": 2, "active": 1, "clear": 0, "hold": 0, "ready": 1}
+    for edge in (RisingEdge, FallingEdge):
+        for period, ph1_late, ph2_late in itertools.product(range(4), (0, 1), (0, 1)):
+            await edge(dut.clk)
+            await Timer(HALF // 2, unit="ps")
+            await upset(dut, checks, {**running, "period": period, "ph1_late": ph1_late, "ph2_late": ph2_late})
 
 
 @cocotb.test()
