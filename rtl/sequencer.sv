@@ -56,9 +56,13 @@ module sequencer (
             if (active && period == 2'd1) hold <= 1'b0;
         end
 
-    // each phase is the AND of a rising-edge and a falling-edge register, which never change
-    // together, so it cannot glitch; period[1] alone separates the two phases from any state
-    assign ph1 = active && !period[1] && ph1_late;
-    assign ph2 = active &&  period[1] && ph2_late;
+    // each phase is decoded from rising-edge and falling-edge registers, which never change
+    // together, and the two end registers always load opposite values, so a phase cannot glitch
+    // period[1] keeps the phases apart. With both end registers set (PD low at power-up, or an
+    // upset) it would end one phase and start the other on the same rising edge, an overlap of a
+    // gate delay in silicon, so each phase also needs the other's end register low. The two are
+    // never set together in a normal frame.
+    assign ph1 = active && !period[1] && ph1_late && !ph2_late;
+    assign ph2 = active &&  period[1] && ph2_late && !ph1_late;
 
 endmodule
