@@ -515,12 +515,17 @@ def environment():
         supply = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise ModelError(f"{error} is not set or not a number") from None
+    spice_start(folder)
+    return folder, header, circuit, supply
+
+
+def spice_start(folder):
+    """ngspice's start-up file for the runs made in `folder`."""
     try:
         spice = measure.spice_init()
     except MeasureError as error:
         raise ModelError(str(error)) from None
     (folder / ".spiceinit").write_text("\n".join(["set ngbehavior=hsa", "set ng_nomodcheck"] + spice) + "\n")
-    return folder, header, circuit, supply
 
 
 def block_runs(folder, header, circuit, devices):
