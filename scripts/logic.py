@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""The logic bench: the Icarus reset test and the cocotb bench of the sequencer around the model.
+"""The logic bench: the Icarus reset test, and the cocotb bench of the sequencer around the model
+with parameters from the model bench's block runs.
 
-    python3 scripts/logic.py [--work DIR]
+    SIGNOFF_HEADER=... SIGNOFF_NETLIST=... python3 scripts/logic.py [--work DIR]
 
-Both simulations are built from rtl/ and tests/logic/ into DIR ($SIGNOFF_DIR by default), and
-the figures reset_unknowns and failures are printed. The exit status is 1 when a build or
-simulation fails or a figure is missing.
+Both simulations are built from rtl/ and tests/logic/ into DIR ($SIGNOFF_DIR by default), and the
+block runs are made in DIR/blocks. The figures reset_unknowns and failures are printed. The exit
+status is 1 when a build, block run or simulation fails or a figure is missing.
 """
 import argparse
 import os
@@ -21,7 +22,9 @@ LINE = re.compile(r"^(\w+)\s*=\s*(.*?)$")
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
-MODEL_PARAMETERS = ROOT / "tests" / "cases" / "model_tt.txt"
+import model  # noqa: E402
+
+SEQUENCER = ROOT / "rtl" / "sequencer.sv"
 SEED = 7
 
 # the nominal sample's raw offsets are too small for a READY one frame early to miss 100 uV, so
@@ -80,53 +83,89 @@ def run(command, log):
     return Path(log).read_text()
 
 
-def reset_test(work, sequencer=ROOT / "rtl" / "sequencer.sv"):
+def reset_test(work, sequencer=SEQUENCER):
     simulation = work / "reset.vvp"
     run(["iverilog", "-g2012", "-o", simulation, sequencer, BENCH / "reset_bench.sv"],
         work / "reset_build.log")
     return figure(run(["vvp", "-n", simulation], work / "reset.log"), "reset_unknowns")
 
 
-def cocotb_bench(work):
-    from cocotb_tools.runner import get_runner
+def block_parameters(folder):
+    """The model's parameter file from the model bench's block runs, made in `folder` through the
+    kit's header and netlist that signoff gives a command with cells, at the run's corner."""
+    try:
+        header, circuit = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise LogicError(f"{error} is not set, and the block runs need it") from None
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = folder / "parameters.txt"
+    try:
+        model.spice_start(folder)
+        devices = model.mos_devices(circuit)
+        model.prepare(folder, 1)
+        logs = model.block_runs(folder, header, circuit, devices)
+        model.write_parameters(parameters, model.block_parameters(logs, folder))
+    except (model.ModelError, measure.MeasureError) as error:
+        raise LogicError(f"block runs: {error}") from None
+    return parameters
 
-    if not MODEL_PARAMETERS.is_file():
-        raise LogicError(f"{MODEL_PARAMETERS} is missing")
-    offset_parameters = work / "model_offsets.txt"
-    offset_parameters.write_text(with_offsets(MODEL_PARAMETERS.read_text(), RAW_OFFSETS))
+
+def cocotb_build(work, sequencer=SEQUENCER):
+    from cocotb_tools.runner import get_runner
 
     build = work / "cocotb"
     sys.path[:0] = [str(BENCH), str(ROOT / "scripts")]
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[ROOT / "rtl" / "sequencer.sv", ROOT / "rtl" / "narcaz_model.sv", BENCH / "logic_top.sv"],
+        runner.build(sources=[sequencer, ROOT / "rtl" / "narcaz_model.sv", BENCH / "logic_top.sv"],
                      hdl_toplevel="logic_top", build_dir=build, always=True, timescale=("1ns", "1ps"),
                      log_file=work / "bench_build.log")
     except (SystemExit, subprocess.CalledProcessError) as error:
         raise LogicError(f"the cocotb bench did not build ({error}), see {work / 'bench_build.log'}") from error
+    return runner, build
 
-    failures = 0
-    for name, parameters, cases in (("bench", MODEL_PARAMETERS, None),
-                                    ("bench_offsets", offset_parameters, ["wake_from_power_down"])):
-        log = work / f"{name}.log"
-        xml = work / f"{name}.xml"
-        try:
-            runner.test(test_module="sequencer_bench", hdl_toplevel="logic_top", build_dir=build, test_dir=build,
-                        testcase=None if cases is None else cases + ["summary"],
-                        extra_env={} if cases is None else {"LOGIC_CASES": " ".join(cases)},
-                        plusargs=[f"+model_parameters={parameters}"], seed=SEED, results_xml=str(xml),
-                        log_file=log)
-        except (SystemExit, subprocess.CalledProcessError) as error:
-            raise LogicError(f"the cocotb bench did not run to the end ({error}), see {log}") from error
 
-        count = figure(log.read_text(), "failures")
-        if not xml.is_file():
-            raise LogicError(f"{xml} was not written")
-        tests, failed = results(xml.read_text())
-        if failed > count:
-            raise LogicError(f"{failed} of {tests} cocotb tests failed, but failures = {count}, see {log}")
-        failures += count
-    return failures
+def cocotb_run(runner, build, work, name, parameters, cases=None, plusargs=()):
+    """Failed checks of one run of the cocotb bench, every case or the named ones."""
+    if not Path(parameters).is_file():
+        raise LogicError(f"{parameters} is missing")
+    log = work / f"{name}.log"
+    xml = work / f"{name}.xml"
+    try:
+        runner.test(test_module="sequencer_bench", hdl_toplevel="logic_top", build_dir=build, test_dir=build,
+                    testcase=None if cases is None else cases + ["summary"],
+                    extra_env={} if cases is None else {"LOGIC_CASES": " ".join(cases)},
+                    plusargs=[f"+model_parameters={parameters}", *plusargs], seed=SEED, results_xml=str(xml),
+                    log_file=log)
+    except (SystemExit, subprocess.CalledProcessError) as error:
+        raise LogicError(f"the cocotb bench did not run to the end ({error}), see {log}") from error
+
+    count = figure(log.read_text(), "failures")
+    if not xml.is_file():
+        raise LogicError(f"{xml} was not written")
+    tests, failed = results(xml.read_text())
+    if failed > count:
+        raise LogicError(f"{failed} of {tests} cocotb tests failed, but failures = {count}, see {log}")
+    return count
+
+
+def cocotb_bench(work, parameters):
+    """Failed checks of the cocotb bench with the model's parameters, and of its wake case again
+    with large raw offsets."""
+    if not Path(parameters).is_file():
+        raise LogicError(f"{parameters} is missing")
+    offset_parameters = work / "model_offsets.txt"
+    offset_parameters.write_text(with_offsets(Path(parameters).read_text(), RAW_OFFSETS))
+    runner, build = cocotb_build(work)
+    return (cocotb_run(runner, build, work, "bench", parameters)
+            + cocotb_run(runner, build, work, "bench_offsets", offset_parameters, ["wake_from_power_down"]))
+
+
+def model_bench(work):
+    parameters = block_parameters(work / "blocks")
+    for line in parameters.read_text().splitlines():
+        print(f"logic: {line}", flush=True)
+    return cocotb_bench(work, parameters)
 
 
 def main(argv=None):
@@ -139,7 +178,7 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
 
     status = 0
-    for name, bench in (("reset_unknowns", reset_test), ("failures", cocotb_bench)):
+    for name, bench in (("reset_unknowns", reset_test), ("failures", model_bench)):
         try:
             print(f"{name} = {bench(work)}", flush=True)
         except (LogicError, OSError, ImportError) as error:

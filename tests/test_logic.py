@@ -1,11 +1,15 @@
+import math
+import subprocess
 from pathlib import Path
 
 import pytest
 
 import logic
+import model
 from logic import LogicError
 
 CASES = Path(__file__).resolve().parent / "cases"
+MODEL_TT = CASES / "model_tt.txt"
 
 
 def test_figure_read_among_other_lines():
@@ -48,7 +52,7 @@ def test_offsets_replace_only_the_named_values():
 
 
 def test_offsets_of_the_committed_parameters():
-    text = logic.with_offsets(logic.MODEL_PARAMETERS.read_text(), logic.RAW_OFFSETS)
+    text = logic.with_offsets(MODEL_TT.read_text(), logic.RAW_OFFSETS)
     values = dict(line.split() for line in text.splitlines() if line and not line.startswith("#"))
     assert float(values["vos_main"]) == 2.25e-3
     assert float(values["vos_null"]) == -2.25e-3
@@ -82,10 +86,97 @@ def test_reset_test_counts_a_register_that_pd_does_not_reset(tmp_path):
     assert logic.figure((tmp_path / "reset.log").read_text(), "reset_unknowns") > 0
 
 
-def test_cocotb_bench_without_model_parameters_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(logic, "MODEL_PARAMETERS", tmp_path / "missing.txt")
+def test_cocotb_bench_without_model_parameters_fails(tmp_path):
     with pytest.raises(LogicError):
-        logic.cocotb_bench(tmp_path)
+        logic.cocotb_bench(tmp_path, tmp_path / "missing.txt")
+
+
+# block runs
+
+@pytest.fixture
+def kit(monkeypatch, tmp_path):
+    """A netlist of the three cells and a header that does not exist, as in a kit named nokit."""
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "nokit" / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "model_devices.spice"))
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_block_runs_need_header_and_netlist(kit, monkeypatch, tmp_path, name):
+    monkeypatch.delenv(name)
+    with pytest.raises(LogicError, match=name):
+        logic.block_parameters(tmp_path / "blocks")
+
+
+def test_block_runs_refuse_a_netlist_without_the_cells(kit, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "wiring.spice"))
+    with pytest.raises(LogicError, match="block runs"):
+        logic.block_parameters(tmp_path / "blocks")
+
+
+def test_failed_block_run_fails(kit, tmp_path):
+    with pytest.raises(LogicError, match="main: ngspice exited"):
+        logic.block_parameters(tmp_path / "blocks")
+    assert "Could not find include file" in (tmp_path / "blocks" / "main.log").read_text()
+
+
+def values_of(path):
+    return {name: float(value) for name, value in (line.split() for line in path.read_text().splitlines()
+                                                   if line and not line.startswith("#"))}
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan"])
+def test_block_runs_without_a_parameter_fail(kit, monkeypatch, tmp_path, damage):
+    values = values_of(MODEL_TT)
+    if damage == "missing":
+        del values["droop_vcm"]
+    else:
+        values["droop_vcm"] = math.nan
+    monkeypatch.setattr(model, "block_runs", lambda *args: {})
+    monkeypatch.setattr(model, "block_parameters", lambda logs, folder: values)
+    with pytest.raises(LogicError, match="droop_vcm"):
+        logic.block_parameters(tmp_path / "blocks")
+
+
+def test_block_parameters_written_for_the_model(kit, monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "block_runs", lambda *args: {})
+    monkeypatch.setattr(model, "block_parameters", lambda logs, folder: values_of(MODEL_TT))
+    parameters = logic.block_parameters(tmp_path / "blocks")
+    assert values_of(parameters) == values_of(MODEL_TT)
+    assert (tmp_path / "blocks" / ".spiceinit").is_file()
+
+
+def test_failed_block_run_prints_no_failures_and_exits_1(kit, tmp_path, capsys):
+    assert logic.main(["--work", str(tmp_path)]) == 1
+    printed = capsys.readouterr()
+    assert "reset_unknowns = 0" in printed.out
+    assert "failures" not in printed.out
+    assert "block runs: main: ngspice exited with 1" in printed.err
+
+
+# the phase interlock
+
+def sequencer_from_fault(folder, fault):
+    (folder / "rtl").mkdir(parents=True)
+    (folder / "rtl" / "sequencer.sv").write_text(logic.SEQUENCER.read_text())
+    subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(logic.ROOT / "tests" / "faults" / fault)],
+                   check=True)
+    return folder / "rtl" / "sequencer.sv"
+
+
+@pytest.mark.parametrize("fault, failed", [(None, 0), ("phase_interlock.patch", 2)])
+def test_register_states_fail_without_the_interlock(tmp_path, monkeypatch, fault, failed):
+    # cocotb's runner exits on a failed case when it finds itself under pytest
+    monkeypatch.delenv("PYTEST_CURRENT_TEST")
+    sequencer = logic.SEQUENCER if fault is None else sequencer_from_fault(tmp_path / "copy", fault)
+    runner, build = logic.cocotb_build(tmp_path, sequencer)
+    # the model plays no part in these checks, so it takes long steps
+    count = logic.cocotb_run(runner, build, tmp_path, "bench", MODEL_TT, ["phase_register_states"],
+                             plusargs=["+step_ns=100"])
+    assert count == failed
+    log = (tmp_path / "bench.log").read_text()
+    assert ("FAIL PH1 and PH2 never both high, nor one falling as the other rises" in log) == bool(failed)
+    assert ("'period': 1, 'ph1_late': 1, 'ph2_late': 1" in log) == bool(failed)
+    assert ("'period': 3, 'ph1_late': 1, 'ph2_late': 1" in log) == bool(failed)
 
 
 def test_work_folder_required(monkeypatch):
