@@ -33,8 +33,9 @@ track: deps rtl
 	$(SIGNOFF) sim $(CONFIG) track --corner tt
 	$(PYTHON) scripts/plot.py track build/signoff/narcaz.sim.track/spec/track/tt doc/track_tt.png
 
-# the Icarus reset test and the cocotb bench of the sequencer, built afresh in the run's folder
-logic: deps
+# the Icarus reset test and the cocotb bench of the sequencer, built afresh in the run's folder,
+# with the model's parameters from block runs at tt on the drawn null_core
+logic: deps layout
 	$(SIGNOFF) sim $(CONFIG) logic
 
 # each block's shortest bench once at the other crossings of the ranges, recorded in
