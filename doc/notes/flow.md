@@ -102,6 +102,11 @@ fill 26 percent of the core (about 49 by 49 um) in a 60 by 60 um die.
 The router reported no antenna violation. The platform's KLayout deck, run once on that GDS with
 the flow's `drc` target (WORK_HOME=build/flow), found no violation.
 
+After the phase interlock of review R26 (doc/notes/logic.md), `signoff sim signoff/narcaz.toml flow`
+on commit 85c2022 gave 0.641 ns at slow, 0.154 ns at fast and no violation. The worst path is still
+the hold check from sync[0] to sync[1], and the worst setup slack is now 1497.3 ns at slow, from
+ph1_late to the ph1 port. The run took 76 s of wall time and 89 s of user time.
+
 The bench took 67 s of wall time and 77 s of user time when it ran alone on two cores
 (NUM_CORES = 2). Two flow runs at once took about 81 s each, on commit 88b61d3, whose flow differs
 in comments only.
