@@ -210,6 +210,44 @@ WIDTH_M1 = 0.3
 WIDTH_M2 = 0.3
 WIDTH_M3 = 0.4
 PITCH = 0.7
+RING = 0.41
+
+# floorplan clearances (um), from which every position follows with the schematic's sizes
+SPINE = 0.4
+GAP = {
+    "spine_to_vref": 2.6,
+    "vref_to_resistor": 1.0,
+    "resistor_pitch": 1.0,
+    "head_to_column": 2.0,
+    "xcn_to_xcnr": 6.0,
+    "xcmr_to_xcm": 1.0,
+    "twin_m_to_mirror": 1.63,
+    "mirror_to_main_pair": 4.23,
+    "no_to_input_riser": 1.0,
+    "inn_switch_to_riser": 2.77,
+    "input_switches": 1.57,
+    "row_to_riser": 1.0,
+    "column_to_vcnr_riser": 1.2,
+    "fold_to_gate_risers": 4.3,
+    "riser_to_avdd_spine": 0.68,
+    "sinks": 1.7,
+    "fold_islands": 0.8,
+    "fold_room": 2.0,
+    "cap_rows": 2.5,
+    "cap_tab": 20.0,
+}
+# switch row offsets from the left edge of a cascode column
+SLOT = {"s1": 2.0, "s2": 5.0, "s3": 10.0, "s4": 13.0, "tap": 7.95}
+SWITCH_ROW = {"xpdm": 15.3, "mirror_tap": 8.5, "no_tap": 17.0, "xpdn": 20.0, "drivers": 24.0,
+              "driver_pitch": 3.0, "driver_tap": 2.0}
+
+
+def span(lengths):
+    return snap(sum(SD + length for length in lengths) + SD)
+
+
+def alternating(first, second, count):
+    return [first if k % 2 == 0 else second for k in range(count + 1)]
 
 
 class Mos:
@@ -412,19 +450,21 @@ def resistor(canvas, name, x, y, segments, pitch=1.0):
 
 # blocks
 
+def pair_inner(device):
+    islands = device["nf"] // 2
+    return 2 * 0.5 + 2 * (2 * SD + device["l"]) + islands * (3 * SD + 2 * device["l"]) + (islands + 1) * 0.6
+
+
 def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss", guard=False):
     a, b = c.device(device_a), c.device(device_b)
     if a["nf"] != b["nf"] or a["nf"] % 2 or abs(a["wf"] - b["wf"]) > 1e-9 or a["l"] != b["l"]:
         raise LayoutError(f"{device_a} and {device_b} are not a matched pair with an even nf")
     if a["s"] != b["s"]:
         raise LayoutError(f"{device_a} and {device_b} do not share a source")
-    wf, length, islands = a["wf"], a["l"], a["nf"] // 2
-    ring_width, gap, margin = 0.41, 0.6, 0.5
-    dummy_width = 2 * SD + length
-    island_width = 3 * SD + 2 * length
-    inner_width = 2 * margin + 2 * dummy_width + islands * island_width + (islands + 1) * gap
+    wf, islands = a["wf"], a["nf"] // 2
+    ring_width, gap, margin = RING, 0.6, 0.5
     bx0, by0 = x0 + ring_width, y0 + ring_width
-    bx1 = bx0 + inner_width
+    bx1 = bx0 + pair_inner(a)
 
     track = {}
     # a grounded track between the two gate tracks keeps the pair's inputs apart
@@ -525,15 +565,27 @@ def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss", guar
             "nets": {"ga": a["g"], "gb": b["g"], "da": a["d"], "db": b["d"], "tail": a["s"]}}
 
 
-def tgate_cell(c, x, y_p, y_n, prefix, reset=False):
-    n = Mos(c, x, y_n, [prefix + ".xn"], [c.device(prefix + ".xn")["d"], c.device(prefix + ".xn")["s"]],
-            head="top")
-    wf_p = c.device(prefix + ".xp")["wf"]
-    p = Mos(c, x, y_p - wf_p, [prefix + ".xp"], [c.device(prefix + ".xp")["d"], c.device(prefix + ".xp")["s"]],
-            head="bottom")
+def tgate_width(c, prefix):
+    return max(span([c.device(f"{prefix}.{half}")["l"]] * c.device(f"{prefix}.{half}")["nf"]) for half in ("xn", "xp"))
+
+
+def tgate_cell(c, x, y_p, y_n, prefix, y_a=None, y_b=None):
+    halves = []
+    for half, y, head in (("xn", y_n, "top"), ("xp", None, "bottom")):
+        d = c.device(f"{prefix}.{half}")
+        y = y if y is not None else y_p - d["wf"]
+        halves.append(Mos(c, x, y, [f"{prefix}.{half}"] * d["nf"], alternating(d["d"], d["s"], d["nf"]), head=head))
+    n, p = halves
     if n.regions != p.regions:
         raise LayoutError(f"{prefix}: the n and p halves do not join the same nodes")
-    for index in (0, 1):
+    # several fingers: the a strips meet at y_a and the b strips at y_b
+    if len(n.sd) > 2:
+        for first, y in ((0, y_a), (1, y_b)):
+            strips = n.sd[first::2]
+            for x_strip in strips:
+                c.mcon(x_strip, y)
+            c.hwire("m1", y, strips[0], strips[-1], WIDTH_M1)
+    for index in range(len(n.sd)):
         if abs(n.sd[index] - p.sd[index]) < 1e-6:
             c.rect("li", n.sd[index] - 0.085, p.contacts[-1], n.sd[index] + 0.085, n.contacts[0])
         else:
@@ -569,56 +621,111 @@ def build(c):
         if (dev[first]["w"], dev[first]["l"]) != (dev[second]["w"], dev[second]["l"]):
             raise LayoutError(f"{first} and {second} must be twins of one size")
     width_n, width_m = dev["xcn"]["w"], dev["xcm"]["w"]
-    if width_m < width_n + 6:
-        raise LayoutError("the vcmr route passes left of xcn, so xcm must be at least 6 um wider than xcn")
+    gap_n = GAP["xcn_to_xcnr"]
+    if width_m < width_n + gap_n:
+        raise LayoutError(f"the vcmr route passes left of xcn, so xcm must be at least {gap_n} um wider than xcn")
 
     # matched columns
     # twin_n and twin_m sit at the capacitor pitches from no, so that each storage route and each
     # node template is its twin's moved sideways
-    gap_n = 6.0
-    pitch_n, pitch_m = snap(width_n + gap_n), snap(width_m + 1.0)
-    col_no = 64.0
-    col_tn = snap(col_no + pitch_n)
-    col_tm = snap(col_no - pitch_m)
-    col_mirror = 31.5
-    columns = {"no": col_no, "twin_n": col_tn, "twin_m": col_tm, "mirror": col_mirror}
+    pitch_n, pitch_m = snap(width_n + gap_n), snap(width_m + GAP["xcmr_to_xcm"])
     cas = dev["xcasn"]
     if cas["nf"] % 2:
         raise LayoutError("the cascodes are drawn as stacked pairs of fingers, so nf must be even")
     cas_width = snap(2 * cas["l"] + 3 * SD)
     drain_dx = snap(SD + cas["l"] + SD / 2)
+    spine_avss = SPINE
+    segments = 8
+    x_vref = snap(spine_avss + GAP["spine_to_vref"])
+    col_tm = snap(x_vref + GAP["vref_to_resistor"] + (segments - 1) * GAP["resistor_pitch"] + GAP["head_to_column"])
+    # xcmr reaches furthest left, and a wide xcm moves every column right
+    x_vcm = col_tm + pitch_m + SLOT["s2"] + SD + dev["xsm.xn"]["l"] + SD / 2
+    x_frame = x_vcm - width_n - gap_n / 2 + pitch_n + width_n - width_m - pitch_m - 2.3
+    col_tm = snap(col_tm + max(0.0, spine_avss + 1.5 - x_frame))
+    col_no = snap(col_tm + pitch_m)
+    col_tn = snap(col_no + pitch_n)
+    col_mirror = snap(col_tm + cas_width + GAP["twin_m_to_mirror"])
+    columns = {"no": col_no, "twin_n": col_tn, "twin_m": col_tm, "mirror": col_mirror}
     trunk = {name: snap(x + drain_dx) for name, x in columns.items()}
-    if col_mirror + cas_width + 2.5 > 51.0 or col_tm + cas_width + 1.3 > col_mirror:
-        raise LayoutError("the mirror column does not fit between twin_m and the input verticals")
-
-    spine_avss = 0.4
     results = {}
 
-    # input pairs and tails
-    x_main = 52.6
-    aux = dev["xauxp"]
-    y = 0.0
-    main_inner = 2 * 0.5 + 2 * (2 * SD + dev["xinp"]["l"]) + dev["xinp"]["nf"] // 2 * (3 * SD + 2 * dev["xinp"]["l"]) \
-        + (dev["xinp"]["nf"] // 2 + 1) * 0.6
-    centre_main = snap(x_main + 0.41 + main_inner / 2)
-    main_tail = [n for n, d in dev.items() if d.get("d") == dev["xinp"]["s"] and d["model"] in NMOS]
-    aux_tail = [n for n, d in dev.items() if d.get("d") == dev["xauxp"]["s"] and d["model"] in NMOS]
+    # lower floorplan
+    main, aux = dev["xinp"], dev["xauxp"]
+    main_inner, aux_inner = pair_inner(main), pair_inner(aux)
+    main_tail = [n for n, d in dev.items() if d.get("d") == main["s"] and d["model"] in NMOS]
+    aux_tail = [n for n, d in dev.items() if d.get("d") == aux["s"] and d["model"] in NMOS]
     for group in (main_tail, aux_tail):
-        if len(group) % 2 or len({(dev[n]["g"], dev[n]["s"], dev[n]["wf"], dev[n]["l"]) for n in group}) != 1:
+        if len(group) % 2 or len({(dev[n]["g"], dev[n]["s"], dev[n]["wf"], dev[n]["l"], dev[n]["nf"])
+                                  for n in group}) != 1:
             raise LayoutError("the tail units must be an even number of equal devices in parallel")
     tail_unit = dev[main_tail[0]]
     sink = tail_unit["s"]
     half = len(main_tail) // 2
-    side_width = half * tail_unit["l"] + (half + 1) * SD
-    aux_width = len(aux_tail) * dev[aux_tail[0]]["l"] + (len(aux_tail) + 1) * SD
-    # the aux tail sits in the middle of the row, under both centroids
-    t2_x = snap(centre_main - aux_width / 2)
-    t1a_x = snap(t2_x - 0.8 - side_width)
-    t1b_x = snap(t2_x + aux_width + 0.8)
-    aux_inner = 2 * 0.5 + 2 * (2 * SD + aux["l"]) + aux["nf"] // 2 * (3 * SD + 2 * aux["l"]) + (aux["nf"] // 2 + 1) * 0.6
-    x_aux = snap(centre_main - aux_inner / 2 - 0.41)
-    block_aux = pair_block(c, x_aux, y, "xauxp", "xauxn", exits={"da": 3.0, "db": 3.7, "ga": 8.0, "gb": 8.7},
-                           guard=True)
+    side_fingers = [n for n in main_tail[:half] for _ in range(dev[n]["nf"])], \
+        [n for n in main_tail[half:] for _ in range(dev[n]["nf"])]
+    aux_fingers = [n for n in aux_tail for _ in range(dev[n]["nf"])]
+    side_width = len(side_fingers[0]) * tail_unit["l"] + (len(side_fingers[0]) + 1) * SD
+    aux_width = len(aux_fingers) * dev[aux_tail[0]]["l"] + (len(aux_fingers) + 1) * SD
+
+    # the main pair's input risers pass right of the mirror column, and the block grows to the right
+    x_main = snap(col_mirror + cas_width + GAP["mirror_to_main_pair"])
+    while True:
+        centre_main = snap(x_main + RING + main_inner / 2)
+        # the aux tail sits in the middle of the row, under both centroids
+        t2_x = snap(centre_main - aux_width / 2)
+        t1a_x = snap(t2_x - 0.8 - side_width)
+        t1b_x = snap(t2_x + aux_width + 0.8)
+        x_aux = snap(centre_main - aux_inner / 2 - RING)
+        shift = max(spine_avss + 2.0 - t1a_x, spine_avss + 2.0 - x_aux)
+        if shift <= 0:
+            break
+        x_main = snap(x_main + shift)
+    if x_main - 0.7 > col_no - GAP["no_to_input_riser"]:
+        raise LayoutError("the main pair's input risers do not fit between the mirror and no columns")
+
+    # mirror row
+    # the cascodes sit on their columns' trunks and the sinks follow xmcp, or take a row of their
+    # own below when they are too long for the gap up to xmcn
+    def at_trunk(name, column):
+        d = dev[name]
+        return snap(trunk[column] - SD - d["l"] - SD / 2)
+
+    def width(name):
+        return span([dev[name]["l"]] * dev[name]["nf"])
+
+    sinks = ("xmsp", "xmsn")
+    x = snap(at_trunk("xmcp", "mirror") + width("xmcp") + 0.8)
+    x_sinks = {}
+    for name in sinks:
+        x_sinks[name] = x
+        x = snap(x + width(name) + 0.5)
+    own_row = x - 0.5 + GAP["sinks"] > at_trunk("xmcn", "no")
+    if own_row:
+        # a tap between the sinks keeps every finger within the latch-up distance
+        x = snap((trunk["mirror"] + trunk["no"]) / 2 - (width(sinks[0]) + width(sinks[1]) + 1.8) / 2)
+        x_sinks = {sinks[0]: x, sinks[1]: snap(x + width(sinks[0]) + 1.8)}
+    mirror_right = max(at_trunk("xdcn_n", "twin_n") + width("xdcn_n"), x_sinks[sinks[1]] + width(sinks[1]))
+
+    # risers on the right
+    # the aux fold risers pass right of every row below the cascodes, the aux gate risers right of
+    # the twin_n column
+    aux_right = x_aux + RING + aux_inner + RING
+    main_right = x_main + RING + main_inner + RING
+    x_da = max(snap(aux_right + 3.0), snap(main_right + 1.4 + GAP["row_to_riser"]),
+               snap(t1b_x + side_width + GAP["row_to_riser"]), snap(mirror_right + GAP["row_to_riser"]))
+    x_db = snap(x_da + PITCH)
+    x_ga = max(snap(x_db + GAP["fold_to_gate_risers"]),
+               snap(col_tn + cas_width + GAP["column_to_vcnr_riser"]))
+    x_gb = snap(x_ga + PITCH)
+    spine_avdd = snap(x_gb + GAP["riser_to_avdd_spine"])
+    for x in (snap(main_right + 0.7), snap(main_right + 1.4)):
+        if any(abs(x - x_trunk) < PITCH for x_trunk in trunk.values()):
+            raise LayoutError("a fold riser of the main pair runs into a node trunk of the mirror row")
+
+    # input pairs and tails
+    y = 0.0
+    exits_aux = {key: x - aux_right for key, x in (("da", x_da), ("db", x_db), ("ga", x_ga), ("gb", x_gb))}
+    block_aux = pair_block(c, x_aux, y, "xauxp", "xauxn", exits=exits_aux, guard=True)
     y_top_aux = block_aux["y1"]
 
     def alternate(names, drain):
@@ -630,9 +737,9 @@ def build(c):
     y_tail_aux = snap(y_top_aux + 0.6)
     y_vbn = snap(y_tail_aux + PITCH)
     y_t = snap(y_vbn + 0.9)
-    tails = [Mos(c, t1a_x, y_t, main_tail[:half], alternate(main_tail[:half], dev["xinp"]["s"]), head="bottom"),
-             Mos(c, t2_x, y_t, aux_tail, alternate(aux_tail, dev["xauxp"]["s"]), head="bottom"),
-             Mos(c, t1b_x, y_t, main_tail[half:], alternate(main_tail[half:], dev["xinp"]["s"]), head="bottom")]
+    tails = [Mos(c, t1a_x, y_t, side_fingers[0], alternate(side_fingers[0], main["s"]), head="bottom"),
+             Mos(c, t2_x, y_t, aux_fingers, alternate(aux_fingers, aux["s"]), head="bottom"),
+             Mos(c, t1b_x, y_t, side_fingers[1], alternate(side_fingers[1], main["s"]), head="bottom")]
     y_tail_sink = snap(max(t.y1 for t in tails) + 0.6)
     y_tail = snap(y_tail_sink + PITCH)
     x_main_ring = snap(y_tail + 0.6)
@@ -641,7 +748,7 @@ def build(c):
         for index, net in enumerate(mos.regions):
             if net == sink:
                 mos.sd_to(index, y_tail_sink)
-            elif net == dev["xinp"]["s"]:
+            elif net == main["s"]:
                 mos.sd_to(index, y_tail)
             else:
                 mos.sd_to(index, y_tail_aux)
@@ -661,35 +768,56 @@ def build(c):
     results["blocks"] = (block_aux, block_main)
 
     # mirror row
-    y_mrow = snap(block_main["y1"] + 0.6)
-    track_m = {"avss_low": y_mrow, "mirror": snap(y_mrow + PITCH), "vbnc": snap(y_mrow + 2 * PITCH)}
-    y_mc = snap(track_m["vbnc"] + 0.9)
     mirror_row = {}
-    for name, column in (("xdcm_n", col_tm), ("xmcp", col_mirror), ("xmcn", col_no), ("xdcn_n", col_tn)):
+    y_mrow = snap(block_main["y1"] + 0.6)
+    track_m = {}
+    if own_row:
+        y_sinks = snap(y_mrow + 0.9)
+        track_m["avss_sinks"] = y_mrow
+        for name in sinks:
+            d = dev[name]
+            mirror_row[name] = Mos(c, x_sinks[name], y_sinks, [name] * d["nf"], alternating(d["d"], d["s"], d["nf"]),
+                                   head="top")
+        y_top = max(mirror_row[name].y1 for name in sinks)
+        track_m["sink_p"] = snap(y_top + 0.9)
+        track_m["sink_n"] = snap(track_m["sink_p"] + PITCH)
+        y_mrow = snap(track_m["sink_n"] + PITCH)
+    track_m.update({"avss_low": y_mrow, "mirror": snap(y_mrow + PITCH), "vbnc": snap(y_mrow + 2 * PITCH)})
+    y_mc = snap(track_m["vbnc"] + 0.9)
+    for name, column in (("xdcm_n", "twin_m"), ("xmcp", "mirror"), ("xmcn", "no"), ("xdcn_n", "twin_n")):
         d = dev[name]
-        x = snap(trunk[[k for k, v in columns.items() if v == column][0]] - SD - d["l"] - SD / 2)
-        mirror_row[name] = Mos(c, x, y_mc, [name], [d["s"], d["d"]], head="bottom")
-    x = snap(mirror_row["xmcp"].x1 + 0.8)
-    for name in ("xmsp", "xmsn"):
-        d = dev[name]
-        mirror_row[name] = Mos(c, x, y_mc, [name], [d["d"], d["s"]], head="bottom")
-        x = snap(mirror_row[name].x1 + 0.5)
-    y_mtop = max(m.y1 for m in mirror_row.values())
+        mirror_row[name] = Mos(c, at_trunk(name, column), y_mc, [name] * d["nf"], alternating(d["s"], d["d"], d["nf"]),
+                               head="bottom")
+    if not own_row:
+        for name in sinks:
+            d = dev[name]
+            mirror_row[name] = Mos(c, x_sinks[name], y_mc, [name] * d["nf"], alternating(d["d"], d["s"], d["nf"]),
+                                   head="bottom")
+    mirror_row = {name: mirror_row[name] for name in ("xdcm_n", "xmcp", "xmsp", "xmsn", "xmcn", "xdcn_n")}
+    y_mtop = max(m.y1 for name, m in mirror_row.items() if m.y0 == y_mc)
     track_m["avss_high"] = snap(y_mtop + 0.6)
-    track_m["sink_p"] = snap(y_mtop + 0.6 + PITCH)
-    track_m["sink_n"] = snap(y_mtop + 0.6 + 2 * PITCH)
+    if not own_row:
+        track_m["sink_p"] = snap(y_mtop + 0.6 + PITCH)
+        track_m["sink_n"] = snap(y_mtop + 0.6 + 2 * PITCH)
     for name, mos in mirror_row.items():
         d = dev[name]
         for index, net in enumerate(mos.regions):
             if net in ("sink_p", "sink_n"):
                 mos.sd_to(index, track_m[net])
             elif net == "avss":
-                mos.sd_to(index, track_m["avss_high"])
+                mos.sd_to(index, track_m["avss_sinks" if mos.y0 != y_mc else "avss_high"])
             else:
                 mos.strap(index)
         gate = d["g"]
-        mos.gate_to(0, track_m["avss_low"] if gate == "avss" else track_m[gate])
-    for group in (["xdcm_n"], ["xmcp", "xmsp", "xmsn"], ["xmcn"], ["xdcn_n"]):
+        for index in range(len(mos.gates)):
+            mos.gate_to(index, track_m["avss_low"] if gate == "avss" else track_m[gate])
+        drains = [mos.sd[index] for index, net in enumerate(mos.regions) if net == d["d"]]
+        if len(drains) > 1 and d["d"] not in ("sink_p", "sink_n"):
+            c.hwire("m1", (mos.contacts[0] + mos.contacts[-1]) / 2, drains[0], drains[-1], WIDTH_M1)
+    groups = [["xdcm_n"], ["xmcp", "xmsp", "xmsn"], ["xmcn"], ["xdcn_n"]]
+    if own_row:
+        groups = [["xdcm_n"], ["xmcp"], ["xmcn"], ["xdcn_n"], list(sinks)]
+    for group in groups:
         implant(c, "nsdm", [mirror_row[name] for name in group], 0.125)
     for name in ("xdcm_n", "xmcp", "xmcn", "xdcn_n"):
         x_tap = snap(mirror_row[name].x0 - 0.9)
@@ -699,31 +827,45 @@ def build(c):
     row_right = col_tn + cas_width
     c.hwire("m1", track_m["avss_low"], spine_avss, row_right, WIDTH_M1)
     c.hwire("m1", track_m["avss_high"], spine_avss, row_right, WIDTH_M1)
-    c.hwire("m1", track_m["mirror"], trunk["mirror"], mirror_row["xmsn"].gates[0], WIDTH_M1)
-    c.hwire("m1", track_m["vbnc"], spine_avss + 1.0, mirror_row["xmcn"].gates[0], WIDTH_M1)
-    c.label("vbnc", "m1", 1.5, track_m["vbnc"])
-    c.hwire("m1", track_m["sink_p"], mirror_row["xmcp"].sd[0], mirror_row["xmsp"].sd[0], WIDTH_M1)
-    c.hwire("m1", track_m["sink_n"], mirror_row["xmsn"].sd[0], mirror_row["xmcn"].sd[0], WIDTH_M1)
+    sink_gates = [x for name in sinks for x in mirror_row[name].gates]
+    c.hwire("m1", track_m["mirror"], min(trunk["mirror"], *sink_gates), max(sink_gates), WIDTH_M1)
+    c.hwire("m1", track_m["vbnc"], spine_avss + 1.0, mirror_row["xmcn"].gates[-1], WIDTH_M1)
+    c.label("vbnc", "m1", spine_avss + 1.1, track_m["vbnc"])
+    for net in ("sink_p", "sink_n"):
+        strips = [mos.sd[index] for mos in mirror_row.values() for index, region in enumerate(mos.regions)
+                  if region == net]
+        c.hwire("m1", track_m[net], min(strips), max(strips), WIDTH_M1)
+    if own_row:
+        first, second = (mirror_row[name] for name in sinks)
+        for x_tap in (first.x0 - 0.9, (first.x1 + second.x0) / 2, second.x1 + 0.9):
+            x_tap = snap(x_tap)
+            tap_strip(c, x_tap - 0.5, y_sinks, x_tap + 0.5, y_sinks + 0.41, "p")
+            c.rect("li", x_tap - 0.085, track_m["avss_sinks"], x_tap + 0.085, y_sinks + 0.2)
+            c.mcon(x_tap, track_m["avss_sinks"])
+        c.hwire("m1", track_m["avss_sinks"], spine_avss, second.x1 + 0.9, WIDTH_M1)
     c.via1(trunk["mirror"], track_m["mirror"])
     for name, mos in mirror_row.items():
-        if name.startswith("xms"):
+        if name in sinks:
             continue
         for y_contact in mos.contacts[::2]:
             c.via1(mos.sd[1], y_contact)
     results["mirror_row"] = mirror_row
 
     # n-well rows
-    y_ntap = snap(track_m["sink_n"] + 0.9)
-    tap_strip(c, col_tm, y_ntap, col_tn + cas_width, y_ntap + 0.41, "n")
-    c.hwire("m1", y_ntap + 0.205, col_tm + 0.2, 128.5, 0.23)
-    x = col_tm + 0.4
-    while x < col_tn + cas_width - 0.3:
-        c.cut("mcon", x, y_ntap + 0.205, 0.17)
-        x += 0.7
-    y_vbp = snap(y_ntap + 0.41 + 0.6)
+    # each fold row sits on an n-tap strip of its own, with its vbp track below and its fold tracks above
+    def ntap_row(y_tap):
+        tap_strip(c, col_tm, y_tap, col_tn + cas_width, y_tap + 0.41, "n")
+        c.hwire("m1", y_tap + 0.205, col_tm + 0.2, spine_avdd, 0.23)
+        x = col_tm + 0.4
+        while x < col_tn + cas_width - 0.3:
+            c.cut("mcon", x, y_tap + 0.205, 0.17)
+            x += 0.7
+
+    y_ntap = snap(track_m["sink_n" if not own_row else "avss_high"] + 0.9)
 
     # fold sources
-    # a p stack and an n stack share avdd in each island, and the islands alternate PN and NP
+    # with an odd nf a p stack and an n stack share avdd in each island, and the islands alternate
+    # PN and NP; with an even nf, or where a shared island is too wide, each stack is an island
     def stacks(node):
         found = []
         for name, d in dev.items():
@@ -731,62 +873,122 @@ def build(c):
                 lower = [n for n, e in dev.items() if e.get("d") == d["s"] and e["s"] == "avdd"]
                 if len(lower) != 1:
                     raise LayoutError(f"{name}: no single source-side unit below {d['s']}")
+                if dev[lower[0]]["nf"] != d["nf"]:
+                    raise LayoutError(f"{name} and {lower[0]} must have the same nf")
                 found.append((name, lower[0]))
         return sorted(found)
+
+    def stack_fingers(drain, source):
+        d = dev[drain]
+        names, regions = [], [d["d"]]
+        for k in range(d["nf"]):
+            names += [drain, source] if k % 2 == 0 else [source, drain]
+            regions += [d["s"], "avdd"] if k % 2 == 0 else [d["s"], d["d"]]
+        return names, regions
 
     fold_p, fold_n = dev["xcasp"]["s"], dev["xcasn"]["s"]
     stacks_p, stacks_n = stacks(fold_p), stacks(fold_n)
     if len(stacks_p) != len(stacks_n) or not stacks_p:
         raise LayoutError("the fold sources of the two branches do not pair up")
     fold = dev[stacks_p[0][0]]
-    y_fold = snap(y_vbp + 0.9)
-    island_width = 4 * fold["l"] + 5 * SD
-    count = len(stacks_p)
-    left_count = count // 2
-    groups = [(trunk["mirror"], trunk["no"], left_count), (trunk["no"], trunk["twin_n"], count - left_count)]
-    fold_row = []
-    k = 0
-    for x_low, x_high, number in groups:
-        span = number * island_width + (number - 1) * 0.8
-        if span > x_high - x_low - 2.0:
-            raise LayoutError("the fold islands do not fit between the trunks")
-        x = snap((x_low + x_high) / 2 - span / 2)
-        for _ in range(number):
-            (p_drain, p_source), (n_drain, n_source) = stacks_p[k], stacks_n[k]
-            p_mid, n_mid = dev[p_drain]["s"], dev[n_drain]["s"]
-            if k % 2 == 0:
-                names = [p_drain, p_source, n_source, n_drain]
-                regions = [fold_p, p_mid, "avdd", n_mid, fold_n]
+    room = min(trunk["no"] - trunk["mirror"], trunk["twin_n"] - trunk["no"]) - GAP["fold_room"]
+    for shared in (True, False):
+        islands = []
+        for k, (stack_p, stack_n) in enumerate(zip(stacks_p, stacks_n)):
+            (p_names, p_regions), (n_names, n_regions) = stack_fingers(*stack_p), stack_fingers(*stack_n)
+            first, second = ((p_names, p_regions), (n_names, n_regions))[::1 if k % 2 == 0 else -1]
+            if shared and first[1][-1] == "avdd":
+                islands.append((first[0] + second[0][::-1], first[1] + second[1][::-1][1:]))
             else:
-                names = [n_drain, n_source, p_source, p_drain]
-                regions = [fold_n, n_mid, "avdd", p_mid, fold_p]
-            island = Mos(c, x, y_fold, names, regions, head="bottom")
-            fold_row.append(island)
-            x = snap(island.x1 + 0.8)
-            k += 1
-    track_f = {fold_p: snap(y_fold + fold["wf"] + 0.6)}
-    track_f[fold_n] = snap(track_f[fold_p] + PITCH)
-    track_f["avdd"] = snap(track_f[fold_n] + PITCH)
-    for island in fold_row:
-        for index, net in enumerate(island.regions):
-            if net in track_f:
-                island.sd_to(index, track_f[net])
-        for index in range(len(island.gates)):
-            island.gate_to(index, y_vbp)
-    implant(c, "psdm", fold_row, 0.125)
-    c.hwire("m1", y_vbp, fold_row[0].gates[0], 127.0, WIDTH_M1)
-    c.label(fold["g"], "m1", 126.6, y_vbp)
-    c.hwire("m1", track_f[fold_p], col_mirror, block_aux["exits"]["da"], WIDTH_M1)
-    c.hwire("m1", track_f[fold_n], min(col_no, fold_row[0].x0), block_aux["exits"]["db"], WIDTH_M1)
-    c.hwire("m1", track_f["avdd"], col_tm, 128.5, WIDTH_M1)
+                islands += [first, second]
+        widths = [span([dev[name]["l"] for name in names]) for names, _ in islands]
+        if max(widths) <= room:
+            break
+    left_count = len(islands) // 2
+    groups = [(trunk["mirror"], trunk["no"], list(range(left_count))),
+              (trunk["no"], trunk["twin_n"], list(range(left_count, len(islands))))]
+
+    def extent(indices):
+        return sum(widths[k] for k in indices) + (len(indices) - 1) * GAP["fold_islands"]
+
+    # rows are added until each group's share of a row fits between its trunks
+    for row_count in range(1, len(islands) + 1):
+        shares = [[indices[r::row_count] for r in range(row_count)] for _, _, indices in groups]
+        if all(extent(share) <= x_high - x_low - GAP["fold_room"]
+               for (x_low, x_high, _), row_shares in zip(groups, shares) for share in row_shares if share):
+            break
+    else:
+        raise LayoutError("a fold island is wider than the room between the trunks")
+    fold_rows, row_tracks, y_vbps, y_taps = [], [], [], []
+    y_tap = y_ntap
+    for row in range(row_count):
+        ntap_row(y_tap)
+        y_taps.append(y_tap)
+        y_vbp = snap(y_tap + 0.41 + 0.6)
+        y_fold = snap(y_vbp + 0.9)
+        fold_row = []
+        for (x_low, x_high, _), row_shares in zip(groups, shares):
+            share = row_shares[row]
+            x = snap((x_low + x_high) / 2 - extent(share) / 2)
+            for k in share:
+                names, regions = islands[k]
+                island = Mos(c, x, y_fold, names, regions, head="bottom")
+                fold_row.append(island)
+                x = snap(island.x1 + GAP["fold_islands"])
+        track_f = {fold_p: snap(y_fold + fold["wf"] + 0.6)}
+        track_f[fold_n] = snap(track_f[fold_p] + PITCH)
+        track_f["avdd"] = snap(track_f[fold_n] + PITCH)
+        for island in fold_row:
+            for index, net in enumerate(island.regions):
+                if net in track_f:
+                    island.sd_to(index, track_f[net])
+            # the middle node of a stack with several fingers lies in several strips
+            for net in set(island.regions) - set(track_f):
+                strips = [island.sd[index] for index, region in enumerate(island.regions) if region == net]
+                if len(strips) > 1:
+                    y_join = snap((island.contacts[0] + island.contacts[-1]) / 2)
+                    for x_strip in strips:
+                        c.mcon(x_strip, y_join)
+                    c.hwire("m1", y_join, strips[0], strips[-1], WIDTH_M1)
+            for index in range(len(island.gates)):
+                island.gate_to(index, y_vbp)
+        implant(c, "psdm", fold_row, 0.125)
+        x_vbp = fold_row[0].gates[0] if row_count == 1 else snap(trunk["mirror"] + PITCH)
+        c.hwire("m1", y_vbp, x_vbp, spine_avdd - 1.5, WIDTH_M1)
+        c.hwire("m1", track_f[fold_p], col_mirror, block_aux["exits"]["da"], WIDTH_M1)
+        c.hwire("m1", track_f[fold_n], min(col_no, fold_row[0].x0), block_aux["exits"]["db"], WIDTH_M1)
+        c.hwire("m1", track_f["avdd"], col_tm, spine_avdd, WIDTH_M1)
+        fold_rows.append(fold_row)
+        row_tracks.append(track_f)
+        y_vbps.append(y_vbp)
+        y_tap = snap(track_f["avdd"] + 0.9)
+    c.label(fold["g"], "m1", spine_avdd - 1.9, y_vbps[0])
+    if row_count > 1:
+        x_vbp = snap(trunk["mirror"] + PITCH)
+        for y_vbp in y_vbps:
+            c.via1(x_vbp, y_vbp)
+        c.vwire("m2", x_vbp, y_vbps[0], y_vbps[-1], WIDTH_M2)
     for block in (block_main, block_aux):
         for key, net in (("da", fold_p), ("db", fold_n)):
             x = block["exits"][key]
-            c.via1(x, track_f[net])
+            for tracks in row_tracks:
+                c.via1(x, tracks[net])
             c.vwire("m2", x, block["track"][f"{key}_high"], track_f[net], WIDTH_M2)
+    results["fold_rows"] = fold_rows
 
     # avss riser between the aux fold risers and the vcnr riser
+    # the risers that end at the fold tracks stop just under the cascodes' source risers
+    source_risers = [snap(x + offset) for x in columns.values() for offset in (SD / 2, cas_width - SD / 2)]
+
+    def clear_of_sources(x):
+        return all(abs(x - x_source) >= 0.6 for x_source in source_risers)
+
+    for block in (block_main, block_aux):
+        if not all(clear_of_sources(block["exits"][key]) for key in ("da", "db")):
+            raise LayoutError("a fold riser of an input pair runs into a cascode's source riser")
     x_guard = snap((block_aux["exits"]["db"] + block_aux["exits"]["ga"]) / 2)
+    if not clear_of_sources(x_guard):
+        x_guard = snap(block_aux["exits"]["db"] + PITCH)
     for level in ("low", "high"):
         c.via1(x_guard, block_aux["track"][f"shield_{level}"])
     c.vwire("m2", x_guard, block_aux["track"]["shield_low"], track_f[fold_n] + 0.35, WIDTH_M2)
@@ -859,19 +1061,17 @@ def build(c):
                 unit.gate_to(index, track_p["avdd_c"] if net == "avdd" else track_p[net])
 
     # node trunks
-    slots = {"s1": 2.0, "s2": 5.0, "s3": 10.0, "s4": 13.0}
     plan = {
         "no": {"s1": "xsn", "s2": "xsm", "s3": "xrn", "s4": "xrm"},
         "twin_n": {"s1": "xsnr", "s2": "xdcn_s", "s3": "xrnr"},
         "twin_m": {"s1": "xdcm_s", "s2": "xsmr", "s4": "xrmr"},
     }
     resistors = {"twin_n": "xtwn", "twin_m": "xtwm"}
-    segments = 8
     cells = {}
     for node, slot_map in plan.items():
         column = columns[node]
         for slot, name in slot_map.items():
-            cells[name] = tgate_cell(c, column + slots[slot], y_pt, y_nb, name)
+            cells[name] = tgate_cell(c, column + SLOT[slot], y_pt, y_nb, name, y_a, y_b)
         x_trunk = trunk[node]
         c.vwire("m2", x_trunk, mirror_row[{"no": "xmcn", "twin_n": "xdcn_n", "twin_m": "xdcm_n"}[node]].contacts[0],
                 y_a, WIDTH_M2)
@@ -882,14 +1082,14 @@ def build(c):
         c.via1(x_trunk, y_a)
         # the stub to the resistor head is drawn on no as well, so that its wiring matches the twins
         y_head = snap(y_cas_top - 1.0)
-        x_head = snap(column - 2.0)
+        x_head = snap(column - GAP["head_to_column"])
         c.hwire("m2", y_head, x_head, x_trunk, WIDTH_M2)
         c.via1(x_head, y_head)
         if node in resistors:
             name = resistors[node]
             d = dev[name]
             head, tail = resistor(c, name, x_head, y_cas_top - (d["l"] / segments + 2 * RES_HEAD),
-                                  segments, pitch=-1.0)
+                                  segments, pitch=-GAP["resistor_pitch"])
             c.mcon(*head)
             c.mcon(*tail)
             c.via1(*tail)
@@ -898,10 +1098,15 @@ def build(c):
     c.vwire("m2", trunk["mirror"], track_m["mirror"], y_cas_top, WIDTH_M2)
 
     # other switches and drivers
-    for name, x in (("xsinp", 45.0), ("xsinn", 47.5)):
-        cells[name] = tgate_cell(c, x, y_pt, y_nb, name)
+    exits_main = block_main["exits"]
+    x_sinn = snap(exits_main["gb"] - GAP["inn_switch_to_riser"] - tgate_width(c, "xsinn"))
+    x_sinp = snap(x_sinn - GAP["input_switches"] - tgate_width(c, "xsinp"))
+    if x_sinp - 1.5 < col_mirror + SWITCH_ROW["mirror_tap"] + 0.5:
+        raise LayoutError("the input switches do not fit between the mirror column's tap and the main pair's risers")
+    for name, x in (("xsinp", x_sinp), ("xsinn", x_sinn)):
+        cells[name] = tgate_cell(c, x, y_pt, y_nb, name, y_a, y_b)
     pd_switches = {}
-    for name, x, first in (("xpdm", 28.3, "vcmr"), ("xpdn", 84.0, "vcn")):
+    for name, x, first in (("xpdm", col_tm + SWITCH_ROW["xpdm"], "vcmr"), ("xpdn", col_no + SWITCH_ROW["xpdn"], "vcn")):
         d = dev[name]
         other = d["s"] if d["d"] == first else d["d"]
         pd_switches[name] = Mos(c, x, y_nb, [name], [first, other], head="top")
@@ -910,7 +1115,11 @@ def build(c):
     driver_order = ["xdrive_ph2.xfirst", "xdrive_ph2.xsecond", "xdrive_ph1.xfirst", "xdrive_ph1.xsecond",
                     "xdrive_clear", "xdrive_hold"]
     for k, prefix in enumerate(driver_order):
-        inverters[prefix] = inverter_cell(c, 88.0 + 3.0 * k, y_pt, y_nb, prefix, y_pad)
+        x = col_no + SWITCH_ROW["drivers"] + SWITCH_ROW["driver_pitch"] * k
+        inverters[prefix] = inverter_cell(c, x, y_pt, y_nb, prefix, y_pad)
+    x_driver_tap = snap(x + SWITCH_ROW["driver_tap"])
+    if x_driver_tap + 0.5 > col_tn + SLOT["s1"] - 1.0:
+        raise LayoutError("the drivers do not fit between the no and twin_n columns")
 
     # gate tracks
     row_x0, row_x1 = col_tm, snap(col_tn + cas_width)
@@ -922,11 +1131,12 @@ def build(c):
     c.via1(x_end_guard, y_cover)
     c.vwire("m2", x_end_guard, track_p["avdd_c"] - 0.7, y_cover, WIDTH_M2)
     for net, y_track in track_p.items():
-        c.hwire("m1", y_track, row_x0, 128.5 if net.startswith("avdd") else row_x1, WIDTH_M1)
+        c.hwire("m1", y_track, row_x0, spine_avdd if net.startswith("avdd") else row_x1, WIDTH_M1)
     c.label("vbpc", "m1", row_x0 + 0.5, track_p["vbpc"])
     for name, (n, p) in cells.items():
-        n.gate_to(0, track_n[n.gate_nets[0]])
-        p.gate_to(0, track_p[p.gate_nets[0]])
+        for mos, tracks in ((n, track_n), (p, track_p)):
+            for index, net in enumerate(mos.gate_nets):
+                mos.gate_to(index, tracks[net])
     for mos in pd_switches.values():
         mos.gate_to(0, track_n["pd"])
 
@@ -941,7 +1151,7 @@ def build(c):
     for node, slot_map in plan.items():
         for slot, name in slot_map.items():
             n, p = cells[name]
-            a_net, b_net = n.regions
+            a_net, b_net = n.regions[:2]
             if a_net == "vref":
                 drop_to_vref(n.sd[0], y_a)
             if b_net == "vref":
@@ -953,7 +1163,7 @@ def build(c):
     x_cap_n = snap(x_vcm - width_n - gap_n / 2)
     x_route = {"vcm": x_vcm, "vcmr": snap(x_vcm - pitch_m),
                "vcn": snap(x_cap_n + width_n / 2), "vcnr": snap(x_cap_n + width_n / 2 + pitch_n)}
-    x_route["vref"] = 3.0
+    x_route["vref"] = x_vref
     row_of = {"vcn": "jn", "vcnr": "jn", "vcm": "jm", "vcmr": "jm", "vref": "vr"}
     extra = {"vcn": [], "vcnr": [], "vcm": [], "vcmr": [], "vref": []}
 
@@ -989,8 +1199,8 @@ def build(c):
             c.via1(x, y_b)
             c.vwire("m2", x, y_b, y_row, WIDTH_M2)
             c.via2(x, y_row)
-        span = xs + extra[net] + [x_route[net]]
-        c.hwire("m3", y_row, min(span), max(span), WIDTH_M3)
+        reach = xs + extra[net] + [x_route[net]]
+        c.hwire("m3", y_row, min(reach), max(reach), WIDTH_M3)
         if net != "vref":
             c.via3(x_route[net], y_row)
 
@@ -1055,7 +1265,8 @@ def build(c):
             implant(c, "hvtp", [mos], 0.18)
 
     # latch-up taps
-    for x_tap in (col_tm + 7.95, 40.0, col_no + 7.95, 81.0, 105.0, col_tn + 7.95):
+    for x_tap in (col_tm + SLOT["tap"], col_mirror + SWITCH_ROW["mirror_tap"], col_no + SLOT["tap"],
+                  col_no + SWITCH_ROW["no_tap"], x_driver_tap, col_tn + SLOT["tap"]):
         tap_strip(c, x_tap - 0.5, y_pt - 0.41, x_tap + 0.5, y_pt, "n")
         c.rect("li", x_tap - 0.085, track_p["avdd"], x_tap + 0.085, y_pt - 0.2)
         c.mcon(x_tap, track_p["avdd"])
@@ -1074,7 +1285,7 @@ def build(c):
 
     # storage capacitors
     y_cap_n = snap(rows["vr"] + 3.2)
-    y_cap_m = snap(y_cap_n + width_n + 2.5)
+    y_cap_m = snap(y_cap_n + dev["xcn"]["l"] + GAP["cap_rows"])
     caps = {"xcn": mim(c, "xcn", x_cap_n, y_cap_n), "xcnr": mim(c, "xcnr", x_cap_n + pitch_n, y_cap_n),
             "xcm": mim(c, "xcm", x_cap_n + pitch_n + width_n - width_m, y_cap_m)}
     caps["xcmr"] = mim(c, "xcmr", caps["xcm"]["x0"] - pitch_m, y_cap_m)
@@ -1087,10 +1298,12 @@ def build(c):
     c.vwire("m3", x_left, caps["xcn"]["y0"], y_bar, 1.0)
     c.vwire("m3", x_right, caps["xcn"]["y0"], y_bar, 1.0)
     c.hwire("m3", y_bar, x_left, x_right, 1.0)
-    for cap, y_tab in (("xcn", caps["xcn"]["y0"] + 20.0), ("xcmr", caps["xcmr"]["y0"] + 20.0)):
-        c.hwire("m3", y_tab, x_left, caps[cap]["x0"], 2.0)
-    for cap in ("xcnr", "xcm"):
-        c.hwire("m3", caps[cap]["y0"] + 20.0, caps[cap]["x1"], x_right, 2.0)
+    for cap in caps:
+        y_tab = caps[cap]["y0"] + min(GAP["cap_tab"], dev[cap]["l"] - 2.0)
+        if cap in ("xcn", "xcmr"):
+            c.hwire("m3", y_tab, x_left, caps[cap]["x0"], 2.0)
+        else:
+            c.hwire("m3", y_tab, caps[cap]["x1"], x_right, 2.0)
     c.hwire("m3", y_bar, spine_avss, x_left, 1.0)
     c.via2(spine_avss, y_bar)
 
@@ -1116,12 +1329,13 @@ def build(c):
         for y_ring in block["ring_y"]:
             c.hwire("m1", y_ring, spine_avss, block["x0"] + 1.0, 0.23)
             c.via1(spine_avss, y_ring)
-    for y_track in (track_m["avss_low"], track_m["avss_high"], track_n["avss"], y_cover, y_tail_sink):
+    for y_track in [track_m[key] for key in ("avss_low", "avss_high", "avss_sinks") if key in track_m] + \
+            [track_n["avss"], y_cover, y_tail_sink]:
         c.via1(spine_avss, y_track)
     c.label("avss", "m2", spine_avss, block_aux["ring_y"][0] + 0.5)
-    spine_avdd = 128.5
     c.vwire("m2", spine_avdd, y_ntap + 0.205, track_p["avdd"], WIDTH_M2)
-    for y_track in (y_ntap + 0.205, track_f["avdd"], track_p["avdd_c"], track_p["avdd"]):
+    avdd_rows = [y for tracks in row_tracks for y in (tracks["avdd"],)] + [y + 0.205 for y in y_taps]
+    for y_track in sorted(set(avdd_rows)) + [track_p["avdd_c"], track_p["avdd"]]:
         c.via1(spine_avdd, y_track)
     c.label("avdd", "m2", spine_avdd, track_p["avdd"] - 1.0)
 
