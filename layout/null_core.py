@@ -229,7 +229,7 @@ GAP = {
     "row_to_riser": 1.0,
     "column_to_vcnr_riser": 1.2,
     "fold_to_gate_risers": 4.3,
-    "riser_to_avdd_spine": 0.68,
+    "riser_to_avdd_spine": 0.7,
     "sinks": 1.7,
     "fold_islands": 0.8,
     "fold_room": 2.0,
@@ -716,7 +716,9 @@ def build(c):
     x_db = snap(x_da + PITCH)
     x_ga = max(snap(x_db + GAP["fold_to_gate_risers"]),
                snap(col_tn + cas_width + GAP["column_to_vcnr_riser"]))
-    x_gb = snap(x_ga + PITCH)
+    # the naux riser mirrors the vcnr riser about an avss riser between them
+    x_riser_shield = snap(x_ga + PITCH)
+    x_gb = snap(x_riser_shield + PITCH)
     spine_avdd = snap(x_gb + GAP["riser_to_avdd_spine"])
     for x in (snap(main_right + 0.7), snap(main_right + 1.4)):
         if any(abs(x - x_trunk) < PITCH for x_trunk in trunk.values()):
@@ -1049,7 +1051,7 @@ def build(c):
     # a grounded track over pd, and the storage rows 1.4 um above it, keep the m3 rows off the
     # switching tracks, which they still reach within Magic's 8 um side halo
     y_cover = snap(track_n["pd"] + PITCH)
-    rows = {name: snap(y_cover + 1.4 + k * 0.8) for k, name in enumerate(["jn", "jm", "p1", "p2", "p3", "vr"])}
+    rows = {name: snap(y_cover + 1.4 + k * 0.8) for k, name in enumerate(["jn", "jm", "p1", "p2", "p3", "vr", "gap", "an"])}
     y_vref = snap(track_p["clear_bar"])
 
     for x_tap in x_well_taps:
@@ -1127,7 +1129,7 @@ def build(c):
         c.hwire("m1", y_track, spine_avss if net == "avss" else row_x0, row_x1, WIDTH_M1)
     # the vcnr riser passes the track ends and has no twin on vcn, so an avss riser stands between
     x_end_guard = snap((row_x1 + block_aux["exits"]["ga"]) / 2)
-    c.hwire("m1", y_cover, spine_avss, x_end_guard, WIDTH_M1)
+    c.hwire("m1", y_cover, spine_avss, x_riser_shield, WIDTH_M1)
     c.via1(x_end_guard, y_cover)
     c.vwire("m2", x_end_guard, track_p["avdd_c"] - 0.7, y_cover, WIDTH_M2)
     for net, y_track in track_p.items():
@@ -1284,14 +1286,14 @@ def build(c):
     c.rect("nwell", col_tm - 0.3, y_well_low, col_tn + cas_width + 0.3, y_cas - 0.3)
 
     # storage capacitors
-    y_cap_n = snap(rows["vr"] + 3.2)
+    y_cap_n = snap(rows["an"] + 3.2)
     y_cap_m = snap(y_cap_n + dev["xcn"]["l"] + GAP["cap_rows"])
     caps = {"xcn": mim(c, "xcn", x_cap_n, y_cap_n), "xcnr": mim(c, "xcnr", x_cap_n + pitch_n, y_cap_n),
             "xcm": mim(c, "xcm", x_cap_n + pitch_n + width_n - width_m, y_cap_m)}
     caps["xcmr"] = mim(c, "xcmr", caps["xcm"]["x0"] - pitch_m, y_cap_m)
     for net, cap in (("vcn", "xcn"), ("vcnr", "xcnr"), ("vcm", "xcm"), ("vcmr", "xcmr")):
         c.vwire("m4", x_route[net], rows[row_of[net]], caps[cap]["y0"] + 1.0, 1.0)
-        if net != "vcnr":
+        if net in ("vcm", "vcmr"):
             c.label(net, "m4", x_route[net], rows["p3"] + 0.6)
     x_left, x_right = snap(caps["xcmr"]["x0"] - 2.3), snap(caps["xcm"]["x1"] + 2.3)
     y_bar = snap(caps["xcm"]["y1"] + 1.5)
@@ -1307,13 +1309,23 @@ def build(c):
     c.hwire("m3", y_bar, spine_avss, x_left, 1.0)
     c.via2(spine_avss, y_bar)
 
-    # vcnr riser
-    x_vcnr = block_aux["exits"]["ga"]
+    # vcnr and naux risers
+    # naux ends on an m4 pad beside the vcn leg, where the level above joins the two pins
+    x_vcnr, x_naux = block_aux["exits"]["ga"], block_aux["exits"]["gb"]
     c.vwire("m2", x_vcnr, block_aux["track"]["ga_high"], rows["p3"], WIDTH_M2)
     c.via2(x_vcnr, rows["p3"])
     c.hwire("m3", rows["p3"], x_route["vcnr"], x_vcnr, WIDTH_M3)
     c.via3(x_route["vcnr"], rows["p3"])
-    c.label("naux", "m2", block_aux["exits"]["gb"], block_aux["track"]["gb_low"])
+    c.via1(x_riser_shield, y_cover)
+    c.vwire("m2", x_riser_shield, block_aux["track"]["ga_low"], rows["p3"], WIDTH_M2)
+    c.vwire("m2", x_naux, block_aux["track"]["gb_high"], rows["an"], WIDTH_M2)
+    c.via2(x_naux, rows["an"])
+    x_pad = snap(x_route["vcn"] + 1.5)
+    c.hwire("m3", rows["an"], x_pad, x_naux, WIDTH_M3)
+    c.via3(x_pad, rows["an"])
+    c.rect("m4", x_pad - 0.5, rows["an"] - 0.5, x_pad + 0.5, rows["an"] + 0.5)
+    c.label("naux", "m4", x_pad, rows["an"])
+    c.label("vcn", "m4", x_route["vcn"], rows["an"])
 
     # vref
     c.hwire("m3", y_vref, x_route["vref"], row_x1, WIDTH_M3)
