@@ -9,6 +9,7 @@ Each bench's post step calls one subcommand, which prints `name = number` lines:
     python3 scripts/measure.py current FILE --name iavdd_ua --scale 1e6 --frames 2
     python3 scripts/measure.py steps FILE [--frames 2]
     python3 scripts/measure.py wiring NETLIST --cell null_core --nets no twin_n twin_m
+                               [--storage vcn+naux vcnr --to ph1 ph2 clear hold]
     python3 scripts/measure.py coupling NETLIST --cell null_core --nets vcn naux --to ph1 ph1_buf
     python3 scripts/measure.py log   RUNLOG [NAME ...]
 """
@@ -222,17 +223,17 @@ def capacitors(path, cell):
 
 
 def wiring(path, cell, nets):
-    """Capacitance of each net to every other net, summed over the capacitors of one subcircuit."""
-    total = {net: 0.0 for net in nets}
-    found = {net: 0 for net in nets}
-    for first, second, value in capacitors(path, cell):
-        for net in nets:
-            if (first == net) != (second == net):
-                total[net] += value
-                found[net] += 1
-    missing = [net for net in nets if not found[net]]
+    """Capacitance of each net to every other net, summed over the capacitors of one subcircuit.
+    Nets joined with + (vcn+naux) count as one node, as where the level above joins two ports."""
+    found = capacitors(path, cell)
+    seen = {net for first, second, _ in found for net in (first, second)}
+    missing = [member for net in nets for member in net.split("+") if member not in seen]
     if missing:
         raise MeasureError(f"{path}: no capacitor on {', '.join(missing)} in subcircuit {cell}")
+    total = {}
+    for net in nets:
+        group = set(net.split("+"))
+        total[net] = sum(value for first, second, value in found if (first in group) != (second in group))
     return total
 
 
@@ -384,8 +385,19 @@ def command_steps(args):
 
 
 def command_wiring(args):
-    for net, value in wiring(args.file, args.cell, args.nets).items():
-        _print(f"wiring_{net}_ff", value * 1e15)
+    """Wiring capacitance of each net, and of each storage node with its coupling to the clocked
+    pins; a storage node joined to another port (vcn+naux) is named after its first net."""
+    if args.to and not args.storage:
+        raise MeasureError("--to names the pins that the --storage nets couple to")
+    named = {}
+    for net in args.nets + args.storage:
+        if named.setdefault(net.split("+")[0], net) != net:
+            raise MeasureError(f"{named[net.split('+')[0]]} and {net} would print under one name")
+    for net, value in wiring(args.file, args.cell, args.nets + args.storage).items():
+        _print(f"wiring_{net.split('+')[0]}_ff", value * 1e15)
+    for net in args.storage:
+        for other, value in coupling(args.file, args.cell, net.split("+"), args.to).items():
+            _print(f"{net.split('+')[0]}_{other}_ff", value * 1e15)
 
 
 def command_coupling(args):
@@ -458,6 +470,8 @@ def main(argv=None):
     wire.add_argument("file")
     wire.add_argument("--cell", required=True)
     wire.add_argument("--nets", nargs="+", required=True)
+    wire.add_argument("--storage", nargs="+", default=[])
+    wire.add_argument("--to", nargs="+", default=[])
     couple = sub.add_parser("coupling")
     couple.add_argument("file")
     couple.add_argument("--cell", required=True)

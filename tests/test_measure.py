@@ -251,6 +251,29 @@ def test_coupling_of_a_group(tmp_path, capsys):
     assert capsys.readouterr().out == "coupling_no_ff = 0.5\n"
     assert measure.main(["coupling", str(netlist), "--cell", "null_core", "--nets", "no", "--to", "ph1"]) == 1
     assert measure.main(["coupling", str(netlist), "--cell", "other", "--nets", "twin_n", "--to", "no"]) == 1
+def test_wiring_of_storage_nodes(tmp_path, capsys):
+    netlist = Path(__file__).parent / "cases" / "wiring_storage.spice"
+    totals = measure.wiring(netlist, "null_core", ["vcn+naux", "vcnr", "vcn"])
+    assert totals["vcn+naux"] == pytest.approx(143.76e-15)
+    assert totals["vcnr"] == pytest.approx(133.96e-15)
+    assert totals["vcn"] == pytest.approx(105.6e-15)
+    command = ["wiring", str(netlist), "--cell", "null_core", "--nets", "vcnr", "--storage", "vcn+naux", "vcnr",
+               "--to", "ph1", "ph2", "clear", "hold"]
+    assert measure.main(command) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = {"wiring_vcn_ff": 143.76, "wiring_vcnr_ff": 133.96,
+                "vcn_ph1_ff": 0.25, "vcn_ph2_ff": 0.0, "vcn_clear_ff": 0.11, "vcn_hold_ff": 0.4,
+                "vcnr_ph1_ff": 0.21, "vcnr_ph2_ff": 0.3, "vcnr_clear_ff": 0.0, "vcnr_hold_ff": 0.45}
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        assert float(figures[name]) == pytest.approx(value, abs=1e-9)
+
+    # a missing net, a pin that is not there, pins without storage nodes, two nodes under one name
+    for wrong in (["--storage", "vcn+nauxx", "--to", "ph1"], ["--storage", "vcnr", "--to", "ph1", "pd"],
+                  ["--to", "ph1"], ["--storage", "vcnr+naux"]):
+        assert measure.main(command[:6] + wrong) == 1
+
+
 CLEAN_LOG = """Note: Starting dynamic gmin stepping
 Note: Dynamic gmin stepping completed
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
