@@ -121,9 +121,12 @@ The full characteristics, with plots, are in doc/datasheet.md.
 null_core is drawn by layout/null_core.py (gdstk): both input pairs in common centroid with
 dummies and guard rings, the fold sources and mirror in matched rows, the switch row, and the four
 MIM capacitors each beside its twin. NO and the two twin nodes are drawn from one template and
-carry 14.8, 15.1 and 15.0 fF of wiring. `signoff run signoff/null_core.toml` ends in SIGNOFF PASS:
+carry 14.8, 15.1 and 15.0 fF of wiring. The link from VCN to the aux gate NAUX is drawn in the cell
+as the mirror of the VCNR riser, and the naux pin sits beside the vcn pin, so VCN with its link
+carries 209.6 fF against 210.4 fF on VCNR. The script takes every position from the schematic's
+sizes, so a resize redraws the cell. `signoff run signoff/null_core.toml` ends in SIGNOFF PASS:
 no error in Magic's full rules or the kit's KLayout deck, an LVS match, and A_null of the core
-alone at least 90.7 dB. The cell is 128.8 by 203.4 um, about 16 percent over the 150 by 150 um of
+alone at least 90.7 dB. The cell is 129.5 by 205.0 um, about 18 percent over the 150 by 150 um of
 the plan. Antenna rules are not checked by either deck and were not run (doc/notes/null-core-layout.md).
 
 ![null_core layout](doc/null_core_layout.png)
