@@ -9,6 +9,8 @@ device no longer fits the floorplan (the message names the device and the neighb
 
 ![null_core layout](../null_core_layout.png)
 
+The plot is drawn by `make layout-plot` from the layout of commit a31a2cd.
+
 ## Sizes and placement
 
 No size is written in the script. Every position follows from the device sizes and from one table
