@@ -730,18 +730,12 @@ def build(c):
     block_aux = pair_block(c, x_aux, y, "xauxp", "xauxn", exits=exits_aux, guard=True)
     y_top_aux = block_aux["y1"]
 
-    def alternate(names, drain):
-        regions = [sink]
-        for k in range(len(names)):
-            regions.append(drain if k % 2 == 0 else sink)
-        return regions
-
     y_tail_aux = snap(y_top_aux + 0.6)
     y_vbn = snap(y_tail_aux + PITCH)
     y_t = snap(y_vbn + 0.9)
-    tails = [Mos(c, t1a_x, y_t, side_fingers[0], alternate(side_fingers[0], main["s"]), head="bottom"),
-             Mos(c, t2_x, y_t, aux_fingers, alternate(aux_fingers, aux["s"]), head="bottom"),
-             Mos(c, t1b_x, y_t, side_fingers[1], alternate(side_fingers[1], main["s"]), head="bottom")]
+    tails = [Mos(c, x, y_t, fingers, alternating(sink, drain, len(fingers)), head="bottom")
+             for x, fingers, drain in ((t1a_x, side_fingers[0], main["s"]), (t2_x, aux_fingers, aux["s"]),
+                                       (t1b_x, side_fingers[1], main["s"]))]
     y_tail_sink = snap(max(t.y1 for t in tails) + 0.6)
     y_tail = snap(y_tail_sink + PITCH)
     x_main_ring = snap(y_tail + 0.6)
