@@ -29,7 +29,7 @@ xdut AVDD 0 INP INN OUT PH1 PH2 CLEAR HOLD PD VCN NAUX narcaz_analog_open
 * its own aux input, so that the gain from NP to NO is taken with the aux pair and switches on
 xfixture_bias AVDD 0 PD fixture_vbn fixture_vbnt fixture_vbp fixture_vbnc fixture_vbpc fixture_vref bias
 xfixture AVDD 0 fixture_inp fixture_inn fixture_vref 0 AVDD AVDD 0 PD fixture_vcm fixture_vcmr
-+ fixture_vcn fixture_naux fixture_vbnt fixture_vbp fixture_vbnc fixture_vbpc null_core
++ fixture_vcn fixture_naux fixture_vbnt fixture_vbnc fixture_vbpc null_core
 vfixture_inp fixture_inp 0 dc {vdd/2} ac 0
 vfixture_inn fixture_inn 0 dc {vdd/2}
 lservo fixture_vcm fixture_naux 1e12

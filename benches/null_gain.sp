@@ -13,7 +13,7 @@ vinp INP 0 dc {vdd/2} ac 1
 vinn INN 0 dc {vdd/2}
 
 * null_core stands first, so that its mismatch draws do not move when the fixture's devices change
-xnull AVDD 0 INP INN VREF PH1 PH2 CLEAR HOLD PD VCM VCMR VCN NAUX vbnt vbp vbnc vbpc null_core
+xnull AVDD 0 INP INN VREF PH1 PH2 CLEAR HOLD PD VCM VCMR VCN NAUX vbnt vbnc vbpc null_core
 
 * output held at its level by a slow servo onto its own aux input
 lservo VCM NAUX 1e12
@@ -25,14 +25,12 @@ xdiode_vbnt1 vbnt vbnt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 
 xdiode_vbnt2 vbnt vbnt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_vbnt3 vbnt vbnt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_vbnt4 vbnt vbnt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ivbp vbp 0 2u
-xdiode_vbp vbp vbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode biases
 ivbnc AVDD vbnc 1u
 xdiode_vbnc vbnc vbnc drop_n 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrop_n drop_n 0 0 sky130_fd_pr__res_high_po_0p35 l=320
-xdrop_p AVDD drop_p 0 sky130_fd_pr__res_high_po_0p35 l=135
+xdrop_n drop_n 0 0 sky130_fd_pr__res_high_po_0p35 l=400
+xdrop_p AVDD drop_p 0 sky130_fd_pr__res_high_po_0p35 l=120
 xdiode_vbpc vbpc vbpc drop_p AVDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 ivbpc vbpc 0 2u
 

@@ -15,7 +15,7 @@ vmain_supply main_avdd 0 {vdd}
 xmain_alone main_avdd 0 INP main_out 0 0 main_out 0 main_avdd PD main_amp
 cmain_load main_out 0 20p
 vnull_supply null_avdd 0 {vdd}
-xnull_alone null_avdd 0 INP null_inn 0 0 0 PD PD PD null_vcm null_vcmr null_vcn null_vcn 0 null_avdd 0 null_avdd null_core
+xnull_alone null_avdd 0 INP null_inn 0 0 0 PD PD PD null_vcm null_vcmr null_vcn null_vcn 0 0 null_avdd null_core
 rnull_inn null_inn 0 100k
 
 .control

@@ -20,8 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # a stacked pair of units is judged by its drain-side device, because the source-side one runs in
 # triode by design
 DEVICES = {
-    "null_core": ["xtail1", "xtaila1", "xmcp", "xmcn", "xmsp", "xmsn", "xinp", "xinn", "xauxp", "xauxn",
-                  "xfoldp1", "xfoldn1", "xcasp", "xcasn"],
+    "null_core": ["xtail", "xtaila", "xmcp", "xmcn", "xmsp", "xmsn", "xinp", "xinn", "xauxp", "xauxn",
+                  "xfoldp", "xfoldn", "xfoldref", "xfoldsink", "xcasp", "xcasn"],
     "bias": ["xm26", "xm29a", "xm13", "xm15", "xm3", "xm4", "xm5", "xm6", "xm25", "xm28", "xm12", "xm14"],
     "main_amp": ["xm3", "xm6", "xm11", "xm1", "xm2", "xm4", "xm5", "xm7", "xm8", "xm9"],
 }

@@ -5,8 +5,9 @@ xm1 pdb pd avdd avdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 nf=1 ad=0.1218 as
 xm2 pdb pd avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic only, minimum
 
 * beta multiplier
-* the core devices are nfet_01v8_lvt at the main pair's length and current density, so that the
-* main pair's gm tracks the 1/R of this loop over process and temperature
+* the core devices are nfet_01v8_lvt in weak inversion, as the main pair is, so that the pair's gm
+* follows the 1/R of this loop over process and temperature. they are longer and denser than the
+* pair (l = 4 against 1 um, 50 against 13 nA/um), so the tracking is close but not exact.
 xm3 core_n core_n avss avss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 0.05 uA/um as in the main pair, gm/id 23
 xm4 vbp core_n degen avss sky130_fd_pr__nfet_01v8_lvt w=160 l=4 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ k = 4, weak inversion
 xr1 degen avss avss sky130_fd_pr__res_high_po_0p35 l=22 $ 22 kohm, n ut ln 4 across it at 2 uA
@@ -38,13 +39,13 @@ xm10 vbp kick avss avss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 xm11 stack_p vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of xm6 in series, gm/id 10.4, 1 uA
 xm12 vbnc vbp stack_p avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of xm6 in series, gm/id 10.4, 1 uA
 xm13 vbnc vbnc drop_n avss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 17, 1 uA/um as in the cascodes
-xr2 drop_n avss avss sky130_fd_pr__res_high_po_0p35 l=320 $ 320 kohm, 0.3 V at 0.95 uA
+xr2 drop_n avss avss sky130_fd_pr__res_high_po_0p35 l=400 $ 400 kohm, 0.38 V at 0.95 uA, above the null sinks' degeneration
 
 * p cascode bias
 * vbpc is an lvt diode of the cascode's own kind, so that the fold sources' drop follows the
 * cascode threshold, which is far below pfet_01v8's when cold. its 2 uA sink slews the 2 pF of
 * cascode gates after power-down within a few microseconds.
-xr3 avdd drop_p avss sky130_fd_pr__res_high_po_0p35 l=135 $ 135 kohm, fold sources near 0.26 V at tt, 0.2 V when cold
+xr3 avdd drop_p avss sky130_fd_pr__res_high_po_0p35 l=120 $ 120 kohm, fold sources and their degeneration near 0.33 V at tt
 xm14 vbpc vbpc drop_p avdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ lvt at the cascodes' length, 2 uA
 xm15 vbpc vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of xm26, 2 uA
 

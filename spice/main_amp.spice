@@ -28,7 +28,7 @@ xm11 out vbn avss avss sky130_fd_pr__nfet_01v8 w=108 l=2 nf=27 ad=16.24 as=16.24
 
 * compensation
 xr3 n1 nc avss sky130_fd_pr__res_high_po_0p35 l=3.5 $ 4.4 kohm, zero near the output pole
-xc1 nc out sky130_fd_pr__cap_mim_m3_1 w=66 l=66 $ 8.8 pF, 3.9 MHz unity gain
+xc1 nc out sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.9 pF, 3.8 MHz unity gain with both null gates on OUT
 * wire estimate on the first-stage output
 cw_n1 n1 avss 30f
 

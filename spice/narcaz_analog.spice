@@ -6,7 +6,7 @@ xcore AVDD AVSS INP INN OUT PH1 PH2 CLEAR HOLD PD vcn vcn narcaz_analog_open
 .subckt narcaz_analog_open AVDD AVSS INP INN OUT PH1 PH2 CLEAR HOLD PD VCN NAUX
 xbias AVDD AVSS PD vbn vbnt vbp vbnc vbpc vref bias
 xmain AVDD AVSS INP INN vcm vcmr OUT vbn vbp PD main_amp
-xnull AVDD AVSS INP INN vref PH1 PH2 CLEAR HOLD PD vcm vcmr VCN NAUX vbnt vbp vbnc vbpc null_core
+xnull AVDD AVSS INP INN vref PH1 PH2 CLEAR HOLD PD vcm vcmr VCN NAUX vbnt vbnc vbpc null_core
 
 * wire estimates
 cw_vcm vcm AVSS 15f

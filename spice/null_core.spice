@@ -1,14 +1,16 @@
-.subckt null_core avdd avss inp inn vref ph1 ph2 clear hold pd vcm vcmr vcn naux vbnt vbp vbnc vbpc
+.subckt null_core avdd avss inp inn vref ph1 ph2 clear hold pd vcm vcmr vcn naux vbnt vbnc vbpc
 
 * switch drivers
 xdrive_ph1 ph1 ph1_buf ph1_bar avdd avss null_core_driver
 xdrive_ph2 ph2 ph2_buf ph2_bar avdd avss null_core_driver
 xdrive_clear clear clear_bar avdd avss null_core_inverter
 xdrive_hold hold hold_bar avdd avss null_core_inverter
+xdrive_pd pd pd_bar avdd avss null_core_inverter
 
 * input switching
-xsinp inp np ph2_buf ph2_bar avdd avss null_core_tgate
-xsinn inn np ph2_bar ph2_buf avdd avss null_core_tgate
+* wide gates, since their resistance is thermal noise in series with the null pair's gate
+xsinp inp np ph2_buf ph2_bar avdd avss null_core_input_gate
+xsinn inn np ph2_bar ph2_buf avdd avss null_core_input_gate
 
 * output sampling and twins
 xsn no vcn ph1_buf ph1_bar avdd avss null_core_tgate
@@ -23,10 +25,10 @@ xtwm vref twin_m avss sky130_fd_pr__res_high_po_0p35 l=150 $ 150 kOhm, 0.8 us re
 
 * dummy drains, so that each twin node carries the device loading of no
 * (the output cascode, the mirror cascode and the other phase's switch, held off)
-xdcn_p twin_n avdd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ copies xcasn
+xdcn_p twin_n avdd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=96 l=8 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ copies xcasn
 xdcn_n twin_n avss avss avss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copies xmcn
 xdcn_s twin_n vref avss avdd avdd avss null_core_tgate
-xdcm_p twin_m avdd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ copies xcasn
+xdcm_p twin_m avdd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=96 l=8 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ copies xcasn
 xdcm_n twin_m avss avss avss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copies xmcn
 xdcm_s twin_m vref avss avdd avdd avss null_core_tgate
 
@@ -41,82 +43,59 @@ xpdn vcn pd vcnr avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xpdm vcm pd vcmr avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes 0 V, vref is off
 
 * storage
-xcn vcn avss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3.07 pF, phase-1 loop at 340 kHz
-xcnr vcnr avss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3.07 pF, twin of cn
-xcm vcm avss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5.03 pF, fz 177 kHz at 56 uS
-xcmr vcmr avss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5.03 pF, twin of cm
+xcn vcn avss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.55 pF, null self-loop near 230 kHz at 6 uS of aux gm
+xcnr vcnr avss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.55 pF, twin of cn
+xcm vcm avss sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 16.2 pF, scaled with the pair's 180 uS for fz near 160 kHz
+xcmr vcmr avss sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 16.2 pF, twin of cm
 
 * tails
-* sinks and sources repeat the reference units of the bias block (nfet w=2, pfet w=4), because
-* the models carry a different current per um at other widths. the tails run from vbnt at
-* 0.5 uA a unit, which keeps them saturated at the low end of the input range.
-xtail1 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail2 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail3 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail4 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail5 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail6 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail7 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail8 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail9 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail10 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail11 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail12 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail13 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail14 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail15 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtail16 tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 8 uA in all
-xtaila1 tail_aux vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 1 uA in all
-xtaila2 tail_aux vbnt avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, 1 uA in all
+* w = 2 um fingers, the unit of the vbnt reference in bias, at 0.5 uA a finger
+xtail tail vbnt avss avss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 $ 12 uA
+xtaila tail_aux vbnt avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 1 uA
 
 * main pair
-xinp fold_p np tail avss sky130_fd_pr__nfet_01v8_lvt w=18 l=4 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ gm/id 17, 4 uA, wide for a low vgs
-xinn fold_n inn tail avss sky130_fd_pr__nfet_01v8_lvt w=18 l=4 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ gm/id 17, 4 uA, wide for a low vgs
+* flicker noise at the gate falls with area, and at 6 uA the pair sits near the top of gm/id, so
+* that the fold sources and sinks reach the input divided by a large gm. l = 1 um gives the least
+* gate capacitance on OUT for the area.
+xinp fold_p np tail avss sky130_fd_pr__nfet_01v8_lvt w=1500 l=1 nf=60 ad=217.5 as=224.75 pd=1517.4 ps=1567.98 $ gm/id 29, 180 uS, 15 nV at 100 Hz
+xinn fold_n inn tail avss sky130_fd_pr__nfet_01v8_lvt w=1500 l=1 nf=60 ad=217.5 as=224.75 pd=1517.4 ps=1567.98 $ gm/id 29, 180 uS, 15 nV at 100 Hz
 
 * aux pair
-* four 0.5 um fingers each, since the common-centroid split must not go below the model's 0.42 um
-xauxp fold_p vcnr tail_aux avss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74 $ gm/id 10, 0.5 uA, 4.7 uS
-xauxn fold_n naux tail_aux avss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74 $ gm/id 10, 0.5 uA, 4.7 uS
+* long, so that its flicker current stays small beside the pair's gm at the 6 uS the self-loop needs
+xauxp fold_p vcnr tail_aux avss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ gm/id 12, 0.5 uA, 6 uS
+xauxn fold_n naux tail_aux avss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ gm/id 12, 0.5 uA, 6 uS
 
 * fold sources
-* each source is a stack of two units, since a single L = 2 um unit left too little output
-* resistance on the fold node when hot
-xfoldp1 fold_p vbp fold_p1 avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain-side unit, 1 uA
-xfoldp1s fold_p1 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source-side unit, triode
-xfoldp2 fold_p vbp fold_p2 avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain-side unit, 1 uA
-xfoldp2s fold_p2 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source-side unit, triode
-xfoldp3 fold_p vbp fold_p3 avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain-side unit, 1 uA
-xfoldp3s fold_p3 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source-side unit, triode
-xfoldp4 fold_p vbp fold_p4 avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain-side unit, 1 uA
-xfoldp4s fold_p4 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source-side unit, triode
-xfoldp5 fold_p vbp fold_p5 avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain-side unit, 1 uA
-xfoldp5s fold_p5 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source-side unit, triode
-xfoldp6 fold_p vbp fold_p6 avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain-side unit, 1 uA
-xfoldp6s fold_p6 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source-side unit, triode
-xfoldn1 fold_n vbp fold_n1 avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain-side unit, 1 uA
-xfoldn1s fold_n1 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source-side unit, triode
-xfoldn2 fold_n vbp fold_n2 avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain-side unit, 1 uA
-xfoldn2s fold_n2 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source-side unit, triode
-xfoldn3 fold_n vbp fold_n3 avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain-side unit, 1 uA
-xfoldn3s fold_n3 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source-side unit, triode
-xfoldn4 fold_n vbp fold_n4 avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain-side unit, 1 uA
-xfoldn4s fold_n4 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source-side unit, triode
-xfoldn5 fold_n vbp fold_n5 avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain-side unit, 1 uA
-xfoldn5s fold_n5 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source-side unit, triode
-xfoldn6 fold_n vbp fold_n6 avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain-side unit, 1 uA
-xfoldn6s fold_n6 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source-side unit, triode
+* lvt, with the least flicker of the kit's devices for a given area. the degeneration cuts their
+* own flicker current by 1 + gm r and keeps the reference ratio on the resistors.
+xfoldp fold_p vbpf deg_p avdd sky130_fd_pr__pfet_01v8_lvt w=192 l=8 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9 $ gm/id 12, 8.4 uA
+xfoldn fold_n vbpf deg_n avdd sky130_fd_pr__pfet_01v8_lvt w=192 l=8 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9 $ gm/id 12, 8.4 uA
+xrfoldp avdd deg_p avss sky130_fd_pr__res_high_po_0p35 l=12 $ 12 kOhm, 0.1 V, gm r 1.2
+xrfoldn avdd deg_n avss sky130_fd_pr__res_high_po_0p35 l=12 $ 12 kOhm, 0.1 V, gm r 1.2
+
+* fold reference
+* one finger of the fold sources on eight times the resistor, fed from two tail units, so that the
+* fold current follows the tail current over the corners
+xfoldref vbpf vbpf deg_r avdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1.1 uA
+xrfoldref avdd deg_r avss sky130_fd_pr__res_high_po_0p35 l=96 $ 96 kOhm
+xfoldsink vbpf vbnt avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 1 uA
+xpdf vbpf pd_bar avdd avdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum hvt, holds a gate node
 
 * pmos cascodes
-* lvt, because a pfet_01v8 cascode gate would sit at avss when cold; lvt reaches the gain of
-* pfet_01v8 only at long channel
-xcasp mirror vbpc fold_p avdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ gm/id 14, 1.4 uA, gm/gds above 400
-xcasn no vbpc fold_n avdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ gm/id 14, 1.4 uA, gm/gds above 400
+* lvt, because a pfet_01v8 cascode gate would sit at avss when cold; wide for a low vdsat above
+* the degenerated fold sources at 1.62 V and 125 C
+xcasp mirror vbpc fold_p avdd sky130_fd_pr__pfet_01v8_lvt w=96 l=8 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ gm/id 16, 1.7 uA, gm/gds above 400
+xcasn no vbpc fold_n avdd sky130_fd_pr__pfet_01v8_lvt w=96 l=8 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ gm/id 16, 1.7 uA, gm/gds above 400
 
 * low-voltage cascode mirror
-xmcp mirror vbnc sink_p avss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/id 21, 1.4 uA
-xmcn no vbnc sink_n avss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/id 21, 1.4 uA
-xmsp sink_p mirror avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 12, 1.4 uA, long for ro
-xmsn sink_n mirror avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 12, 1.4 uA, long for ro
+* the sinks are long, in weak inversion and degenerated, because an nfet in strong inversion
+* carries several times the flicker current of the pfet sources at the same current
+xmcp mirror vbnc sink_p avss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/id 20, 1.7 uA
+xmcn no vbnc sink_n avss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/id 20, 1.7 uA
+xmsp sink_p mirror sdeg_p avss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gm/id 21, 1.7 uA
+xmsn sink_n mirror sdeg_n avss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gm/id 21, 1.7 uA
+xrsp sdeg_p avss avss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, 0.17 V, gm r 3.6
+xrsn sdeg_n avss avss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, 0.17 V, gm r 3.6
 
 .ends null_core
 
@@ -139,3 +118,8 @@ xp a off b avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.12
 xn a on b avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes 0 V in power-down
 xp a off b avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 26 kOhm at ss 0.9 V, where the nfet is nearly off
 .ends null_core_reset
+
+.subckt null_core_input_gate a b on off avdd avss
+xn a on b avss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 6 kOhm with xp at ss 1.62 V -40 C
+xp a off b avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 nV/rtHz of thermal noise hot
+.ends null_core_input_gate

@@ -282,6 +282,7 @@ def test_kit_device_ahead_of_the_ip_changes_the_draws(tmp_path):
     circuit.write_text("".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in model.CELLS))
     devices = model.mos_devices(circuit)
     model.prepare(tmp_path, 1)
+    model.spice_start(tmp_path)
     main = model.main_deck(tmp_path / "header.spice", circuit, tmp_path, devices)
     edges = model.edge_deck(tmp_path / "header.spice", circuit, tmp_path, devices)
     ahead = list(main)
