@@ -47,8 +47,10 @@ PARAMETERS = ["vos_main", "k_main", "f_main", "vos_null", "k_null", "a_null", "g
 DC_OPTIONS = ".options reltol=1e-6 vntol=1e-10 abstol=1e-15 gmin=1e-15"
 # the null amplifier's sweeps pass through a gain of tens of thousands, where the tolerances of the
 # main run stop Newton's method short of convergence on some samples; its crossings are interpolated
-# between points tens of millivolts apart at no, so these looser ones cost no accuracy
-NULL_OPTIONS = ".options reltol=1e-5 vntol=1e-9 abstol=1e-14"
+# between points tens of millivolts apart at no, so these looser ones cost no accuracy. a sweep's
+# first point starts from a railed no, which the low-noise core's degenerated sources and sinks
+# reach only after more than ngspice's default 50 iterations at ff and ss
+NULL_OPTIONS = ".options reltol=1e-5 vntol=1e-9 abstol=1e-14 itl2=500"
 TRAN_OPTIONS = ".options reltol=1e-4 trtol=7 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear"
 DELVTO = re.compile(r"^@(m\.\S+)\[delvto\]\s*=\s*(\S+)\s*$")
 
@@ -233,7 +235,8 @@ def null_deck(header, circuit, folder, devices):
              "let source = v(source)", f"let pair = v({NODES['vcnr']}) - v({NODES['vcn']})"]
     return null_setup("narcaz model: null amplifier", header, circuit, folder, devices,
                       record=[*sweep, f"wrdata null_out.txt {columns}"]) + [
-        "let moved = $fine + 200e-6", "alter vf_out dc = $&moved",
+        # 100 uV at OUT moves the crossing by gm_pair / gm_aux times that, about 3.5 mV at ss_rlow
+        "let moved = $fine + 100e-6", "alter vf_out dc = $&moved",
         "let low = $reference - 6e-3", "let high = $reference + 6e-3",
         "dc vf_vcn $&low $&high 10e-6", *sweep, f"wrdata null_aux.txt {columns}",
         "alter vf_out dc = $fine", "alter vf_vcn dc = $reference", "alter @vf_out[acmag] = 1",
