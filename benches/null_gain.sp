@@ -29,8 +29,8 @@ xdiode_vbnt4 vbnt vbnt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 
 * cascode biases
 ivbnc AVDD vbnc 1u
 xdiode_vbnc vbnc vbnc drop_n 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrop_n drop_n 0 0 sky130_fd_pr__res_high_po_0p35 l=400
-xdrop_p AVDD drop_p 0 sky130_fd_pr__res_high_po_0p35 l=120
+xdrop_n drop_n 0 0 sky130_fd_pr__res_high_po_0p35 l=350
+xdrop_p AVDD drop_p 0 sky130_fd_pr__res_high_po_0p35 l=100
 xdiode_vbpc vbpc vbpc drop_p AVDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 ivbpc vbpc 0 2u
 

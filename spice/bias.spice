@@ -39,13 +39,13 @@ xm10 vbp kick avss avss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 xm11 stack_p vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of xm6 in series, gm/id 10.4, 1 uA
 xm12 vbnc vbp stack_p avdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of xm6 in series, gm/id 10.4, 1 uA
 xm13 vbnc vbnc drop_n avss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 17, 1 uA/um as in the cascodes
-xr2 drop_n avss avss sky130_fd_pr__res_high_po_0p35 l=400 $ 400 kohm, 0.38 V at 0.95 uA, above the null sinks' degeneration
+xr2 drop_n avss avss sky130_fd_pr__res_high_po_0p35 l=350 $ 350 kohm, 0.33 V at 0.95 uA, above the null sinks' degeneration
 
 * p cascode bias
 * vbpc is an lvt diode of the cascode's own kind, so that the fold sources' drop follows the
 * cascode threshold, which is far below pfet_01v8's when cold. its 2 uA sink slews the 2 pF of
 * cascode gates after power-down within a few microseconds.
-xr3 avdd drop_p avss sky130_fd_pr__res_high_po_0p35 l=120 $ 120 kohm, fold sources and their degeneration near 0.33 V at tt
+xr3 avdd drop_p avss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, fold sources and their degeneration near 0.3 V at tt
 xm14 vbpc vbpc drop_p avdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ lvt at the cascodes' length, 2 uA
 xm15 vbpc vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of xm26, 2 uA
 

@@ -70,15 +70,16 @@ xauxn fold_n naux tail_aux avss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 nf=4 ad=0.5
 * own flicker current by 1 + gm r and keeps the reference ratio on the resistors.
 xfoldp fold_p vbpf deg_p avdd sky130_fd_pr__pfet_01v8_lvt w=192 l=8 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9 $ gm/id 12, 8.4 uA
 xfoldn fold_n vbpf deg_n avdd sky130_fd_pr__pfet_01v8_lvt w=192 l=8 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9 $ gm/id 12, 8.4 uA
-xrfoldp avdd deg_p avss sky130_fd_pr__res_high_po_0p35 l=12 $ 12 kOhm, 0.1 V, gm r 1.2
-xrfoldn avdd deg_n avss sky130_fd_pr__res_high_po_0p35 l=12 $ 12 kOhm, 0.1 V, gm r 1.2
+xrfoldp avdd deg_p avss sky130_fd_pr__res_high_po_0p35 l=8 $ 8 kOhm, 0.07 V, gm r 0.8
+xrfoldn avdd deg_n avss sky130_fd_pr__res_high_po_0p35 l=8 $ 8 kOhm, 0.07 V, gm r 0.8
 
 * fold reference
-* one finger of the fold sources on eight times the resistor, fed from two tail units, so that the
-* fold current follows the tail current over the corners
-xfoldref vbpf vbpf deg_r avdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1.1 uA
-xrfoldref avdd deg_r avss sky130_fd_pr__res_high_po_0p35 l=96 $ 96 kOhm
-xfoldsink vbpf vbnt avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 1 uA
+* two fingers of the fold sources on four times the resistor, fed from four vbnt units, so that
+* the fold current follows the tail current over the corners. the 2 uA also charges the 9 pF of
+* fold gates within a few microseconds after power-down.
+xfoldref vbpf vbpf deg_r avdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16 $ 2 uA
+xrfoldref avdd deg_r avss sky130_fd_pr__res_high_po_0p35 l=32 $ 32 kOhm
+xfoldsink vbpf vbnt avss avss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 2 uA
 xpdf vbpf pd_bar avdd avdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum hvt, holds a gate node
 
 * pmos cascodes
