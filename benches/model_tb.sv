@@ -20,7 +20,7 @@ module model_tb;
             $fatal(1, "model_tb: needs +clock_ns +pd_fall_ns +stop_ns +sample_ns +supply +table");
         file = $fopen(table_path, "w");
         if (file == 0) $fatal(1, "model_tb: cannot write %s", table_path);
-        $fdisplay(file, "time error ready supply ph1 ph2 vcn vcnr vcm vcmr");
+        $fdisplay(file, "time error ready supply ph1 ph2 clear vcn vcnr vcm vcmr");
         fork
             #(pd_fall_ns) pd = 1'b0;
             // first rising edge at 1 us, as in the transistor benches
@@ -34,8 +34,8 @@ module model_tb;
                 end
             end
             forever begin
-                $fdisplay(file, "%.9e %.9e %.6e %.6e %.6e %.6e %.9e %.9e %.9e %.9e", $realtime * 1e-9, model.error_v,
-                          ready * supply, supply, ph1 * supply, ph2 * supply,
+                $fdisplay(file, "%.9e %.9e %.6e %.6e %.6e %.6e %.6e %.9e %.9e %.9e %.9e", $realtime * 1e-9, model.error_v,
+                          ready * supply, supply, ph1 * supply, ph2 * supply, clear * supply,
                           model.vcn, model.vcnr, model.vcm, model.vcmr);
                 #(sample_ns);
             end

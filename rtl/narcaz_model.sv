@@ -14,8 +14,9 @@ module narcaz_model (
     // main amplifier in unity gain: error = vos_main + k_main (vcm - vcmr), settling at f_main
     real vos_main, k_main, f_main;
 
-    // null amplifier: i(no) = gm_null (vd + vos_null + k_null (vcnr - vcn)) - no gm_null / a_null
-    real vos_null, k_null, a_null, gm_null;
+    // null amplifier: i(no) = gm_null (vd + vos_null + k_null (vcnr - vcn)) - no gm_null / a_null,
+    // with no between no_low and no_high
+    real vos_null, k_null, a_null, gm_null, no_low, no_high;
 
     // node capacitances
     real c_no, c_n, c_m;
@@ -24,6 +25,9 @@ module narcaz_model (
     real step_vcn_ph1, step_vcnr_ph1, step_no_ph1;
     real step_vcm_ph2, step_vcmr_ph2, step_no_ph2;
     real step_vcm_hold, step_vcmr_hold;
+
+    // extra step of the null pair where HOLD falls with PH1
+    real step_vcn_hold, step_vcnr_hold;
 
     // hold leakage, V/s
     real droop_vcn, droop_vcnr, droop_vcm, droop_vcmr;
@@ -72,6 +76,8 @@ module narcaz_model (
                 else if (name == "k_null")         k_null = value;
                 else if (name == "a_null")         a_null = value;
                 else if (name == "gm_null")        gm_null = value;
+                else if (name == "no_low")         no_low = value;
+                else if (name == "no_high")        no_high = value;
                 else if (name == "c_no")           c_no = value;
                 else if (name == "c_n")            c_n = value;
                 else if (name == "c_m")            c_m = value;
@@ -83,6 +89,8 @@ module narcaz_model (
                 else if (name == "step_no_ph2")    step_no_ph2 = value;
                 else if (name == "step_vcm_hold")  step_vcm_hold = value;
                 else if (name == "step_vcmr_hold") step_vcmr_hold = value;
+                else if (name == "step_vcn_hold")  step_vcn_hold = value;
+                else if (name == "step_vcnr_hold") step_vcnr_hold = value;
                 else if (name == "droop_vcn")      droop_vcn = value;
                 else if (name == "droop_vcnr")     droop_vcnr = value;
                 else if (name == "droop_vcm")      droop_vcm = value;
@@ -91,9 +99,11 @@ module narcaz_model (
             end
         end
         $fclose(file);
-        if (seen != 22) $fatal(1, "narcaz_model: %s gives %0d values for the 22 parameters", path, seen);
+        if (seen != 26) $fatal(1, "narcaz_model: %s gives %0d values for the 26 parameters", path, seen);
         if (f_main <= 0 || a_null <= 0 || gm_null <= 0 || c_no <= 0 || c_n <= 0 || c_m <= 0)
             $fatal(1, "narcaz_model: %s gives a gain, bandwidth or capacitance that is not positive", path);
+        if (!(no_low < 0 && no_high > 0))
+            $fatal(1, "narcaz_model: %s gives output limits that do not hold VREF", path);
     endtask
 
     task automatic load_noise(input string path);
@@ -129,6 +139,10 @@ module narcaz_model (
         framing = 0;
     endtask
 
+    function automatic real limited(input real value);
+        return value < no_low ? no_low : (value > no_high ? no_high : value);
+    endfunction
+
     function automatic real null_current(input real input_v, input real output_v);
         return gm_null * (input_v + vos_null + k_null * (vcnr - vcn)) - output_v * gm_null / a_null;
     endfunction
@@ -146,13 +160,13 @@ module narcaz_model (
             input_v = input_v + noise[index];
         end
         if (ph1) begin
-            vcn = vcn + null_current(input_v, vcn) * dt / (c_n + c_no);
+            vcn = limited(vcn + null_current(input_v, vcn) * dt / (c_n + c_no));
             no = vcn;
         end else if (ph2) begin
-            vcm = vcm + null_current(input_v, vcm) * dt / (c_m + c_no);
+            vcm = limited(vcm + null_current(input_v, vcm) * dt / (c_m + c_no));
             no = vcm;
         end else begin
-            no = no + null_current(input_v, no) * dt / c_no;
+            no = limited(no + null_current(input_v, no) * dt / c_no);
         end
 
         // held nodes droop, sampled and reset ones follow their source
@@ -237,6 +251,8 @@ module narcaz_model (
     always @(negedge hold) if (loaded && !pd) begin
         vcm = vcm + step_vcm_hold;
         vcmr = vcmr + step_vcmr_hold;
+        vcn = vcn + step_vcn_hold;
+        vcnr = vcnr + step_vcnr_hold;
     end
 
 endmodule

@@ -8,6 +8,7 @@ two are compared.
     SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=... SIGNOFF_VDD=... python3 scripts/model.py [--slow 8]
 """
 import argparse
+import fnmatch
 import math
 import os
 import re
@@ -41,9 +42,11 @@ NODES = {
     "vcmr": "xdut.xanalog.xcore.vcmr",
     "no": "xdut.xanalog.xcore.xnull.no",
 }
-PARAMETERS = ["vos_main", "k_main", "f_main", "vos_null", "k_null", "a_null", "gm_null", "c_no", "c_n", "c_m",
+PARAMETERS = ["vos_main", "k_main", "f_main", "vos_null", "k_null", "a_null", "gm_null", "no_low", "no_high",
+              "c_no", "c_n", "c_m",
               "step_vcn_ph1", "step_vcnr_ph1", "step_no_ph1", "step_vcm_ph2", "step_vcmr_ph2", "step_no_ph2",
-              "step_vcm_hold", "step_vcmr_hold", "droop_vcn", "droop_vcnr", "droop_vcm", "droop_vcmr"]
+              "step_vcm_hold", "step_vcmr_hold", "step_vcn_hold", "step_vcnr_hold",
+              "droop_vcn", "droop_vcnr", "droop_vcm", "droop_vcmr"]
 DC_OPTIONS = ".options reltol=1e-6 vntol=1e-10 abstol=1e-15 gmin=1e-15"
 # the null amplifier's sweeps pass through a gain of tens of thousands, where the tolerances of the
 # main run stop Newton's method short of convergence on some samples; its crossings are interpolated
@@ -157,6 +160,14 @@ def prepare(folder, slow):
     if len(cosim_lines) != 2:
         raise ModelError("benches/narcaz.inc does not place the co-simulated sequencer as expected")
     (folder / "narcaz_forced.inc").write_text("\n".join(line for line in lines if line not in cosim_lines))
+
+    # the edge run drives the sequencer's output buffers as its bridges do, so that every phase
+    # line reaches null_core with the edge and the skew of the whole circuit
+    bridge_lines = [line for line in lines if line.startswith("alogic_out ") or line.startswith(".model logic_out ")]
+    if len(bridge_lines) != 2 or "t_rise=1n t_fall=1n" not in bridge_lines[1]:
+        raise ModelError("benches/narcaz.inc does not place the sequencer's output bridges as expected")
+    (folder / "narcaz_buffered.inc").write_text(
+        "\n".join(line for line in lines if line not in cosim_lines + bridge_lines))
     stimulus = (ROOT / "benches/stimulus.inc").read_text()
     clock = "pulse(0 {vdd} 1u 2n 2n 2.498u 5u)"
     if clock not in stimulus:
@@ -166,9 +177,9 @@ def prepare(folder, slow):
         clock, f"pulse(0 {{vdd}} 1u 2n 2n {(period / 2 - 2e-9) * 1e6:.6g}u {period * 1e6:.6g}u)"))
 
 
-def head(title, header, circuit, folder):
+def head(title, header, circuit, folder, whole="narcaz_forced.inc"):
     return [title, f".include {header}", f".include {circuit}", f".include {folder}/standard_cells.spice",
-            f".include {folder}/narcaz_forced.inc", f".include {ROOT}/spice/narcaz_analog.spice",
+            f".include {folder}/{whole}", f".include {ROOT}/spice/narcaz_analog.spice",
             f".include {folder}/stimulus.inc", ""]
 
 
@@ -220,6 +231,8 @@ def null_setup(title, header, circuit, folder, devices, record=()):
         "dc vf_out $&low $&high 20e-6",
         f"let offset_no = {no} - {vref}", "meas dc coarse when offset_no = 0 cross = 1",
         'set coarse = "$&coarse"',
+        # the coarse sweep drives no into both of its limits
+        "let null_low = vecmin(offset_no)", "let null_high = vecmax(offset_no)", "print null_low null_high",
         "let low = $coarse - 200e-6", "let high = $coarse + 200e-6",
         "dc vf_out $&low $&high 1e-6", f"let offset_no = {no} - {vref}", *record,
         "meas dc fine when offset_no = 0 cross = 1", 'set fine = "$&fine"']
@@ -265,8 +278,12 @@ def capacitance_deck(header, circuit, folder, devices):
 
 EDGE_TIMES = {"clear_fall": 2e-6, "ph1_fall_1": 9.5e-6, "ph2_rise_1": 12e-6, "ph2_fall_1": 19.5e-6,
               "ph1_rise_2": 22e-6, "ph1_fall_2": 29.5e-6, "ph2_rise_2": 32e-6, "ph2_fall_2": 39.5e-6}
-EDGE = 0.5e-9
+EDGE = 1e-9
 HOLD_WINDOW = (40e-6, 60e-6)
+# a storage pair's step is read this long before and after its switches open, in the edge run and
+# in the comparison alike; the pair takes about 0.3 us to settle after VREF's kick at the edge
+STEP_BEFORE = 50e-9
+STEP_AFTER = 1e-6
 
 
 def pwl(rises, falls, start_high):
@@ -281,13 +298,14 @@ def edge_deck(header, circuit, folder, devices):
     that each opening switch leaves and the droop of each held node."""
     times = EDGE_TIMES
     sources = [
-        f"vf_ph1 xdut.ph1 0 {pwl([times['clear_fall'], times['ph1_rise_2']], [times['ph1_fall_1'], times['ph1_fall_2']], 0)}",
-        f"vf_ph2 xdut.ph2 0 {pwl([times['ph2_rise_1'], times['ph2_rise_2']], [times['ph2_fall_1'], times['ph2_fall_2']], 0)}",
-        f"vf_clear xdut.clear 0 {pwl([], [times['clear_fall']], 1)}",
-        f"vf_hold xdut.hold 0 {pwl([], [times['ph1_fall_1']], 1)}"]
+        f"vf_ph1 xdut.ph1_r 0 {pwl([times['clear_fall'], times['ph1_rise_2']], [times['ph1_fall_1'], times['ph1_fall_2']], 0)}",
+        f"vf_ph2 xdut.ph2_r 0 {pwl([times['ph2_rise_1'], times['ph2_rise_2']], [times['ph2_fall_1'], times['ph2_fall_2']], 0)}",
+        f"vf_clear xdut.clear_r 0 {pwl([], [times['clear_fall']], 1)}",
+        f"vf_hold xdut.hold_r 0 {pwl([], [times['ph1_fall_1']], 1)}",
+        "vf_ready xdut.ready_r 0 0"]
     # "no" is a word of ngspice's control language, so the vector of node no is named null_out
     vectors = {"vcn": "vcn", "vcnr": "vcnr", "vcm": "vcm", "vcmr": "vcmr", "no": "null_out", "vref": "vref"}
-    return head("narcaz model: switch edges and hold leakage", header, circuit, folder) + [
+    return head("narcaz model: switch edges and hold leakage", header, circuit, folder, "narcaz_buffered.inc") + [
         "vsource source 0 {vdd/2}", "vpd pd_source 0 0", *sources, TRAN_OPTIONS, ".control",
         *threshold_lines(devices),
         "save " + " ".join(f"v({NODES[name]})" for name in vectors),
@@ -298,15 +316,20 @@ def edge_deck(header, circuit, folder, devices):
         ".endc", ".end", ""]
 
 
+STARTUP_COLUMNS = ["time", "error", "supply", "ph1", "ph2", "clear", "vcn", "vcnr", "vcm", "vcmr"]
+
+
 def offset_deck(header, circuit, folder, devices, slow):
-    """The offset bench's own deck, with the threshold lines ahead of its analysis and its run
-    stretched with the clock."""
+    """The offset bench's own deck, with the threshold lines ahead of its analysis, its run
+    stretched with the clock, and one more table that holds CLEAR for the first frames."""
     text = (ROOT / "benches/offset.sp").read_text()
     replace = {".include narcaz.inc": f".include {folder}/narcaz.inc",
                ".include ../spice/narcaz_analog.spice": f".include {ROOT}/spice/narcaz_analog.spice",
                ".include stimulus.inc": f".include {folder}/stimulus.inc",
                "tran 5n 110u 0 20n": f"tran 5n {run_length(slow) * 1e6:.6g}u 0 20n",
-               ".control": "\n".join([".control", *threshold_lines(devices)])}
+               ".control": "\n".join([".control", *threshold_lines(devices), "save v(xdut.clear)"]),
+               ".endc": "\n".join(["let clear = v(xdut.clear)",
+                                   "wrdata startup.txt " + " ".join(STARTUP_COLUMNS[1:]), ".endc"])}
     lines = text.split("\n")
     for old, new in replace.items():
         if sum(line.strip() == old for line in lines) != 1:
@@ -350,31 +373,38 @@ def droop(time, signal, start, stop):
 
 
 def edge_parameters(path):
-    """Steps at each opening switch and droops of the held nodes, from the edge run's table."""
+    """Steps at each opening switch and droops of the held nodes, from the edge run's table. A
+    storage node's step is read once it has settled and excludes its droop over that time, which
+    the model adds itself; no moves on after its step, so its step is read at once."""
     try:
         table = measure.read_table(path, ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out"])
     except MeasureError as error:
         raise ModelError(str(error)) from None
     time = table["time"]
+    found = {f"droop_{node}": droop(time, table[node], *HOLD_WINDOW) for node in ("vcn", "vcnr", "vcm", "vcmr")}
 
-    def step(node, at):
+    def step(node, edge):
         try:
-            return measure.steps(time, table[node], [at + EDGE], 5e-9, 20e-9)[0]
+            if node == "null_out":
+                return measure.steps(time, table[node], [EDGE_TIMES[edge] + EDGE], 5e-9, 20e-9)[0]
+            change = measure.steps(time, table[node], [EDGE_TIMES[edge] + EDGE], STEP_BEFORE, STEP_AFTER)[0]
         except MeasureError as error:
             raise ModelError(f"{path}: {error}") from None
+        return change - found[f"droop_{node}"] * STEP_AFTER
 
-    found = {
-        "step_vcn_ph1": step("vcn", EDGE_TIMES["ph1_fall_2"]),
-        "step_vcnr_ph1": step("vcnr", EDGE_TIMES["ph1_fall_2"]),
-        "step_no_ph1": step("null_out", EDGE_TIMES["ph1_fall_2"]),
-        "step_vcm_ph2": step("vcm", EDGE_TIMES["ph2_fall_2"]),
-        "step_vcmr_ph2": step("vcmr", EDGE_TIMES["ph2_fall_2"]),
-        "step_no_ph2": step("null_out", EDGE_TIMES["ph2_fall_2"]),
-        "step_vcm_hold": step("vcm", EDGE_TIMES["ph1_fall_1"]),
-        "step_vcmr_hold": step("vcmr", EDGE_TIMES["ph1_fall_1"]),
-    }
-    for node in ("vcn", "vcnr", "vcm", "vcmr"):
-        found[f"droop_{node}"] = droop(time, table[node], *HOLD_WINDOW)
+    found.update({
+        "step_vcn_ph1": step("vcn", "ph1_fall_2"),
+        "step_vcnr_ph1": step("vcnr", "ph1_fall_2"),
+        "step_no_ph1": step("null_out", "ph1_fall_2"),
+        "step_vcm_ph2": step("vcm", "ph2_fall_2"),
+        "step_vcmr_ph2": step("vcmr", "ph2_fall_2"),
+        "step_no_ph2": step("null_out", "ph2_fall_2"),
+        "step_vcm_hold": step("vcm", "ph1_fall_1"),
+        "step_vcmr_hold": step("vcmr", "ph1_fall_1"),
+    })
+    # HOLD falls with the first PH1 fall, where the null pair steps by more than at a PH1 fall alone
+    for node in ("vcn", "vcnr"):
+        found[f"step_{node}_hold"] = step(node, "ph1_fall_1") - found[f"step_{node}_ph1"]
     return found
 
 
@@ -438,9 +468,13 @@ def block_parameters(logs, folder):
     found = main_parameters(logs["main"])
     found.update(null_parameters(folder / "null_out.txt", folder / "null_aux.txt"))
     caps = printed(logs["capacitance"], ["c_no", "c_vcn", "c_vcm"], "capacitance run")
-    g_over_c = printed(logs["null"], ["g_over_c"], "null run")["g_over_c"]
-    found.update({"gm_null": g_over_c * (caps["c_vcm"] + caps["c_no"]), "c_no": caps["c_no"],
-                  "c_n": caps["c_vcn"], "c_m": caps["c_vcm"]})
+    null = printed(logs["null"], ["g_over_c", "null_low", "null_high"], "null run")
+    if not null["null_low"] < 0 < null["null_high"]:
+        raise ModelError(f"the null run's sweep leaves no between {null['null_low']:.4g} and "
+                         f"{null['null_high']:.4g} V from VREF, not on both sides")
+    found.update({"gm_null": null["g_over_c"] * (caps["c_vcm"] + caps["c_no"]), "c_no": caps["c_no"],
+                  "c_n": caps["c_vcn"], "c_m": caps["c_vcm"], "no_low": null["null_low"],
+                  "no_high": null["null_high"]})
     found.update(edge_parameters(folder / "edges.txt"))
     return found
 
@@ -453,6 +487,42 @@ def write_parameters(path, values):
     if bad:
         raise ModelError(f"{', '.join(bad)} not a number")
     Path(path).write_text("".join(f"{name} {values[name]:.9e}\n" for name in PARAMETERS))
+
+
+def read_parameters(path):
+    """The values of a parameter file as write_parameters writes it, with comment lines starting
+    '# '; every parameter must be given once."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().split("\n"):
+        if not line.strip() or line.startswith("# "):
+            continue
+        words = line.split()
+        if len(words) != 2 or words[0] not in PARAMETERS or words[0] in values:
+            raise ModelError(f"{path}: unparsed line '{line}'")
+        try:
+            values[words[0]] = float(words[1])
+        except ValueError:
+            raise ModelError(f"{path}: unparsed line '{line}'") from None
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise ModelError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def changed(values, changes):
+    """`values` with every parameter that a pattern of `changes` ({pattern: factor}) matches
+    multiplied by its factor."""
+    result = dict(values)
+    for pattern, factor in changes.items():
+        names = fnmatch.filter(PARAMETERS, pattern)
+        if not names:
+            raise ModelError(f"no parameter matches {pattern}")
+        for name in names:
+            result[name] *= factor
+    return result
 
 
 def run_model(folder, parameters, supply, slow, extra=(), stop=None, sample=None):
@@ -491,11 +561,12 @@ def compare(model_table, transistor_offset, transistor_steps, slow):
     levels = measure.read_table(transistor_steps, ["time", "vcn", "vcnr", "vcm", "vcmr"])
     model_offset, model_ready = measure.settled_offset(model, frame)
     offset, ready = measure.settled_offset(transistors, frame)
-    inside = (model["time"] >= model_ready) & (model["time"] <= model_ready + 2 * frame)
-    ripple = float(np.ptp(model["error"][inside]))
+    ripple = peak_to_peak(model["time"], model["error"], model_ready, model_ready + 2 * frame)
+    transistor_ripple = peak_to_peak(transistors["time"], transistors["error"], ready, ready + 2 * frame)
     end = min(model["time"][-1], levels["time"][-1])
     result = {"offset_error_uv": (model_offset - offset) * 1e6, "offset_uv": model_offset * 1e6,
               "transistor_offset_uv": offset * 1e6, "ripple_uvpp": ripple * 1e6,
+              "transistor_ripple_uvpp": transistor_ripple * 1e6,
               "ready_us": model_ready * 1e6, "transistor_ready_us": ready * 1e6}
     for pair, (node, twin) in (("vcn", ("vcn", "vcnr")), ("vcm", ("vcm", "vcmr"))):
         modelled = float(np.interp(end, model["time"], model[node] - model[twin]))
@@ -503,6 +574,99 @@ def compare(model_table, transistor_offset, transistor_steps, slow):
         result[f"{pair}_level_mv"] = simulated * 1e3
         result[f"model_{pair}_level_mv"] = modelled * 1e3
         result[f"{pair}_error_pct"] = percent(modelled, simulated)
+    return result
+
+
+def peak_to_peak(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if time[0] > start or time[-1] < stop or inside.sum() < 2:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run")
+    return float(np.ptp(signal[inside]))
+
+
+def lowpass(time, signal, bandwidth):
+    """`signal` through a first-order low-pass of `bandwidth` Hz, settled at its first value, exact
+    for a signal that is linear between its samples."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if bandwidth <= 0 or not math.isfinite(bandwidth):
+        raise MeasureError(f"low-pass bandwidth {bandwidth:g} Hz")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("the time column goes backwards")
+    tau = 1 / (2 * math.pi * bandwidth)
+    out = np.empty_like(signal)
+    out[0] = signal[0]
+    for k in range(1, len(signal)):
+        step = time[k] - time[k - 1]
+        if step == 0:
+            out[k] = out[k - 1]
+            continue
+        decay = math.exp(-step / tau)
+        slope_lag = (signal[k] - signal[k - 1]) * tau / step * (1 - decay)
+        out[k] = decay * out[k - 1] + signal[k] - decay * signal[k - 1] - slope_lag
+    return out
+
+
+def first_frames(table, frame, bandwidth, frames=2):
+    """The first `frames` frames after CLEAR falls: the mean error of each, the step of vcn - vcnr at
+    each PH1 fall and of vcm - vcmr at each PH2 fall, and the peak to peak of the error through a
+    first-order low-pass of `bandwidth` Hz."""
+    time, half = table["time"], table["supply"] / 2
+    start = measure.crossing(time, table["clear"] - half, 0, "fall")
+    stop = start + frames * frame
+    if stop + STEP_AFTER > time[-1]:
+        raise MeasureError(f"the run ends before {frames} frames after CLEAR falls")
+    found = {"means": [measure.average(time, table["error"], start + k * frame, start + (k + 1) * frame)
+                       for k in range(frames)]}
+    for name, phase, node, twin in (("null", "ph1", "vcn", "vcnr"), ("main", "ph2", "vcm", "vcmr")):
+        falls = measure.edges(time, table[phase] - half, 0, "fall", start, stop)
+        if len(falls) != frames:
+            raise MeasureError(f"{phase.upper()} falls {len(falls)} times in the {frames} frames after CLEAR falls")
+        found[name] = measure.steps(time, table[node] - table[twin], falls, STEP_BEFORE, STEP_AFTER)
+    found["ripple"] = peak_to_peak(time, lowpass(time, table["error"], bandwidth), start, stop)
+    return found
+
+
+# a figure of the first frames agrees if it is within 10 percent of the transistors' or 20 uV
+SHARE_FRACTION = 0.1
+SHARE_FLOOR = 20e-6
+
+
+def share(model, transistors):
+    """Model minus transistors as a share of the band that they must agree within."""
+    return (model - transistors) / max(SHARE_FRACTION * abs(transistors), SHARE_FLOOR)
+
+
+def compare_first_frames(model_table, transistor_table, slow, bandwidth):
+    """Figures of the model against the transistors over the two frames after CLEAR falls, where
+    the loops have not yet nulled the model's terms."""
+    frame = measure.FRAME * slow
+    model = first_frames(measure.read_table(model_table, STARTUP_COLUMNS), frame, bandwidth)
+    transistors = first_frames(measure.read_table(transistor_table, STARTUP_COLUMNS), frame, bandwidth)
+    result = {}
+    for k, (modelled, simulated) in enumerate(zip(model["means"], transistors["means"]), 1):
+        result[f"frame{k}_uv"] = modelled * 1e6
+        result[f"transistor_frame{k}_uv"] = simulated * 1e6
+        result[f"frame{k}_error_share"] = share(modelled, simulated)
+    for name in ("null", "main"):
+        result[f"step_{name}_error_uv"] = measure.largest(
+            [modelled - simulated for modelled, simulated in zip(model[name], transistors[name])]) * 1e6
+    result["startup_ripple_uvpp"] = model["ripple"] * 1e6
+    result["transistor_startup_ripple_uvpp"] = transistors["ripple"] * 1e6
+    result["startup_ripple_error_share"] = share(model["ripple"], transistors["ripple"])
+    return result
+
+
+def again(run, changes, slow):
+    """The figures of a finished run of this bench with the model alone run again on its
+    parameters, changed. The low-pass of the ripple keeps the block run's bandwidth."""
+    values = read_parameters(run / "parameters.txt")
+    folder = run / "again"
+    folder.mkdir(exist_ok=True)
+    write_parameters(folder / "parameters.txt", changed(values, changes))
+    supply = float(measure.read_table(run / "startup.txt", ["supply"])["supply"][0])
+    table = run_model(folder, folder / "parameters.txt", supply, slow)
+    result = compare(table, run / "offset.txt", run / "steps.txt", slow)
+    result.update(compare_first_frames(table, run / "startup.txt", slow, values["f_main"]))
     return result
 
 
@@ -533,7 +697,24 @@ def block_runs(folder, header, circuit, devices):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--slow", type=int, default=1, help="clock period as a multiple of 5 us")
+    parser.add_argument("--again", type=Path, help="a finished run's folder, where the model alone runs again")
+    parser.add_argument("--change", action="append", default=[], metavar="PATTERN=FACTOR",
+                        help="with --again, multiply the parameters that match PATTERN")
     args = parser.parse_args(argv)
+    if args.again:
+        try:
+            changes = {}
+            for item in args.change:
+                pattern, _, factor = item.partition("=")
+                changes[pattern] = float(factor)
+            result = again(args.again, changes, args.slow)
+        except ValueError:
+            print(f"model: --change takes PATTERN=FACTOR, not {item}", file=sys.stderr)
+            return 1
+        except (ModelError, MeasureError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+        return print_figures(result)
     try:
         folder, header, circuit, supply = environment()
         devices = mos_devices(circuit)
@@ -557,11 +738,16 @@ def main(argv=None):
         write_parameters(folder / "parameters.txt", values)
         table = run_model(folder, folder / "parameters.txt", supply, args.slow)
         result = compare(table, folder / "offset.txt", folder / "steps.txt", args.slow)
+        result.update(compare_first_frames(table, folder / "startup.txt", args.slow, values["f_main"]))
     except (ModelError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name in PARAMETERS:
         print(f"model: {name} {values[name]:.6g}")
+    return print_figures(result)
+
+
+def print_figures(result):
     for name, value in result.items():
         if not math.isfinite(value):
             print(f"model: {name} is not a number", file=sys.stderr)

@@ -118,29 +118,54 @@ def test_main_parameters_known_answer():
 
 
 def edge_table(path, steps, droops):
+    """The edge run's nodes with the given steps as the switches open, each storage node drooping
+    while it is held and flat while a switch drives it."""
     times = np.arange(0, 60.001e-6, 5e-9)
     columns = ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out"]
     data = {name: np.full(times.shape, 1.0) for name in columns[1:]}
-    events = {"vcn": [("ph1_fall_2", "step_vcn_ph1")], "vcnr": [("ph1_fall_2", "step_vcnr_ph1")],
-              "vcm": [("ph1_fall_1", "step_vcm_hold"), ("ph2_fall_2", "step_vcm_ph2")],
-              "vcmr": [("ph1_fall_1", "step_vcmr_hold"), ("ph2_fall_2", "step_vcmr_ph2")],
-              "null_out": [("ph1_fall_2", "step_no_ph1"), ("ph2_fall_2", "step_no_ph2")]}
+    at = {edge: model.EDGE_TIMES[edge] + model.EDGE for edge in model.EDGE_TIMES}
+    first = {"vcn": steps["step_vcn_ph1"] + steps["step_vcn_hold"],
+             "vcnr": steps["step_vcnr_ph1"] + steps["step_vcnr_hold"]}
+    events = {"vcn": [("ph1_fall_1", first["vcn"]), ("ph1_fall_2", steps["step_vcn_ph1"])],
+              "vcnr": [("ph1_fall_1", first["vcnr"]), ("ph1_fall_2", steps["step_vcnr_ph1"])],
+              "vcm": [("ph1_fall_1", steps["step_vcm_hold"]), ("ph2_fall_1", steps["step_vcm_ph2"]),
+                      ("ph2_fall_2", steps["step_vcm_ph2"])],
+              "vcmr": [("ph1_fall_1", steps["step_vcmr_hold"]), ("ph2_fall_1", steps["step_vcmr_ph2"]),
+                       ("ph2_fall_2", steps["step_vcmr_ph2"])],
+              "null_out": [("ph1_fall_2", steps["step_no_ph1"]), ("ph2_fall_2", steps["step_no_ph2"])]}
+    held = {"vcn": [("ph1_fall_1", "ph1_rise_2"), ("ph1_fall_2", None)],
+            "vcm": [("ph1_fall_1", "ph2_rise_1"), ("ph2_fall_1", "ph2_rise_2"), ("ph2_fall_2", None)]}
+    held.update(vcnr=held["vcn"], vcmr=held["vcm"])
     for node, items in events.items():
-        for edge, name in items:
-            data[node] = data[node] + steps[name] * (times > model.EDGE_TIMES[edge] + model.EDGE + 1e-9)
-    for node in ("vcn", "vcnr", "vcm", "vcmr"):
-        data[node] = data[node] + droops[f"droop_{node}"] * np.clip(times - model.HOLD_WINDOW[0], 0, None)
+        for edge, size in items:
+            data[node] = data[node] + size * (times > at[edge])
+    for node, spans in held.items():
+        for begin, end in spans:
+            stop = times[-1] if end is None else at[end]
+            data[node] = data[node] + droops[f"droop_{node}"] * np.clip(np.minimum(times, stop) - at[begin], 0, None)
     write(path, columns, np.column_stack([times] + [data[name] for name in columns[1:]]))
 
 
+EDGE_STEPS = {"step_vcn_ph1": -9e-5, "step_vcnr_ph1": -8e-5, "step_no_ph1": 1.2e-3, "step_vcm_ph2": 5e-5,
+              "step_vcmr_ph2": 4e-5, "step_no_ph2": -8e-3, "step_vcm_hold": -1e-4, "step_vcmr_hold": -2e-4,
+              "step_vcn_hold": -1.3e-4, "step_vcnr_hold": -1.25e-4}
+EDGE_DROOPS = {"droop_vcn": -0.4, "droop_vcnr": -0.5, "droop_vcm": 2.0, "droop_vcmr": -0.25}
+
+
 def test_edge_parameters_known_answer(tmp_path):
-    steps = {"step_vcn_ph1": -9e-5, "step_vcnr_ph1": -8e-5, "step_no_ph1": 1.2e-3, "step_vcm_ph2": 5e-5,
-             "step_vcmr_ph2": 4e-5, "step_no_ph2": -8e-3, "step_vcm_hold": -1e-4, "step_vcmr_hold": -2e-4}
-    droops = {"droop_vcn": -0.4, "droop_vcnr": -0.5, "droop_vcm": 2.0, "droop_vcmr": -0.25}
-    edge_table(tmp_path / "edges.txt", steps, droops)
+    edge_table(tmp_path / "edges.txt", EDGE_STEPS, EDGE_DROOPS)
     found = model.edge_parameters(tmp_path / "edges.txt")
-    for name, value in {**steps, **droops}.items():
-        assert found[name] == pytest.approx(value, rel=1e-6), name
+    for name, value in {**EDGE_STEPS, **EDGE_DROOPS}.items():
+        assert found[name] == pytest.approx(value, rel=1e-6, abs=1e-12), name
+
+
+def test_edge_parameters_take_the_droop_out_of_each_step(tmp_path):
+    # ten times the droop moves the storage nodes by 20 uV in the microsecond after each edge
+    droops = {name: 10 * value for name, value in EDGE_DROOPS.items()}
+    edge_table(tmp_path / "edges.txt", EDGE_STEPS, droops)
+    found = model.edge_parameters(tmp_path / "edges.txt")
+    for name in ("step_vcm_ph2", "step_vcmr_ph2", "step_vcn_ph1", "step_vcnr_hold"):
+        assert found[name] == pytest.approx(EDGE_STEPS[name], rel=1e-6), name
 
 
 def test_edge_parameters_refuse_short_run(tmp_path):
@@ -172,7 +197,7 @@ def test_write_parameters_refuses_missing_and_nan(tmp_path):
 def parameters(**changes):
     values = {name: 0.0 for name in model.PARAMETERS}
     values.update(vos_main=1e-3, k_main=0.1, f_main=5e6, vos_null=-5e-4, k_null=0.07, a_null=1e6, gm_null=6e-5,
-                  c_no=35e-15, c_n=3.3e-12, c_m=5.8e-12)
+                  no_low=-0.8, no_high=0.6, c_no=35e-15, c_n=3.3e-12, c_m=5.8e-12)
     values.update(changes)
     return values
 
@@ -234,7 +259,7 @@ def test_compare_known_tables(tmp_path):
           np.column_stack([time, 5e-6 + square, ready, 1.8 * ones, 0 * ones, 0 * ones,
                            -7.07e-3 * ones, 0 * ones, 10.1e-3 * ones, 0 * ones]))
     write(tmp_path / "offset.txt", ["time", "error", "ready", "supply"],
-          np.column_stack([time, 2e-6 * ones, ready, 1.8 * ones]))
+          np.column_stack([time, 2e-6 + square / 4, ready, 1.8 * ones]))
     write(tmp_path / "steps.txt", ["time", "ready", "supply", "ph1", "ph2", "vcn", "vcnr", "vcm", "vcmr"],
           np.column_stack([time, ready, 1.8 * ones, 0 * ones, 0 * ones, -7e-3 * ones, 0 * ones,
                            0.6 + 10e-3 * ones, 0.6 * ones]))
@@ -242,6 +267,7 @@ def test_compare_known_tables(tmp_path):
     assert found["offset_error_uv"] == pytest.approx(3.0, abs=0.05)
     assert found["offset_uv"] == pytest.approx(5.0, abs=0.05)
     assert found["ripple_uvpp"] == pytest.approx(4.0, rel=1e-6)
+    assert found["transistor_ripple_uvpp"] == pytest.approx(1.0, rel=1e-6)
     assert found["vcn_error_pct"] == pytest.approx(-1.0, rel=1e-3)
     assert found["vcm_error_pct"] == pytest.approx(1.0, rel=1e-3)
 
@@ -291,3 +317,200 @@ def test_kit_device_ahead_of_the_ip_changes_the_draws(tmp_path):
     assert model.threshold_differences(reference, thresholds_of(tmp_path, "edges", edges), devices) == []
     differ = model.threshold_differences(reference, thresholds_of(tmp_path, "ahead", ahead), devices)
     assert len(differ) > len(devices) / 2
+
+
+# the first frames after CLEAR falls
+
+def test_lowpass_known_answers():
+    bandwidth = 4e6
+    tau = 1 / (2 * np.pi * bandwidth)
+    # uneven samples, a repeated point, and a rise from 0 to 1 over the first nanosecond
+    ramp_end = 1e-9
+    time = np.concatenate(([-50e-9, 0.0, 0.0, ramp_end], np.sort(np.random.default_rng(1).uniform(1.1e-9, 400e-9, 300))))
+    signal = np.where(time >= ramp_end, 1.0, 0.0)
+    out = model.lowpass(time, signal, bandwidth)
+    later = time >= ramp_end
+    expected = 1 - tau / ramp_end * (np.exp(-(time[later] - ramp_end) / tau) - np.exp(-time[later] / tau))
+    assert np.max(np.abs(out[later] - expected)) < 1e-9
+    assert not np.allclose(model.lowpass(time, signal, bandwidth / 2)[later], expected, atol=1e-3)
+
+    # a ramp trails by its slope times tau, and a constant passes unchanged
+    time = np.linspace(0, 2e-6, 401)
+    assert model.lowpass(time, 3e3 * time, bandwidth)[-1] == pytest.approx(3e3 * (2e-6 - tau), rel=1e-9)
+    assert np.allclose(model.lowpass(time, np.full(time.shape, 0.25), bandwidth), 0.25)
+
+
+def test_lowpass_refuses_bad_input():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(model.MeasureError):
+        model.lowpass(time, time, 0)
+    with pytest.raises(model.MeasureError):
+        model.lowpass(time[::-1], time, 1e6)
+
+
+FRAME = model.measure.FRAME
+
+
+def startup_table(path, start=21e-6, means=(300e-6, -40e-6), null_steps=(3e-6, -5e-6),
+                  main_steps=(7e-6, 2e-6), spike=0.0, stop=100e-6, supply=1.8):
+    """A table as the model bench writes it: CLEAR falls at `start`, with PH1 rising there, the
+    error flat at one level in each of the first two frames, and given steps on each storage pair
+    as its phase ends. Steps of another size as each phase rises catch a swapped edge, and an
+    optional spike of 2 ns at the first PH2 rise tests the low-pass."""
+    time = np.union1d(np.arange(0, stop, 10e-9), start + np.array([10e-6, 10.001e-6, 10.002e-6, 10.003e-6]))
+    level = lambda high: np.where(high, supply, 0.0)
+    frame_time = (time - start) % FRAME
+    running = time >= start
+    ph1 = level(running & (frame_time < 7.5e-6))
+    ph2 = level(running & (frame_time >= 10e-6) & (frame_time < 17.5e-6))
+    clear = level(time < start)
+    error = np.where(time < start + FRAME, means[0], np.where(time < start + 2 * FRAME, means[1], 0.0))
+    error = error + spike * ((time > start + 10e-6) & (time < start + 10.002e-6))
+    null = np.zeros(time.shape)
+    main = np.zeros(time.shape)
+    for k in range(2):
+        null += 50e-6 * (time > start + k * FRAME) + null_steps[k] * (time > start + k * FRAME + 7.5e-6)
+        main += -30e-6 * (time > start + k * FRAME + 10e-6) + main_steps[k] * (time > start + k * FRAME + 17.5e-6)
+    ones = np.ones(time.shape)
+    write(path, model.STARTUP_COLUMNS, np.column_stack(
+        [time, error, supply * ones, ph1, ph2, clear, 0.6 + null, 0.6 * ones, 0.6 + main, 0.6 * ones]))
+    return path
+
+
+def test_first_frames_known_answer(tmp_path):
+    table = model.measure.read_table(startup_table(tmp_path / "a.txt"), model.STARTUP_COLUMNS)
+    found = model.first_frames(table, FRAME, 1e7)
+    assert found["means"] == pytest.approx([300e-6, -40e-6], rel=1e-3)
+    assert found["null"] == pytest.approx([3e-6, -5e-6], rel=1e-6)
+    assert found["main"] == pytest.approx([7e-6, 2e-6], rel=1e-6)
+    assert found["ripple"] == pytest.approx(340e-6, rel=1e-3)
+
+
+def test_first_frames_ripple_through_the_low_pass(tmp_path):
+    # a triangle of 1 mV and 2 ns through 10 MHz (tau 16 ns) leaves about its area over tau, 63 uV,
+    # on top of the 300 uV
+    table = model.measure.read_table(startup_table(tmp_path / "a.txt", spike=1e-3), model.STARTUP_COLUMNS)
+    tau = 1 / (2 * np.pi * 1e7)
+    raised = model.first_frames(table, FRAME, 1e7)["ripple"] - 340e-6
+    assert raised == pytest.approx(1e-9 * 1e-3 / tau, rel=0.1)
+    assert model.first_frames(table, FRAME, 2e7)["ripple"] - 340e-6 == pytest.approx(2 * raised, rel=0.1)
+
+
+def test_first_frames_refuse(tmp_path):
+    path = startup_table(tmp_path / "a.txt")
+    table = model.measure.read_table(path, model.STARTUP_COLUMNS)
+    with pytest.raises(model.MeasureError, match="CLEAR"):
+        model.first_frames(model.measure.read_table(startup_table(tmp_path / "b.txt", stop=55e-6),
+                                                    model.STARTUP_COLUMNS), FRAME, 1e7)
+    with pytest.raises(model.MeasureError, match="PH1 falls 1 times"):
+        model.first_frames({**table, "ph1": np.where(table["time"] > 40e-6, 0.0, table["ph1"])}, FRAME, 1e7)
+    with pytest.raises(model.MeasureError):
+        model.first_frames({**table, "clear": np.zeros(table["time"].shape)}, FRAME, 1e7)
+    text = path.read_text().split("\n")
+    (tmp_path / "c.txt").write_text("\n".join([text[0].replace(" clear", "")] + text[1:]))
+    with pytest.raises(model.MeasureError, match="clear"):
+        model.compare_first_frames(tmp_path / "c.txt", path, 1, 1e7)
+    (tmp_path / "d.txt").write_text("\n".join(text[:500] + [text[500].replace("e", "x", 1)] + text[501:]))
+    with pytest.raises(model.MeasureError, match="unparsed"):
+        model.compare_first_frames(path, tmp_path / "d.txt", 1, 1e7)
+    with pytest.raises(model.MeasureError, match="no such file"):
+        model.compare_first_frames(path, tmp_path / "none.txt", 1, 1e7)
+
+
+def test_share_of_the_band():
+    assert model.share(330e-6, 300e-6) == pytest.approx(1.0)
+    assert model.share(-330e-6, -300e-6) == pytest.approx(-1.0)
+    assert model.share(150e-6, 100e-6) == pytest.approx(2.5)
+    assert model.share(-10e-6, 0.0) == pytest.approx(-0.5)
+
+
+def test_compare_first_frames_known_answers_both_orders(tmp_path):
+    transistors = startup_table(tmp_path / "t.txt")
+    modelled = startup_table(tmp_path / "m.txt", means=(360e-6, -30e-6), null_steps=(3.5e-6, -7e-6),
+                             main_steps=(8.5e-6, 2.2e-6))
+    found = model.compare_first_frames(modelled, transistors, 1, 1e7)
+    assert found["frame1_uv"] == pytest.approx(360, rel=1e-3)
+    assert found["transistor_frame1_uv"] == pytest.approx(300, rel=1e-3)
+    assert found["frame1_error_share"] == pytest.approx(2.0, rel=1e-2)
+    assert found["frame2_error_share"] == pytest.approx(0.5, rel=1e-2)
+    assert found["step_null_error_uv"] == pytest.approx(-2.0, rel=1e-4)
+    assert found["step_main_error_uv"] == pytest.approx(1.5, rel=1e-4)
+    assert found["startup_ripple_uvpp"] == pytest.approx(390, rel=1e-3)
+    assert found["startup_ripple_error_share"] == pytest.approx(50 / 34, rel=1e-2)
+
+    swapped = model.compare_first_frames(transistors, modelled, 1, 1e7)
+    assert swapped["frame1_error_share"] == pytest.approx(-60 / 36, rel=1e-2)
+    assert swapped["step_null_error_uv"] == pytest.approx(2.0, rel=1e-4)
+    assert swapped["step_main_error_uv"] == pytest.approx(-1.5, rel=1e-4)
+
+
+def test_model_steps_the_null_pair_where_hold_falls(tmp_path):
+    values = parameters(step_vcn_ph1=-9e-5, step_vcnr_ph1=-8e-5, step_vcn_hold=-1.3e-4, step_vcnr_hold=-1.2e-4,
+                        step_vcm_ph2=5e-5, step_vcmr_ph2=4e-5)
+    folder = tmp_path / "hold"
+    folder.mkdir()
+    model.write_parameters(folder / "parameters.txt", values)
+    table = model.measure.read_table(model.run_model(folder, folder / "parameters.txt", 1.8, 1),
+                                     model.STARTUP_COLUMNS)
+    found = model.first_frames(table, FRAME, 5e6)
+    folder = tmp_path / "plain"
+    folder.mkdir()
+    model.write_parameters(folder / "parameters.txt", {**values, "step_vcn_hold": 0.0, "step_vcnr_hold": 0.0})
+    plain = model.first_frames(model.measure.read_table(model.run_model(folder, folder / "parameters.txt", 1.8, 1),
+                                                        model.STARTUP_COLUMNS), FRAME, 5e6)
+    assert found["null"][0] - plain["null"][0] == pytest.approx(-10e-6, rel=1e-3)
+    assert found["null"][1] == pytest.approx(plain["null"][1], abs=1e-9)
+    assert found["main"] == pytest.approx(plain["main"], abs=1e-9)
+    # the loops of these parameters have settled by the second frame
+    assert found["null"][1] == pytest.approx(-10e-6, abs=0.1e-6)
+    assert found["main"][1] == pytest.approx(10e-6, abs=0.1e-6)
+
+
+def test_model_holds_no_within_its_limits(tmp_path):
+    # with CLEAR high and PH1 low, no runs into a limit; PH1 then shares that level with vcn
+    for name, values, limit in (("low", parameters(), -0.8), ("high", parameters(vos_null=5e-4), 0.6),
+                                ("narrow", parameters(vos_null=5e-4, no_high=0.3), 0.3)):
+        folder = tmp_path / name
+        folder.mkdir()
+        model.write_parameters(folder / "parameters.txt", values)
+        table = model.measure.read_table(model.run_model(folder, folder / "parameters.txt", 1.8, 1),
+                                         model.STARTUP_COLUMNS)
+        start = model.measure.crossing(table["time"], table["clear"] - 0.9, 0, "fall")
+        shared = np.interp(start + 10e-9, table["time"], table["vcn"])
+        assert shared == pytest.approx(limit * 35e-15 / (3.3e-12 + 35e-15), rel=0.05), name
+
+
+def test_model_refuses_limits_that_miss_vref(tmp_path):
+    folder = tmp_path / "limits"
+    folder.mkdir()
+    model.write_parameters(folder / "parameters.txt", parameters(no_low=0.1))
+    with pytest.raises(ModelError, match="limits"):
+        model.run_model(folder, folder / "parameters.txt", 1.8, 1)
+
+
+# the model alone again on a finished run
+
+def test_read_parameters_round_trip_and_refusals(tmp_path):
+    values = parameters(step_vcm_ph2=5.25e-5, droop_vcn=-0.44)
+    model.write_parameters(tmp_path / "p.txt", values)
+    text = (tmp_path / "p.txt").read_text()
+    (tmp_path / "p.txt").write_text("# generated for a test\n" + text)
+    assert model.read_parameters(tmp_path / "p.txt") == pytest.approx(values)
+    for name, garbled in (("short", "\n".join(text.split("\n")[1:])), ("word", text.replace("5.25", "5.x5", 1)),
+                          ("twice", text + "k_main 0.1\n"), ("unknown", text + "k_other 0.1\n")):
+        (tmp_path / f"{name}.txt").write_text(garbled)
+        with pytest.raises(ModelError):
+            model.read_parameters(tmp_path / f"{name}.txt")
+    with pytest.raises(ModelError, match="no such file"):
+        model.read_parameters(tmp_path / "none.txt")
+
+
+def test_changed_scales_matching_parameters():
+    values = parameters(step_vcm_ph2=5e-5, step_vcmr_ph2=4e-5, step_no_ph2=-8e-3)
+    found = model.changed(values, {"gm_null": 2, "step_vcm*_ph2": 0})
+    assert found["gm_null"] == pytest.approx(1.2e-4)
+    assert found["step_vcm_ph2"] == 0 and found["step_vcmr_ph2"] == 0
+    assert found["step_no_ph2"] == -8e-3
+    assert values["gm_null"] == 6e-5
+    with pytest.raises(ModelError, match="matches"):
+        model.changed(values, {"gm_main": 2})
