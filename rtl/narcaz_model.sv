@@ -29,6 +29,9 @@ module narcaz_model (
     // extra step of the null pair where HOLD falls with PH1
     real step_vcn_hold, step_vcnr_hold;
 
+    // each twin approaches its level from VREF with its time constant while its phase is on
+    real level_vcnr, tau_vcnr, level_vcmr, tau_vcmr;
+
     // hold leakage, V/s
     real droop_vcn, droop_vcnr, droop_vcm, droop_vcmr;
 
@@ -91,6 +94,10 @@ module narcaz_model (
                 else if (name == "step_vcmr_hold") step_vcmr_hold = value;
                 else if (name == "step_vcn_hold")  step_vcn_hold = value;
                 else if (name == "step_vcnr_hold") step_vcnr_hold = value;
+                else if (name == "level_vcnr")     level_vcnr = value;
+                else if (name == "tau_vcnr")       tau_vcnr = value;
+                else if (name == "level_vcmr")     level_vcmr = value;
+                else if (name == "tau_vcmr")       tau_vcmr = value;
                 else if (name == "droop_vcn")      droop_vcn = value;
                 else if (name == "droop_vcnr")     droop_vcnr = value;
                 else if (name == "droop_vcm")      droop_vcm = value;
@@ -99,9 +106,9 @@ module narcaz_model (
             end
         end
         $fclose(file);
-        if (seen != 26) $fatal(1, "narcaz_model: %s gives %0d values for the 26 parameters", path, seen);
-        if (f_main <= 0 || a_null <= 0 || gm_null <= 0 || c_no <= 0 || c_n <= 0 || c_m <= 0)
-            $fatal(1, "narcaz_model: %s gives a gain, bandwidth or capacitance that is not positive", path);
+        if (seen != 30) $fatal(1, "narcaz_model: %s gives %0d values for the 30 parameters", path, seen);
+        if (f_main <= 0 || a_null <= 0 || gm_null <= 0 || c_no <= 0 || c_n <= 0 || c_m <= 0 || tau_vcnr <= 0 || tau_vcmr <= 0)
+            $fatal(1, "narcaz_model: %s gives a gain, bandwidth, capacitance or time constant that is not positive", path);
         if (!(no_low < 0 && no_high > 0))
             $fatal(1, "narcaz_model: %s gives output limits that do not hold VREF", path);
     endtask
@@ -176,7 +183,7 @@ module narcaz_model (
             if (ph1) no = 0.0;
         end else begin
             if (!ph1) vcn = vcn + droop_vcn * dt;
-            vcnr = ph1 ? 0.0 : vcnr + droop_vcnr * dt;
+            vcnr = ph1 ? level_vcnr + (vcnr - level_vcnr) * $exp(-dt / tau_vcnr) : vcnr + droop_vcnr * dt;
         end
         if (hold) begin
             vcm = 0.0;
@@ -184,7 +191,7 @@ module narcaz_model (
             if (ph2) no = 0.0;
         end else begin
             if (!ph2) vcm = vcm + droop_vcm * dt;
-            vcmr = ph2 ? 0.0 : vcmr + droop_vcmr * dt;
+            vcmr = ph2 ? level_vcmr + (vcmr - level_vcmr) * $exp(-dt / tau_vcmr) : vcmr + droop_vcmr * dt;
         end
 
         // main amplifier, first order

@@ -46,6 +46,7 @@ PARAMETERS = ["vos_main", "k_main", "f_main", "vos_null", "k_null", "a_null", "g
               "c_no", "c_n", "c_m",
               "step_vcn_ph1", "step_vcnr_ph1", "step_no_ph1", "step_vcm_ph2", "step_vcmr_ph2", "step_no_ph2",
               "step_vcm_hold", "step_vcmr_hold", "step_vcn_hold", "step_vcnr_hold",
+              "level_vcnr", "tau_vcnr", "level_vcmr", "tau_vcmr",
               "droop_vcn", "droop_vcnr", "droop_vcm", "droop_vcmr"]
 DC_OPTIONS = ".options reltol=1e-6 vntol=1e-10 abstol=1e-15 gmin=1e-15"
 # the null amplifier's sweeps pass through a gain of tens of thousands, where the tolerances of the
@@ -255,16 +256,22 @@ def null_deck(header, circuit, folder, devices):
         ".endc", ".end", ""]
 
 
+TIE = 1e6
+TWIN_FREQUENCY = 200e3
+
+
 def capacitance_deck(header, circuit, folder, devices):
     """Every switch open and each storage node and no tied to VREF's level through 1 MOhm, so
     that no sits near its working level: capacitance from the imaginary part of each node's
-    admittance to an AC current at 1 MHz, which the ties leave out."""
+    admittance to an AC current at 1 MHz, which the ties leave out. Then each twin with its own
+    phase switch closed: its refresh time constant through its resistor, its capacitance over
+    the conductance that the resistor adds to the tie, at 200 kHz."""
     lines = head("narcaz model: node capacitance", header, circuit, folder) + [
         "vsource source 0 {vdd/2}", "vpd pd_source 0 0",
         *forced({"ph1": 0, "ph2": 0, "clear": 0, "hold": 0}), "vlevel level 0 {0.57*vdd}"]
     for name in ("no", "vcn", "vcnr", "vcm", "vcmr"):
-        lines += [f"rtie_{name} {NODES[name]} level 1meg"]
-    for name in ("no", "vcn", "vcm"):
+        lines += [f"rtie_{name} {NODES[name]} level {TIE:g}"]
+    for name in ("no", "vcn", "vcm", "vcnr", "vcmr"):
         lines += [f"iac_{name} 0 {NODES[name]} dc 0 ac 0"]
     lines += [DC_OPTIONS, ".control", *threshold_lines(devices), "op", f"let level = v({NODES['vref']})",
               "alter vlevel dc = $&level"]
@@ -273,6 +280,11 @@ def capacitance_deck(header, circuit, folder, devices):
                   f"let admittance = 1 / v({NODES[name]})",
                   f"let c_{name} = imag(admittance[0]) / (2 * pi * frequency[0])", f"print c_{name}",
                   f"alter @iac_{name}[acmag] = 0"]
+    for name, phase in (("vcnr", "ph1"), ("vcmr", "ph2")):
+        lines += ["let high = @vavdd[dc]", f"alter vf_{phase} dc = $&high", f"alter @iac_{name}[acmag] = 1",
+                  f"ac lin 1 {TWIN_FREQUENCY:g} {TWIN_FREQUENCY:g}", f"let admittance = 1 / v({NODES[name]})",
+                  f"let tau_{name} = imag(admittance[0]) / (2 * pi * frequency[0] * (real(admittance[0]) - {1 / TIE:g}))",
+                  f"print tau_{name}", f"alter @iac_{name}[acmag] = 0", f"alter vf_{phase} dc = 0"]
     return lines + [".endc", ".end", ""]
 
 
@@ -372,12 +384,16 @@ def droop(time, signal, start, stop):
     return float(np.polyfit(time[inside] - start, signal[inside], 1)[0])
 
 
+# a twin's level is read over the end of its first phase
+LEVEL_WINDOW = 0.5e-6
+
+
 def edge_parameters(path):
     """Steps at each opening switch and droops of the held nodes, from the edge run's table. A
     storage node's step is read once it has settled and excludes its droop over that time, which
     the model adds itself; no moves on after its step, so its step is read at once."""
     try:
-        table = measure.read_table(path, ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out"])
+        table = measure.read_table(path, ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out", "vref"])
     except MeasureError as error:
         raise ModelError(str(error)) from None
     time = table["time"]
@@ -405,6 +421,14 @@ def edge_parameters(path):
     # HOLD falls with the first PH1 fall, where the null pair steps by more than at a PH1 fall alone
     for node in ("vcn", "vcnr"):
         found[f"step_{node}_hold"] = step(node, "ph1_fall_1") - found[f"step_{node}_ph1"]
+
+    # the level that each twin reaches through its resistor by the end of its first phase
+    for node, fall in (("vcnr", "ph1_fall_1"), ("vcmr", "ph2_fall_1")):
+        try:
+            found[f"level_{node}"] = measure.average(time, table[node] - table["vref"],
+                                                     EDGE_TIMES[fall] - LEVEL_WINDOW, EDGE_TIMES[fall])
+        except MeasureError as error:
+            raise ModelError(f"{path}: {error}") from None
     return found
 
 
@@ -467,13 +491,17 @@ def block_parameters(logs, folder):
     """The model's parameters from the block runs."""
     found = main_parameters(logs["main"])
     found.update(null_parameters(folder / "null_out.txt", folder / "null_aux.txt"))
-    caps = printed(logs["capacitance"], ["c_no", "c_vcn", "c_vcm"], "capacitance run")
+    caps = printed(logs["capacitance"], ["c_no", "c_vcn", "c_vcm", "tau_vcnr", "tau_vcmr"], "capacitance run")
+    for name in ("tau_vcnr", "tau_vcmr"):
+        if not 0 < caps[name] < 10e-6:
+            raise ModelError(f"the capacitance run gives a refresh time constant {name} of {caps[name]:.4g} s")
     null = printed(logs["null"], ["g_over_c", "null_low", "null_high"], "null run")
     if not null["null_low"] < 0 < null["null_high"]:
         raise ModelError(f"the null run's sweep leaves no between {null['null_low']:.4g} and "
                          f"{null['null_high']:.4g} V from VREF, not on both sides")
     found.update({"gm_null": null["g_over_c"] * (caps["c_vcm"] + caps["c_no"]), "c_no": caps["c_no"],
-                  "c_n": caps["c_vcn"], "c_m": caps["c_vcm"], "no_low": null["null_low"],
+                  "c_n": caps["c_vcn"], "c_m": caps["c_vcm"], "tau_vcnr": caps["tau_vcnr"],
+                  "tau_vcmr": caps["tau_vcmr"], "no_low": null["null_low"],
                   "no_high": null["null_high"]})
     found.update(edge_parameters(folder / "edges.txt"))
     return found

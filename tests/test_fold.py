@@ -63,7 +63,7 @@ def test_spectrum_refuses_garbled_and_missing(tmp_path):
 def test_model_reads_noise_and_refuses_garbled(tmp_path):
     values = {name: 0.0 for name in model.PARAMETERS}
     values.update(vos_main=1e-3, k_main=0.1, f_main=5e6, vos_null=-5e-4, k_null=0.07, a_null=1e6, gm_null=6e-5,
-                  c_no=35e-15, c_n=3.3e-12, c_m=5.8e-12)
+                  no_low=-0.8, no_high=0.6, c_no=35e-15, c_n=3.3e-12, c_m=5.8e-12, tau_vcnr=0.5e-6, tau_vcmr=0.8e-6)
     model.write_parameters(tmp_path / "parameters.txt", values)
     quiet = fold.sequence(np.array([1.0, 1e8]), np.array([1e-12, 1e-12]), 50e-9, 4000, 1)
     loud = quiet * 1e5

@@ -52,7 +52,7 @@ def test_offsets_of_the_committed_parameters():
     values = dict(line.split() for line in text.splitlines() if line and not line.startswith("#"))
     assert float(values["vos_main"]) == 2.25e-3
     assert float(values["vos_null"]) == -2.25e-3
-    assert len(values) == 22
+    assert len(values) == 30
 
 
 @pytest.mark.parametrize("text", [

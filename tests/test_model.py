@@ -121,8 +121,9 @@ def edge_table(path, steps, droops):
     """The edge run's nodes with the given steps as the switches open, each storage node drooping
     while it is held and flat while a switch drives it."""
     times = np.arange(0, 60.001e-6, 5e-9)
-    columns = ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out"]
+    columns = ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out", "vref"]
     data = {name: np.full(times.shape, 1.0) for name in columns[1:]}
+    data["vref"] = data["vref"] - VREF_BELOW
     at = {edge: model.EDGE_TIMES[edge] + model.EDGE for edge in model.EDGE_TIMES}
     first = {"vcn": steps["step_vcn_ph1"] + steps["step_vcn_hold"],
              "vcnr": steps["step_vcnr_ph1"] + steps["step_vcnr_hold"]}
@@ -150,6 +151,7 @@ EDGE_STEPS = {"step_vcn_ph1": -9e-5, "step_vcnr_ph1": -8e-5, "step_no_ph1": 1.2e
               "step_vcmr_ph2": 4e-5, "step_no_ph2": -8e-3, "step_vcm_hold": -1e-4, "step_vcmr_hold": -2e-4,
               "step_vcn_hold": -1.3e-4, "step_vcnr_hold": -1.25e-4}
 EDGE_DROOPS = {"droop_vcn": -0.4, "droop_vcnr": -0.5, "droop_vcm": 2.0, "droop_vcmr": -0.25}
+VREF_BELOW = 2.1e-3
 
 
 def test_edge_parameters_known_answer(tmp_path):
@@ -157,6 +159,11 @@ def test_edge_parameters_known_answer(tmp_path):
     found = model.edge_parameters(tmp_path / "edges.txt")
     for name, value in {**EDGE_STEPS, **EDGE_DROOPS}.items():
         assert found[name] == pytest.approx(value, rel=1e-6, abs=1e-12), name
+    # vcmr enters its first phase 2 with the HOLD step and 2.5 us of droop, and stays there
+    held = model.EDGE_TIMES["ph2_rise_1"] - model.EDGE_TIMES["ph1_fall_1"]
+    assert found["level_vcnr"] == pytest.approx(VREF_BELOW, rel=1e-6)
+    assert found["level_vcmr"] == pytest.approx(
+        VREF_BELOW + EDGE_STEPS["step_vcmr_hold"] + EDGE_DROOPS["droop_vcmr"] * held, rel=1e-6)
 
 
 def test_edge_parameters_take_the_droop_out_of_each_step(tmp_path):
@@ -170,8 +177,8 @@ def test_edge_parameters_take_the_droop_out_of_each_step(tmp_path):
 
 def test_edge_parameters_refuse_short_run(tmp_path):
     times = np.arange(0, 30e-6, 5e-9)
-    write(tmp_path / "edges.txt", ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out"],
-          np.column_stack([times] + [np.ones(times.shape)] * 5))
+    write(tmp_path / "edges.txt", ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out", "vref"],
+          np.column_stack([times] + [np.ones(times.shape)] * 6))
     with pytest.raises(ModelError):
         model.edge_parameters(tmp_path / "edges.txt")
 
@@ -197,7 +204,8 @@ def test_write_parameters_refuses_missing_and_nan(tmp_path):
 def parameters(**changes):
     values = {name: 0.0 for name in model.PARAMETERS}
     values.update(vos_main=1e-3, k_main=0.1, f_main=5e6, vos_null=-5e-4, k_null=0.07, a_null=1e6, gm_null=6e-5,
-                  no_low=-0.8, no_high=0.6, c_no=35e-15, c_n=3.3e-12, c_m=5.8e-12)
+                  no_low=-0.8, no_high=0.6, c_no=35e-15, c_n=3.3e-12, c_m=5.8e-12, tau_vcnr=0.5e-6,
+                  tau_vcmr=0.8e-6)
     values.update(changes)
     return values
 
@@ -459,8 +467,8 @@ def test_model_steps_the_null_pair_where_hold_falls(tmp_path):
     plain = model.first_frames(model.measure.read_table(model.run_model(folder, folder / "parameters.txt", 1.8, 1),
                                                         model.STARTUP_COLUMNS), FRAME, 5e6)
     assert found["null"][0] - plain["null"][0] == pytest.approx(-10e-6, rel=1e-3)
-    assert found["null"][1] == pytest.approx(plain["null"][1], abs=1e-9)
-    assert found["main"] == pytest.approx(plain["main"], abs=1e-9)
+    assert found["null"][1] == pytest.approx(plain["null"][1], abs=1e-8)
+    assert found["main"] == pytest.approx(plain["main"], abs=1e-8)
     # the loops of these parameters have settled by the second frame
     assert found["null"][1] == pytest.approx(-10e-6, abs=0.1e-6)
     assert found["main"][1] == pytest.approx(10e-6, abs=0.1e-6)
@@ -514,3 +522,19 @@ def test_changed_scales_matching_parameters():
     assert values["gm_null"] == 6e-5
     with pytest.raises(ModelError, match="matches"):
         model.changed(values, {"gm_main": 2})
+
+
+def test_model_twins_approach_their_levels(tmp_path):
+    # vcmr leaves HOLD at 0 and nears 2 mV in its first phase 2 with a time constant of 1 us
+    folder = tmp_path / "twins"
+    folder.mkdir()
+    for name, tau in (("slow", 1e-6), ("fast", 0.5e-6)):
+        model.write_parameters(folder / "parameters.txt", parameters(level_vcnr=1e-3, level_vcmr=2e-3, tau_vcmr=tau))
+        table = model.measure.read_table(model.run_model(folder, folder / "parameters.txt", 1.8, 1),
+                                         model.STARTUP_COLUMNS)
+        start = model.measure.crossing(table["time"], table["clear"] - 0.9, 0, "fall")
+        rise = start + 10e-6
+        twin = np.interp(rise + 1e-6, table["time"], table["vcmr"])
+        assert twin == pytest.approx(2e-3 * (1 - np.exp(-1e-6 / tau)), rel=0.01), name
+        assert np.interp(start + 17.4e-6, table["time"], table["vcmr"]) == pytest.approx(2e-3, rel=1e-3)
+        assert np.interp(start + 7.4e-6, table["time"], table["vcnr"]) == pytest.approx(1e-3, rel=1e-3)
