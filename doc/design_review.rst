@@ -174,9 +174,18 @@ the drawn core and the model bench.
      - Project rows model_vcn_level and model_vcm_level (model against transistors on VCN - VCNR
        and VCM - VCMR at the end of the offset run, within 3 percent) on the runs of the locked
        row, and model_stress (settled offset at ff with a clock eight times slower, within
-       10 uV), where the droop of each storage node alone moves the input by tens of microvolts.
-     - Those rows, and the fault model_without_main_droop, which drops one droop term of the model
-       and fails model_stress.
+       10 uV). The storage levels follow the raw offsets over the aux gains, so the level rows
+       judge the offsets and aux gains of both amplifiers and nothing else. Both loops null the
+       model and the transistors alike, and the twins cancel each pair's droop, so model_stress
+       fails only a model whose droop terms no longer cancel within a pair. A model with every
+       step and droop zeroed, or with gm_null, the NO capacitance or the main pole off by two,
+       meets all three rows. The model's steps are judged over the first two frames after CLEAR
+       falls, where the loops have not nulled them: rows model_frame1, model_frame2,
+       model_step_null, model_step_main and model_startup_ripple (doc/notes/model.md).
+     - The level rows and model_stress, with the fault model_without_main_droop, which drops the
+       droop of vcm alone and fails model_stress; the rows of the first frames, with the fault
+       model_without_main_injection, which drops the charge that PH2 leaves on vcm and vcmr and
+       fails model_step_main.
    * - R17
      - One threshold printed twice does not show that a block run shares the offset bench's
        mismatch draws.

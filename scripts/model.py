@@ -282,7 +282,7 @@ def capacitance_deck(header, circuit, folder, devices):
                   f"alter @iac_{name}[acmag] = 0"]
     for name, phase in (("vcnr", "ph1"), ("vcmr", "ph2")):
         lines += ["let high = @vavdd[dc]", f"alter vf_{phase} dc = $&high", f"alter @iac_{name}[acmag] = 1",
-                  f"ac lin 1 {TWIN_FREQUENCY:g} {TWIN_FREQUENCY:g}", f"let admittance = 1 / v({NODES[name]})",
+                  f"ac lin 3 {TWIN_FREQUENCY:g} {TWIN_FREQUENCY * 1.01:g}", f"let admittance = 1 / v({NODES[name]})",
                   f"let tau_{name} = imag(admittance[0]) / (2 * pi * frequency[0] * (real(admittance[0]) - {1 / TIE:g}))",
                   f"print tau_{name}", f"alter @iac_{name}[acmag] = 0", f"alter vf_{phase} dc = 0"]
     return lines + [".endc", ".end", ""]
