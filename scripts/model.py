@@ -6,6 +6,7 @@ Block runs of the offset bench's own hierarchy give each parameter of the real-n
 two are compared.
 
     SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=... SIGNOFF_VDD=... python3 scripts/model.py [--slow 8]
+    python3 scripts/model.py --again RUN_FOLDER [--slow 8] --change 'step_*=0' --change gm_null=2
 """
 import argparse
 import fnmatch

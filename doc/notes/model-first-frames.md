@@ -22,9 +22,10 @@ sample 2: -15262.78 uV before and -15270.95 uV 1 us after, in both).
 
 ## Steps read 20 ns after the edge
 
-The model's steps were read 20 ns after each edge. VCN - VCNR moves on by 0.4 uV over the next
-300 ns, while VREF recovers from its kick (tt, edge run on commit aac4821: -111.53 uV at 20 ns, -111.13 uV at 1 us),
-and the comparison reads the step 1 us after the edge, as the offset bench's step rows do.
+The model's steps were read 20 ns after each edge. VCN - VCNR moves on by 0.4 uV over the next 300
+ns, while VREF recovers from its kick (tt, edge run on commit aac4821: -111.53 uV at 20 ns, -111.13
+uV at 1 us), and the comparison reads the step 1 us after the edge, as the offset bench's step rows
+do.
 
 Fix: each storage node's step is read 1 us after the edge, less its droop over that microsecond,
 which the model adds itself. The step of no is still read at 20 ns, because no moves on under the
