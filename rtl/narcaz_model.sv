@@ -14,8 +14,9 @@ module narcaz_model (
     // main amplifier in unity gain: error = vos_main + k_main (vcm - vcmr), settling at f_main
     real vos_main, k_main, f_main;
 
-    // null amplifier: i(no) = gm_null (vd + vos_null + k_null (vcnr - vcn)) - no gm_null / a_null
-    real vos_null, k_null, a_null, gm_null;
+    // null amplifier: i(no) = gm_null (vd + vos_null + k_null (vcnr - vcn)) - no gm_null / a_null,
+    // with no between no_low and no_high
+    real vos_null, k_null, a_null, gm_null, no_low, no_high;
 
     // node capacitances
     real c_no, c_n, c_m;
@@ -24,6 +25,12 @@ module narcaz_model (
     real step_vcn_ph1, step_vcnr_ph1, step_no_ph1;
     real step_vcm_ph2, step_vcmr_ph2, step_no_ph2;
     real step_vcm_hold, step_vcmr_hold;
+
+    // extra step of the null pair where HOLD falls with PH1
+    real step_vcn_hold, step_vcnr_hold;
+
+    // each twin approaches its level from VREF with its time constant while its phase is on
+    real level_vcnr, tau_vcnr, level_vcmr, tau_vcmr;
 
     // hold leakage, V/s
     real droop_vcn, droop_vcnr, droop_vcm, droop_vcmr;
@@ -72,6 +79,8 @@ module narcaz_model (
                 else if (name == "k_null")         k_null = value;
                 else if (name == "a_null")         a_null = value;
                 else if (name == "gm_null")        gm_null = value;
+                else if (name == "no_low")         no_low = value;
+                else if (name == "no_high")        no_high = value;
                 else if (name == "c_no")           c_no = value;
                 else if (name == "c_n")            c_n = value;
                 else if (name == "c_m")            c_m = value;
@@ -83,6 +92,12 @@ module narcaz_model (
                 else if (name == "step_no_ph2")    step_no_ph2 = value;
                 else if (name == "step_vcm_hold")  step_vcm_hold = value;
                 else if (name == "step_vcmr_hold") step_vcmr_hold = value;
+                else if (name == "step_vcn_hold")  step_vcn_hold = value;
+                else if (name == "step_vcnr_hold") step_vcnr_hold = value;
+                else if (name == "level_vcnr")     level_vcnr = value;
+                else if (name == "tau_vcnr")       tau_vcnr = value;
+                else if (name == "level_vcmr")     level_vcmr = value;
+                else if (name == "tau_vcmr")       tau_vcmr = value;
                 else if (name == "droop_vcn")      droop_vcn = value;
                 else if (name == "droop_vcnr")     droop_vcnr = value;
                 else if (name == "droop_vcm")      droop_vcm = value;
@@ -91,9 +106,11 @@ module narcaz_model (
             end
         end
         $fclose(file);
-        if (seen != 22) $fatal(1, "narcaz_model: %s gives %0d values for the 22 parameters", path, seen);
-        if (f_main <= 0 || a_null <= 0 || gm_null <= 0 || c_no <= 0 || c_n <= 0 || c_m <= 0)
-            $fatal(1, "narcaz_model: %s gives a gain, bandwidth or capacitance that is not positive", path);
+        if (seen != 30) $fatal(1, "narcaz_model: %s gives %0d values for the 30 parameters", path, seen);
+        if (f_main <= 0 || a_null <= 0 || gm_null <= 0 || c_no <= 0 || c_n <= 0 || c_m <= 0 || tau_vcnr <= 0 || tau_vcmr <= 0)
+            $fatal(1, "narcaz_model: %s gives a gain, bandwidth, capacitance or time constant that is not positive", path);
+        if (!(no_low < 0 && no_high > 0))
+            $fatal(1, "narcaz_model: %s gives output limits that do not hold VREF", path);
     endtask
 
     task automatic load_noise(input string path);
@@ -129,6 +146,10 @@ module narcaz_model (
         framing = 0;
     endtask
 
+    function automatic real limited(input real value);
+        return value < no_low ? no_low : (value > no_high ? no_high : value);
+    endfunction
+
     function automatic real null_current(input real input_v, input real output_v);
         return gm_null * (input_v + vos_null + k_null * (vcnr - vcn)) - output_v * gm_null / a_null;
     endfunction
@@ -146,13 +167,13 @@ module narcaz_model (
             input_v = input_v + noise[index];
         end
         if (ph1) begin
-            vcn = vcn + null_current(input_v, vcn) * dt / (c_n + c_no);
+            vcn = limited(vcn + null_current(input_v, vcn) * dt / (c_n + c_no));
             no = vcn;
         end else if (ph2) begin
-            vcm = vcm + null_current(input_v, vcm) * dt / (c_m + c_no);
+            vcm = limited(vcm + null_current(input_v, vcm) * dt / (c_m + c_no));
             no = vcm;
         end else begin
-            no = no + null_current(input_v, no) * dt / c_no;
+            no = limited(no + null_current(input_v, no) * dt / c_no);
         end
 
         // held nodes droop, sampled and reset ones follow their source
@@ -162,7 +183,7 @@ module narcaz_model (
             if (ph1) no = 0.0;
         end else begin
             if (!ph1) vcn = vcn + droop_vcn * dt;
-            vcnr = ph1 ? 0.0 : vcnr + droop_vcnr * dt;
+            vcnr = ph1 ? level_vcnr + (vcnr - level_vcnr) * $exp(-dt / tau_vcnr) : vcnr + droop_vcnr * dt;
         end
         if (hold) begin
             vcm = 0.0;
@@ -170,7 +191,7 @@ module narcaz_model (
             if (ph2) no = 0.0;
         end else begin
             if (!ph2) vcm = vcm + droop_vcm * dt;
-            vcmr = ph2 ? 0.0 : vcmr + droop_vcmr * dt;
+            vcmr = ph2 ? level_vcmr + (vcmr - level_vcmr) * $exp(-dt / tau_vcmr) : vcmr + droop_vcmr * dt;
         end
 
         // main amplifier, first order
@@ -237,6 +258,8 @@ module narcaz_model (
     always @(negedge hold) if (loaded && !pd) begin
         vcm = vcm + step_vcm_hold;
         vcmr = vcmr + step_vcmr_hold;
+        vcn = vcn + step_vcn_hold;
+        vcnr = vcnr + step_vcnr_hold;
     end
 
 endmodule
