@@ -271,3 +271,206 @@ are from the project's benches after the fix.
      - low
      - Run once outside CI: 2.64 MHz there, against the 2 MHz limit and the 2.4 MHz target.
      - The crossings sweep (doc/notes/crossings.md).
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The landing of the drawn core, the model, the sequencer's benches and the datasheet was read as
+netlists, layout script, benches and waveforms, and rerun on a fresh clone. R25 to R38 below are
+its findings with what was done for each. R30, R33 and R34 belong to the drawing of main_amp and
+bias, and R37 and R38 to the clock monitor; they stand open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R25
+     - Both loops null the transistors and the model to within about a microvolt and the twins
+       cancel the droop, so the model rows could not fail: a model with every step and droop
+       zeroed, or with gm_null, the NO capacitance or the main pole off by two, passed all of them.
+     - high
+     - Project rows over the first two frames after CLEAR falls, at the runs of the model
+       agreement row: model_frame1 and model_frame2 (each frame's mean error, within 10 percent or
+       20 uV), model_step_null and model_step_main (each storage pair's step at its phase end,
+       within 1 uV) and model_startup_ripple (OUT minus source, low-passed at the main pole).
+       Four disagreements that these rows found were fixed in the model
+       (doc/notes/model-first-frames.md). Rerun on five tt runs, the rows catch every step zeroed and gm_null halved,
+       but not every droop zeroed, gm_null doubled, the NO capacitance doubled or the main pole
+       halved. model_startup_ripple misses at 7 of 15 runs and stands in signoff/pending. R16's
+       wording and model_stress's description now say what they can catch.
+     - Those rows, and the fault model_without_main_injection, which removes the charge PH2
+       leaves on vcm and vcmr and fails model_step_main.
+   * - R26
+     - From a state with both phase-end registers set, PH1 falls and PH2 rises in the same
+       instant. The cocotb bench counted a zero-length interval as no overlap, and in gates the
+       handoff becomes an overlap of a gate delay.
+     - medium
+     - Each phase also requires the other phase's end register low, which changes no normal
+       timing. The bench fails on coincident edges and, after every random register state and
+       each of the 16 values of the phase registers, checks that every gap is at least a
+       half-period and that the next frame is normal (doc/notes/logic.md).
+     - logic_bench, and the fault phase_interlock, which removes the interlock and fails it.
+   * - R27
+     - The cocotb bench drove the model with a parameter file committed by hand, so a circuit
+       change that slows the correction never reached the READY check.
+     - medium
+     - The logic bench runs the model bench's block runs at tt in its own folder and drives the
+       model with what they give. tests/cases/model_tt.txt stays for pytest alone.
+     - logic_bench, and the fault aux_degeneration_length_logic (the aux degeneration patch run
+       against logic_bench), which fails it with 1 failed check.
+   * - R28
+     - The datasheet named the last commit that changed one of the run's inputs, which left out
+       the scripts that made the figures.
+     - low
+     - ``make check`` records the commit checked out, with any files that differ from it, beside
+       the run's folder before ``signoff run`` starts, and the datasheet names that record.
+     - tests/test_datasheet.py (a clean tree, a changed file, a missing or garbled record).
+   * - R29
+     - null_core's vcn and naux pins sat 80 um across and 100 um apart, joined at the top level
+       by an ideal node, so the VCN route and its coupling to the phase lines were never drawn.
+     - high
+     - The NAUX link is drawn inside null_core as the mirror of the VCNR riser, with the naux pin
+       beside the vcn pin. The wiring bench prints vcn (with naux) and vcnr with their coupling
+       to ph1, ph2, clear and hold.
+     - The wiring rows (report-only), step_null, and the offset rows on the extracted core.
+   * - R30
+     - The start-up bench judges each load current against its own end value, so a kick path that
+       stays partly on or a core parked at a low-current point still passes.
+     - medium
+     - Open: belongs to the drawing of main_amp and bias.
+     - Not yet covered.
+   * - R31
+     - ugf_crossings, offset_crossings and a_null ran at 1.98 V alone at ff_rhigh, while the
+       crossings' least unity-gain frequency, margin and A_null were at ff with 1.62 V. bias.spice
+       said that its core matched the main pair's length and density.
+     - medium
+     - Those rows run at 1.62 and 1.98 V, and pm_phase1_supplies and pm_phase2_supplies hold both
+       margins at ff and ff_rhigh at both supplies. The bias comment now says what the core
+       shares with the pair (lvt, weak inversion) and that the length and density differ.
+     - Those rows.
+   * - R32
+     - The phase-2 noise (387 nV/rtHz at tt) came from small mirror sinks, fold sources and the
+       input pair, all flicker.
+     - high (stretch row)
+     - The null amplifier was resized for flicker (doc/notes/noise-phase2.md): a 1500 um2 pair at
+       gm/ID 29, degenerated lvt fold sources, degenerated sinks in weak inversion, a long aux
+       pair. The held estimate is 26 to 40 nV/rtHz at every CI corner and crossing.
+     - noise_phase2 and noise_fold_phase2 at every corner, and the crossings sweep.
+   * - R33
+     - The main amplifier's mirror pole sits near its unity-gain frequency, and a drawn main_amp
+       adds wiring on nd and n1.
+     - low
+     - Open: belongs to the drawing of main_amp.
+     - Not yet covered.
+   * - R34
+     - Once main_amp is its own cell, VCM and VCMR cross the top level undrawn.
+     - high
+     - Open: belongs to the drawing of main_amp and bias (the analog top assembly).
+     - Not yet covered.
+   * - R35
+     - The minimum NP switch put 27 to 39 nV/rtHz of thermal noise in series with the null gate,
+       and a larger pair loads OUT and lifts fz.
+     - high
+     - The NP gates are W = 5 um lvt devices (2 kOhm at ss, -40 C). Main_amp's Miller capacitor
+       went from 8.8 to 9.9 pF for the null gates on OUT, and Cm and Cmr from 5.03 to 16.2 pF with
+       the pair's gm. The current into INP is reported.
+     - noise_phase2, pm_phase1, pm_phase2, the supply rows, doublet_min, input_current and
+       input_current_peak.
+   * - R36
+     - pfet_01v8 fold sources in strong inversion lose their gate drive at ss_rlow.
+     - medium
+     - The fold sources are pfet_01v8_lvt at gm/ID 10 to 15 on a reference inside null_core,
+       two fingers of the same device on four times the degeneration, fed from vbnt like the
+       tails. vbp left null_core's ports. The reference and its sink are in the headroom table.
+     - headroom_phase1 and headroom_phase2 at every corner, their mismatch rows, and
+       a_null_mismatch.
+   * - R37
+     - READY stays high over a wound-up correction after an input overload.
+     - high
+     - Open: belongs to the clock monitor and overload detector.
+     - Not yet covered.
+   * - R38
+     - The clock monitor's trip time spreads wider than its window, and it can trip during wake.
+     - medium
+     - Open: belongs to the clock monitor.
+     - Not yet covered.
+
+Review of the low-noise null amplifier
+--------------------------------------
+
+The resized null amplifier (fold sources on a reference inside null_core, degenerated sources and
+sinks, vbp out of null_core's ports) changed the plan, so one reviewer who had no part in it
+checked it from the specification, the plan and a description of the circuit alone. The reviewer
+rebuilt the amplifier in ngspice decks of its own from the kit's models, without the project's
+netlists, and reported five findings. Each was checked on the project's schematic and answered as
+below. Parts that held in the review: the bias ratios over nine process, supply and temperature
+points, the pair's and tails' headroom, the raw offset (0.28 mV sigma), the self-loop over 40
+samples, the noise at every point tried, the power-down and active current, the NP switch's charge
+at INP and the NO node's loading. The review also measured the NP switch at 2.0 kOhm at ss,
+-40 C, where the schematic's comment said 6 kOhm; the comment now gives the simulated value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R39
+     - At ff, 1.62 V and 125 C, NO at VREF leaves 0.70 V for the fold source, its degeneration and
+       the PMOS cascode. A_null was 81.4 dB nominal and 80.1 to 83.5 dB over 10 samples on the
+       first sizing, and the reviewer's rebuild put a quarter of its samples below 80 dB.
+     - high
+     - Fold degeneration from 12 to 8 kOhm and the vbpc drop from 120 to 100 kOhm give the
+       cascode the room. Over 10 samples at 1.62 V A_null is 83.5 to 85.8 dB at ff and 85.4 to
+       87.2 dB at ff_rhigh (schematic, commit a0fcb48 and later).
+     - a_null_mismatch, now at ss_rlow and ff at both supplies, and a_null at both supplies.
+   * - R40
+     - The cascode current (1.7 uA) is the remainder of the fold current (8.4 uA) after the pair,
+       and the fold current was set by a two-unit reference, so the reference's mismatch counts
+       five times. The sinks' degeneration turns the spread into drain voltage, and the mirror
+       cascode xmcp had 41 mV above saturation on one of 10 samples at ff and 1.62 V.
+     - medium
+     - The reference takes four vbnt units (2 uA), and vbnc's drop went from 400 to 350 kOhm.
+       Over 10 samples at 1.62 V the least margin is 71 mV (ss_rlow), 80 mV (tt) and 90 mV (ff).
+       The review proposed strings of units at a longer length. One L = 8 um device tried in their
+       place does not track the L = 2 um tail units, which fall in another model bin: the cascode
+       current went from 2.2 uA at ss_rlow to 0.05 uA at ff_rhigh. Units of the tail's own
+       geometry were kept.
+     - headroom_mismatch_phase1 and headroom_mismatch_phase2 (10 samples at tt, ss_rlow and ff,
+       1.62 V), and the headroom table, which lists the fold reference and its sink.
+   * - R41
+     - In power-down vbpf sits at AVDD, and with 1 uA of reference current the 9 pF of fold gates
+       took 10 to 17 us to settle after PD fell, close to the first phase 1.
+     - low
+     - The reference current doubled to 2 uA with the fix of R40. No bench times the fold current
+       alone; the wake row covers the effect.
+     - wake (READY at 59.0 us with the first frame within 0.17 uV, 2 samples at ss on the
+       schematic; 8 samples in CI).
+   * - R42
+     - gm_aux/gm_pair is now about 1/30 where the plan asked for 0.1, so the aux correction range
+       is about ±4.4 mV at ss and -40 C, the self-loop takes 5.5 to 6.6 us to settle to 1e-4 in
+       the review's rebuild, and VCN sits 30 times the null offset from VREF.
+     - low
+     - None needed: the raw offset is 0.28 mV sigma in the review's rebuild, so 4.4 mV is 15 sigma.
+       On the schematic the self-loop's time constant is 0.5 to 0.9 us, so PH1 leaves about 3e-4
+       of the raw offset at ff_rhigh, 0.3 uV from 1 mV. The plan's rules are restated in
+       doc/notes/noise-phase2.md: a correction range of at least ten times the raw-offset sigma,
+       and a PH1 residual below 1 uV for a 1 mV raw offset.
+     - The offset rows over mismatch, step_null, and the wake row.
+   * - R43
+     - The doublet's upper bound, a fifteenth of the unity-gain frequency, was not shown where the
+       unity-gain frequency is least. Scaled from recorded figures, ff at 1.62 V and 125 C would
+       give about a twelfth.
+     - low
+     - None needed: simulated on the schematic, loop2 gives 3.52 MHz and 194 kHz (an eighteenth)
+       at ff with 1.62 V, and 2.46 MHz and 112 kHz (a twenty-second) at ff_rhigh with 1.62 V.
+     - loop2 at both supplies at ff and ff_rhigh (rows pm_phase2_supplies and ugf_crossings,
+       which print the doublet beside them).
