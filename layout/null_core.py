@@ -212,35 +212,36 @@ WIDTH_M3 = 0.4
 PITCH = 0.7
 RING = 0.41
 
+
 # floorplan clearances (um), from which every position follows with the schematic's sizes
 SPINE = 0.4
 GAP = {
     "spine_to_vref": 2.6,
-    "vref_to_resistor": 1.0,
-    "resistor_pitch": 1.0,
-    "head_to_column": 2.0,
+    "edge_riser": 0.9,
+    "edge_to_blocks": 0.9,
+    "resistor_pitch": 0.8,
+    "head_to_column": 1.2,
     "xcn_to_xcnr": 6.0,
-    "xcmr_to_xcm": 1.0,
-    "twin_m_to_mirror": 1.63,
-    "mirror_to_main_pair": 4.23,
-    "no_to_input_riser": 1.0,
+    "xcm_to_xcmr": 1.0,
+    "mirror_to_no": 1.65,
+    "well": 0.4,
+    "fold_tap": 0.43,
+    "fold_row_shift": 0.6,
+    "fold_to_main": 2.0,
+    "lower_left": 1.0,
     "inn_switch_to_riser": 2.77,
     "input_switches": 1.57,
-    "row_to_riser": 1.0,
-    "column_to_vcnr_riser": 1.2,
-    "fold_to_gate_risers": 4.3,
     "riser_to_avdd_spine": 0.7,
-    "sinks": 1.7,
-    "fold_islands": 0.8,
-    "fold_room": 2.0,
     "cap_rows": 2.5,
     "cap_tab": 20.0,
 }
+# right-hand riser channel, offsets from the right edge of the main pair's ring
+CHANNEL = {"da": 0.7, "db": 1.4, "np": 2.1, "inn": 2.8, "guard": 3.8, "vcnr": 4.8, "shield": 5.5, "naux": 6.2}
 # switch row offsets from the left edge of a cascode column
 SLOT = {"s1": 2.0, "s2": 5.0, "s3": 10.0, "s4": 13.0, "tap": 7.95}
-SWITCH_ROW = {"xpdm": 15.3, "mirror_tap": 8.5, "no_tap": 17.0, "xpdn": 20.0, "drivers": 24.0,
-              "driver_pitch": 3.0, "driver_tap": 2.0}
-
+SWITCH_ROW = {"xpdm": 15.3, "no_tap": 17.0, "xpdn": 20.0, "drivers": 24.0, "driver_pitch": 3.0, "driver_tap": 2.0}
+# longest run of pair islands between substrate taps, within the 15 um latch-up reach
+TAP_RUN = 24.0
 
 def span(lengths):
     return snap(sum(SD + length for length in lengths) + SD)
@@ -450,18 +451,34 @@ def resistor(canvas, name, x, y, segments, pitch=1.0):
 
 # blocks
 
+def pair_rows(device):
+    """Channel offsets and tap positions of a pair block, from its finger size."""
+    wf, islands = device["wf"], device["nf"] // 2
+    island = 3 * SD + 2 * device["l"]
+    # rows taller than the ring's latch-up reach get substrate taps between islands
+    taps = []
+    if RING + 2.85 + wf > 14.0:
+        run = max(1, int((TAP_RUN + 0.6) / (island + 0.6)))
+        count = -(-islands // run) - 1
+        taps = sorted({round(k * islands / (count + 1)) for k in range(1, count + 1)})
+    return island, taps
+
+
 def pair_inner(device):
+    island, taps = pair_rows(device)
     islands = device["nf"] // 2
-    return 2 * 0.5 + 2 * (2 * SD + device["l"]) + islands * (3 * SD + 2 * device["l"]) + (islands + 1) * 0.6
+    return 2 * 0.5 + 2 * (2 * SD + device["l"]) + islands * island + (islands + 1) * 0.6 + \
+        len(taps) * (2 * GAP["fold_tap"] + RING - 0.6)
 
 
-def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss", guard=False):
+def pair_block(c, x0, y0, device_a, device_b, exits, back=None, dummy_net="avss", guard=False):
     a, b = c.device(device_a), c.device(device_b)
     if a["nf"] != b["nf"] or a["nf"] % 2 or abs(a["wf"] - b["wf"]) > 1e-9 or a["l"] != b["l"]:
         raise LayoutError(f"{device_a} and {device_b} are not a matched pair with an even nf")
     if a["s"] != b["s"]:
         raise LayoutError(f"{device_a} and {device_b} do not share a source")
     wf, islands = a["wf"], a["nf"] // 2
+    _, tap_before = pair_rows(a)
     ring_width, gap, margin = RING, 0.6, 0.5
     bx0, by0 = x0 + ring_width, y0 + ring_width
     bx1 = bx0 + pair_inner(a)
@@ -486,20 +503,33 @@ def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss", guar
     by1 = snap(track["ga_high"] + 0.55)
     ring(c, bx0, by0, bx1, by1, ring_width)
 
-    rows = []
+    rows, runs, taps = [], [], []
     for row, (y, order, head) in enumerate([(y_high, "ab", "top"), (y_low, "ba", "bottom")]):
         x = bx0 + margin
         dummy = Mos(c, x, y, [None], [dummy_net, dummy_net], head=head, like=device_a)
-        cells = [dummy]
+        cells, run = [dummy], [dummy]
         x = dummy.x1 + gap
         for k in range(islands):
+            if k in tap_before:
+                x_tap = snap(x - gap + GAP["fold_tap"])
+                if row == 0:
+                    taps.append(x_tap)
+                runs.append(run)
+                run = []
+                x = snap(x_tap + RING + GAP["fold_tap"])
             first, second = (a, b) if order == "ab" else (b, a)
             names = (device_a, device_b) if order == "ab" else (device_b, device_a)
             island = Mos(c, x, y, list(names), [first["d"], a["s"], second["d"]], head=head)
             cells.append(island)
+            run.append(island)
             x = island.x1 + gap
-        cells.append(Mos(c, x, y, [None], [dummy_net, dummy_net], head=head, like=device_a))
+        end = Mos(c, x, y, [None], [dummy_net, dummy_net], head=head, like=device_a)
+        cells.append(end)
+        run.append(end)
+        runs.append(run)
         rows.append(cells)
+    for x_tap in taps:
+        tap_strip(c, x_tap, by0, x_tap + RING, by1, "p")
 
     # dummies to the ring
     for row, edge in ((rows[0], by1 + 0.2), (rows[1], by0 - 0.2)):
@@ -527,9 +557,11 @@ def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss", guar
 
     # exits
     ring_left, ring_right = bx0 - ring_width, bx1 + ring_width
-    exits = exits or {"ga": -0.7, "gb": -1.4, "da": 0.7, "db": 1.4}
-    exits = {key: snap(ring_left + offset if offset < 0 else ring_right + offset)
-             for key, offset in exits.items()}
+
+    def place(offsets):
+        return {key: snap(ring_left + offset if offset < 0 else ring_right + offset) for key, offset in offsets.items()}
+
+    exits = place(exits)
     for level in ("low", "high"):
         for key in exits:
             inner = (left + SD / 2) if exits[key] > ring_right else (right - SD / 2)
@@ -537,6 +569,13 @@ def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss", guar
             c.via1(exits[key], track[f"{key}_{level}"])
     for key in exits:
         c.vwire("m2", exits[key], track[f"{key}_low"], track[f"{key}_high"], WIDTH_M2)
+    # the drains may leave on both sides
+    back = place(back or {})
+    for key, x in back.items():
+        for level in ("low", "high"):
+            c.hwire("m1", track[f"{key}_{level}"], x, left + SD / 2, WIDTH_M1)
+            c.via1(x, track[f"{key}_{level}"])
+        c.vwire("m2", x, track[f"{key}_low"], track[f"{key}_high"], WIDTH_M2)
     to_right = exits["ga"] > ring_right
     side = bx1 + ring_width / 2 if to_right else bx0 - ring_width / 2
     far = (left + SD / 2) if to_right else (right - SD / 2)
@@ -556,13 +595,13 @@ def pair_block(c, x0, y0, device_a, device_b, exits=None, dummy_net="avss", guar
             c.cut("mcon", x, y, 0.17)
             x += 0.7
 
-    islands_all = rows[0] + rows[1]
-    implant(c, "nsdm", islands_all, 0.125)
-    if a["model"].endswith("_lvt"):
-        implant(c, "lvtn", islands_all, 0.18)
+    for run in runs:
+        implant(c, "nsdm", run, 0.125)
+        if a["model"].endswith("_lvt"):
+            implant(c, "lvtn", run, 0.18)
     return {"x0": x0, "y0": y0, "x1": ring_right, "y1": by1 + ring_width, "centre": centre,
-            "exits": exits, "track": track, "ring_y": (by0 - ring_width / 2, by1 + ring_width / 2),
-            "nets": {"ga": a["g"], "gb": b["g"], "da": a["d"], "db": b["d"], "tail": a["s"]}}
+            "exits": exits, "back": back, "track": track, "ring_y": (by0 - ring_width / 2, by1 + ring_width / 2),
+            "taps": taps, "nets": {"ga": a["g"], "gb": b["g"], "da": a["d"], "db": b["d"], "tail": a["s"]}}
 
 
 def tgate_width(c, prefix):
@@ -615,6 +654,156 @@ def inverter_cell(c, x, y_p, y_n, prefix, y_pad):
     return n, p, snap(gx - 0.3)
 
 
+def find(dev, what, test):
+    names = sorted(name for name, d in dev.items() if test(d))
+    if len(names) != 1:
+        raise LayoutError(f"the schematic has {len(names)} {what}, the floorplan has a place for one")
+    return names[0]
+
+
+def resistor_of(dev, node, other):
+    return find(dev, f"resistors from {node} to {other}",
+                lambda d: d["model"] == RES and {d["p"], d["n"]} == {node, other})
+
+
+def segments_of(length, unit, parity):
+    """Series segments of a resistor, the fewest not longer than unit with the given parity."""
+    count = max(1, -(-round(length * 1000) // round(unit * 1000)))
+    if count % 2 != parity:
+        count += 1
+    return count
+
+
+def islands_of(c, name, fingers=2):
+    d = c.device(name)
+    if d["nf"] % fingers:
+        raise LayoutError(f"{name}: nf = {d['nf']} does not split into islands of {fingers} fingers")
+    return d["nf"] // fingers
+
+
+def two_rows(c, x0, y0, top_row, bottom_row, channel, head_nets, strip_kind):
+    """Two rows of islands that face a shared channel of tracks; the bottom row stands a little
+    to the right, so that the strips of the two rows never meet in the channel."""
+    # rows: lists of (fingers, regions, like); head_nets: the gate track's net of each row
+    shift = GAP["fold_row_shift"]
+    kind = "n" if strip_kind == "n" else "p"
+    tap = GAP["fold_tap"] if strip_kind == "n" else None
+    sample = next(f for row in (top_row, bottom_row) for f, _, _ in row if f and f[0])
+    wf = c.device(sample[0])["wf"]
+
+    y_strip0 = snap(y0)
+    y_gate0 = snap(y_strip0 + RING + 0.79)
+    y_row0 = snap(y_gate0 + 0.9)
+    tracks = {net: snap(y_row0 + wf + 0.6 + k * PITCH) for k, net in enumerate(channel)}
+    y_row1 = snap(y_row0 + wf + 0.6 + (len(channel) - 1) * PITCH + 0.6)
+    y_gate1 = snap(y_row1 + wf + 0.9)
+    y_strip1 = snap(y_gate1 + 0.6)
+
+    rows, taps = [], []
+    for row, (islands, y, head, dx) in enumerate(((top_row, y_row1, "top", 0.0), (bottom_row, y_row0, "bottom", shift))):
+        x = snap(x0 + dx)
+        cells = []
+        for fingers, regions, like in islands:
+            if tap:
+                taps.append((row, x))
+                x = snap(x + RING + tap)
+            cells.append(Mos(c, x, y, fingers, regions, head=head, like=like))
+            x = snap(cells[-1].x1 + (tap if tap else 0.8))
+        if tap:
+            taps.append((row, x))
+            x = snap(x + RING)
+        rows.append(cells)
+    x1 = snap(max(x for _, x in taps) + RING if taps else max(cell.x1 for row in rows for cell in row))
+
+    # horizontal strips above and below, tap strips between the islands of each row
+    for y in (y_strip0, y_strip1):
+        tap_strip(c, x0, y, x1, y + RING, kind)
+        c.hwire("m1", y + RING / 2, x0 + 0.2, x1 - 0.2, 0.23)
+        x = x0 + 0.4
+        while x < x1 - 0.3:
+            c.cut("mcon", x, y + RING / 2, 0.17)
+            x += 0.7
+    for row, x in taps:
+        low, high = (y_row1 - 0.3, y_strip1) if row == 0 else (y_strip0 + RING, y_row0 + wf + 0.3)
+        tap_strip(c, x, low, x + RING, high, kind)
+
+    bulk = "avdd" if kind == "n" else "avss"
+    gates = {0: y_gate1, 1: y_gate0}
+    edges = {0: y_strip1 + 0.2, 1: y_strip0 + RING - 0.2}
+    for row, cells in enumerate(rows):
+        for mos in cells:
+            for index, net in enumerate(mos.regions):
+                if net == bulk:
+                    mos.sd_to(index, edges[row], contact=False)
+                else:
+                    mos.sd_to(index, tracks[net])
+            for index, net in enumerate(mos.gate_nets):
+                if net == bulk:
+                    mos.gate_to(index, edges[row], contact=False)
+                else:
+                    if net != head_nets[row]:
+                        raise LayoutError(f"a gate on {net} in a row of {head_nets[row]} gates")
+                    mos.gate_to(index, gates[row])
+    spans = {}
+    for net, y in tracks.items():
+        strips = [mos.sd[index] for cells in rows for mos in cells for index, region in enumerate(mos.regions)
+                  if region == net]
+        if strips:
+            spans[net] = (min(strips), max(strips))
+            c.hwire("m1", y, min(strips), max(strips), WIDTH_M1)
+    gate_spans = {}
+    for row, y in gates.items():
+        xs = [x for mos in rows[row] for x, net in zip(mos.gates, mos.gate_nets) if net != bulk]
+        if xs:
+            gate_spans[row] = (min(xs), max(xs))
+            c.hwire("m1", y, min(xs), max(xs), WIDTH_M1)
+    for cells in rows:
+        for mos in cells:
+            implant(c, "psdm" if mos.model in PMOS else "nsdm", [mos], 0.125)
+            if mos.model.endswith("_lvt"):
+                implant(c, "lvtn", [mos], 0.18)
+    return {"x0": x0, "x1": x1, "y0": y_strip0, "y1": snap(y_strip1 + RING), "rows": rows, "tracks": tracks,
+            "spans": spans, "gates": gates, "gate_spans": gate_spans, "strips": (y_strip0, y_strip1), "bulk_track": (y_strip0 + RING / 2, y_strip1 + RING / 2)}
+
+
+def two_rows_width(c, top_row, strip_kind):
+    tap = GAP["fold_tap"] if strip_kind == "n" else None
+    width = 0.0
+    for fingers, regions, like in top_row:
+        d = c.device(like or fingers[0])
+        width += span([d["l"]] * len(fingers))
+        width += (RING + 2 * tap) if tap else 0.8
+    width += RING if tap else -0.8
+    return snap(width + GAP["fold_row_shift"])
+
+
+def two_rows_height(c, name, channel):
+    wf = c.device(name)["wf"]
+    return snap(RING + 0.79 + 0.9 + wf + 0.6 + (len(channel) - 1) * PITCH + 0.6 + wf + 0.9 + 0.6 + RING)
+
+
+def resistor_bank(c, plan, x, y_top, pitch):
+    """Resistors side by side at one pitch, each of (name, segments), top-aligned at y_top;
+    returns {name: (head, tail)}."""
+    ends, x0, y_low = {}, x, y_top
+    for name, segments in plan:
+        d = c.device(name)
+        body = snap(d["l"] / segments)
+        y = snap(y_top - body - 2 * RES_HEAD)
+        y_low = min(y_low, y)
+        ends[name] = resistor(c, name, x, y, segments, pitch=pitch)
+        x = snap(x + segments * pitch)
+    # one implant over the bank, since the gaps between its resistors are under the implant spacings
+    x1 = x - pitch
+    for layer, margin_x, margin_y in (("rpm", 0.635, 0.2), ("psdm", 0.285, 0.11), ("npc", 0.27, 0.095)):
+        c.rect(layer, x0 - margin_x, y_top - margin_y - (y_top - y_low) - 0.0, x1 + margin_x, y_top + margin_y)
+    return ends
+
+
+def bank_width(plan, pitch):
+    return snap((sum(s for _, s in plan) - 1) * pitch + 2 * 0.635)
+
+
 def build(c):
     dev = c.devices
     for first, second in (("xcn", "xcnr"), ("xcm", "xcmr")):
@@ -622,417 +811,413 @@ def build(c):
             raise LayoutError(f"{first} and {second} must be twins of one size")
     width_n, width_m = dev["xcn"]["w"], dev["xcm"]["w"]
     gap_n = GAP["xcn_to_xcnr"]
-    if width_m < width_n + gap_n:
-        raise LayoutError(f"the vcmr route passes left of xcn, so xcm must be at least {gap_n} um wider than xcn")
-
-    # matched columns
-    # twin_n and twin_m sit at the capacitor pitches from no, so that each storage route and each
-    # node template is its twin's moved sideways
-    pitch_n, pitch_m = snap(width_n + gap_n), snap(width_m + GAP["xcmr_to_xcm"])
-    cas = dev["xcasn"]
-    if cas["nf"] % 2:
-        raise LayoutError("the cascodes are drawn as stacked pairs of fingers, so nf must be even")
-    cas_width = snap(2 * cas["l"] + 3 * SD)
-    drain_dx = snap(SD + cas["l"] + SD / 2)
-    spine_avss = SPINE
-    segments = 8
-    x_vref = snap(spine_avss + GAP["spine_to_vref"])
-    col_tm = snap(x_vref + GAP["vref_to_resistor"] + (segments - 1) * GAP["resistor_pitch"] + GAP["head_to_column"])
-    # xcmr reaches furthest left, and a wide xcm moves every column right
-    x_vcm = col_tm + pitch_m + SLOT["s2"] + SD + dev["xsm.xn"]["l"] + SD / 2
-    x_frame = x_vcm - width_n - gap_n / 2 + pitch_n + width_n - width_m - pitch_m - 2.3
-    col_tm = snap(col_tm + max(0.0, spine_avss + 1.5 - x_frame))
-    col_no = snap(col_tm + pitch_m)
-    col_tn = snap(col_no + pitch_n)
-    col_mirror = snap(col_tm + cas_width + GAP["twin_m_to_mirror"])
-    columns = {"no": col_no, "twin_n": col_tn, "twin_m": col_tm, "mirror": col_mirror}
-    trunk = {name: snap(x + drain_dx) for name, x in columns.items()}
+    pitch_n, pitch_m = snap(width_n + gap_n), snap(width_m + GAP["xcm_to_xcmr"])
+    if width_m / 2 < gap_n / 2 + 1.4:
+        raise LayoutError("the vcm route passes between xcn and xcnr, so xcm must be wider than that gap")
     results = {}
 
-    # lower floorplan
+    # nets and devices that the floorplan is built around
     main, aux = dev["xinp"], dev["xauxp"]
-    main_inner, aux_inner = pair_inner(main), pair_inner(aux)
+    fold_p, fold_n = dev["xcasp"]["s"], dev["xcasn"]["s"]
+    sources = {}
+    for node in (fold_p, fold_n):
+        sources[node] = find(dev, f"fold sources on {node}", lambda d, node=node: d["model"] in PMOS and d["d"] == node)
+    fold_gate = dev[sources[fold_p]]["g"]
+    if dev[sources[fold_n]]["g"] != fold_gate:
+        raise LayoutError("the two fold sources do not share a gate")
+    reference = find(dev, f"references on {fold_gate}",
+                     lambda d: d["model"] in PMOS and d["d"] == fold_gate and d["g"] == fold_gate)
+    holder = find(dev, f"power-down holds on {fold_gate}",
+                  lambda d: d["model"] in PMOS and d["d"] == fold_gate and d["g"] != fold_gate)
+    feed = find(dev, f"sinks feeding {fold_gate}", lambda d: d["model"] in NMOS and d["d"] == fold_gate)
+    fold = dev[sources[fold_p]]
+    for name in (sources[fold_n], reference):
+        if abs(dev[name]["wf"] - fold["wf"]) > 1e-9 or dev[name]["l"] != fold["l"] or dev[name]["model"] != fold["model"]:
+            raise LayoutError(f"{name} must have the fingers of {sources[fold_p]}, so that the fold row matches")
+    degeneration = {name: dev[name]["s"] for name in (sources[fold_p], sources[fold_n], reference)}
+    fold_resistors = {name: resistor_of(dev, node, "avdd") for name, node in degeneration.items()}
+    sinks = {net: find(dev, f"mirror sinks on {net}", lambda d, net=net: d["model"] in NMOS and d["d"] == net
+                       and d["g"] == dev["xcasp"]["d"])
+             for net in (dev["xmcp"]["s"], dev["xmcn"]["s"])}
+    sink_resistors = {name: resistor_of(dev, dev[name]["s"], "avss") for name in sinks.values()}
+    mirror = dev["xcasp"]["d"]
+    driver_pd = find(dev, f"drivers of {dev[holder]['g']}",
+                     lambda d: d["model"] in NMOS and d["d"] == dev[holder]["g"]).rsplit(".", 1)[0]
+
+    # lower left: the mirror sinks and the resistor banks
+    # sink_p and sink_n leave on the left edge beside the avss spine, with the mirror gates
+    spine_avss = SPINE
+    edge = {name: snap(spine_avss + GAP["edge_riser"] + k * PITCH) for k, name in enumerate((mirror, *sinks))}
+    x_ll = snap(max(edge.values()) + GAP["edge_to_blocks"])
+    sink_a, sink_b = sinks.values()
+    half_a = ([sink_a] * 2, alternating(dev[sink_a]["d"], dev[sink_a]["s"], 2), None)
+    half_b = ([sink_b] * 2, alternating(dev[sink_b]["d"], dev[sink_b]["s"], 2), None)
+    for name in (sink_a, sink_b):
+        if islands_of(c, name) != 2:
+            raise LayoutError(f"{name}: the sinks are drawn as two islands of two fingers, so nf must be 4")
+    sink_channel = [dev[sink_a]["s"], dev[sink_b]["s"], dev[sink_b]["d"], dev[sink_a]["d"]]
+    sink_block = two_rows(c, x_ll, 0.0, [half_a, half_b], [half_b, half_a], sink_channel, (mirror, mirror), "p")
+    results["sinks"] = sink_block
+
+    pitch_r = GAP["resistor_pitch"]
+    sink_plan = [(name, segments_of(dev[name]["l"], 20.0, 1)) for name in sink_resistors.values()]
+    x_bank = snap(sink_block["x1"] + GAP["lower_left"] + 0.635)
+    y_bank = snap(sink_block["y1"] - 0.2)
+    sink_ends = resistor_bank(c, sink_plan, x_bank, y_bank, pitch_r)
+    unit = min(dev[name]["l"] for name in fold_resistors.values())
+    fold_plan = [(fold_resistors[sources[fold_p]], 0), (fold_resistors[sources[fold_n]], 0),
+                 (fold_resistors[reference], 0)]
+    # one unit length for all three, so that the reference keeps its ratio to the fold sources
+    fold_plan = [(name, max(2, round(dev[name]["l"] / (unit / 2)))) for name, _ in fold_plan]
+    for name, segments in fold_plan:
+        if segments % 2:
+            raise LayoutError(f"{name}: l = {dev[name]['l']} is no even multiple of half of {unit} um")
+    x_fold_bank = snap(x_bank - 0.635 + bank_width(sink_plan, pitch_r) + GAP["lower_left"] + 0.635)
+    fold_ends = resistor_bank(c, fold_plan, x_fold_bank, y_bank, pitch_r)
+    lower_left_right = snap(x_fold_bank - 0.635 + bank_width(fold_plan, pitch_r))
+    lower_left_top = sink_block["y1"]
+
+    # fold row: the two sources and their reference in common centroid, each on n-taps of its own
+    fingers_p, fingers_n = islands_of(c, sources[fold_p]), islands_of(c, sources[fold_n])
+    if fingers_p != fingers_n or fingers_p % 2:
+        raise LayoutError("the fold sources are drawn as an even number of two-finger islands each, two rows")
+    if dev[reference]["nf"] != 1:
+        raise LayoutError(f"{reference} is drawn as one finger at the centre of the fold row")
+    per_row = fingers_p // 2
+
+    def island(name):
+        d = dev[name]
+        return ([name] * 2, alternating(d["d"], d["s"], 2), None)
+
+    left = [island(sources[fold_p] if k % 2 == 0 else sources[fold_n]) for k in range(per_row)]
+    swap = {sources[fold_p]: sources[fold_n], sources[fold_n]: sources[fold_p]}
+    top_row = left + [([reference], [fold_gate, degeneration[reference]], None)] + left[::-1]
+    bottom_row = [island(swap[f[0][0]]) for f in left]
+    bottom_row = bottom_row + [([None], ["avdd", "avdd"], reference)] + bottom_row[::-1]
+    fold_channel = [degeneration[sources[fold_p]], degeneration[sources[fold_n]], degeneration[reference],
+                    fold_gate, fold_n, fold_p]
+    fold_width = two_rows_width(c, top_row, "n")
+    x_fold = snap(x_ll + GAP["well"])
+
+    # main pair right of the fold row, aux pair below it, the right-hand riser channel beside both
+    x_main = snap(x_fold + fold_width + GAP["well"] + GAP["fold_to_main"])
+    main_width = snap(pair_inner(main) + 2 * RING)
+    aux_width = snap(pair_inner(aux) + 2 * RING)
+    main_right = snap(x_main + main_width)
+    x_aux = snap(main_right - aux_width)
+    if lower_left_right + GAP["lower_left"] > x_aux:
+        raise LayoutError("the sinks and the resistor banks do not fit left of the aux pair")
+    channel = {key: snap(main_right + offset) for key, offset in CHANNEL.items()}
+    spine_avdd = snap(channel["naux"] + GAP["riser_to_avdd_spine"])
+
+    # columns at the capacitor pitches, so that each storage route and each node template is its
+    # twin's moved sideways
+    cas = dev["xcasn"]
+    if cas["nf"] % 4:
+        raise LayoutError("the cascodes are drawn as two stacked units of an even number of fingers, so nf must be a multiple of 4")
+    unit_fingers = cas["nf"] // 2
+    cas_width = span([cas["l"]] * unit_fingers)
+    drain_dx = snap(SD + cas["l"] + SD / 2)
+    x_vcm_dx = SLOT["s2"] + SD + dev["xsm.xn"]["l"] + SD / 2
+    col_no = max(snap(spine_avss + 1.5 + 2.3 + width_n + gap_n / 2 - x_vcm_dx),
+                 snap(x_fold + 1.5 + cas_width + GAP["mirror_to_no"]),
+                 snap(spine_avss + 1.5 + 2.3 + width_m / 2 - x_vcm_dx))
+    columns = {"mirror": snap(col_no - GAP["mirror_to_no"] - cas_width), "no": col_no,
+               "twin_n": snap(col_no + pitch_n), "twin_m": snap(col_no + pitch_m)}
+    trunk = {name: snap(x + drain_dx) for name, x in columns.items()}
+    resistor_room = snap(GAP["head_to_column"] + 7 * pitch_r + 0.635 + GAP["well"] + 0.3)
+    if pitch_m - pitch_n < cas_width + resistor_room:
+        raise LayoutError("the twin_m resistor does not fit between the twin_n and twin_m cascodes")
+    if columns["twin_m"] + cas_width + 1.0 > main_right:
+        raise LayoutError("the twin_m column runs into the right-hand riser channel")
+
+    # aux pair, tail row and main pair
+    def offsets(names):
+        return {key: snap(channel[name] - main_right) for key, name in names.items()}
+
+    block_aux = pair_block(c, x_aux, 0.0, "xauxp", "xauxn", offsets({"da": "da", "db": "db", "ga": "vcnr", "gb": "naux"}),
+                           guard=True)
     main_tail = [n for n, d in dev.items() if d.get("d") == main["s"] and d["model"] in NMOS]
     aux_tail = [n for n, d in dev.items() if d.get("d") == aux["s"] and d["model"] in NMOS]
-    for group in (main_tail, aux_tail):
-        if len(group) % 2 or len({(dev[n]["g"], dev[n]["s"], dev[n]["wf"], dev[n]["l"], dev[n]["nf"])
-                                  for n in group}) != 1:
-            raise LayoutError("the tail units must be an even number of equal devices in parallel")
-    tail_unit = dev[main_tail[0]]
-    sink = tail_unit["s"]
-    half = len(main_tail) // 2
-    side_fingers = [n for n in main_tail[:half] for _ in range(dev[n]["nf"])], \
-        [n for n in main_tail[half:] for _ in range(dev[n]["nf"])]
+    tail_units = {(dev[n]["g"], dev[n]["s"], dev[n]["wf"], dev[n]["l"]) for n in main_tail + aux_tail + [feed]}
+    if len(tail_units) != 1:
+        raise LayoutError("the tails and the fold reference's sink must be fingers of one unit")
+    tail_gate, sink = dev[main_tail[0]]["g"], dev[main_tail[0]]["s"]
+    main_fingers = [n for n in main_tail for _ in range(dev[n]["nf"])]
     aux_fingers = [n for n in aux_tail for _ in range(dev[n]["nf"])]
-    side_width = len(side_fingers[0]) * tail_unit["l"] + (len(side_fingers[0]) + 1) * SD
-    aux_width = len(aux_fingers) * dev[aux_tail[0]]["l"] + (len(aux_fingers) + 1) * SD
+    if len(main_fingers) % 2:
+        raise LayoutError("the main tail is split about the centroid, so its fingers must be even in number")
+    half = len(main_fingers) // 2
+    unit_l = dev[main_tail[0]]["l"]
+    side_width = span([unit_l] * half)
+    aux_tail_width = span([unit_l] * len(aux_fingers))
+    centre_main = snap(x_main + main_width / 2)
+    t2_x = snap(centre_main - aux_tail_width / 2)
+    t1a_x = snap(t2_x - 0.8 - side_width)
+    t1b_x = snap(t2_x + aux_tail_width + 0.8)
+    feed_x = snap(x_main + RING + 0.6)
+    if feed_x + span([unit_l] * dev[feed]["nf"]) + 0.8 > t1a_x:
+        raise LayoutError(f"{feed} does not fit left of the main tail")
 
-    # the main pair's input risers pass right of the mirror column, and the block grows to the right
-    x_main = snap(col_mirror + cas_width + GAP["mirror_to_main_pair"])
-    while True:
-        centre_main = snap(x_main + RING + main_inner / 2)
-        # the aux tail sits in the middle of the row, under both centroids
-        t2_x = snap(centre_main - aux_width / 2)
-        t1a_x = snap(t2_x - 0.8 - side_width)
-        t1b_x = snap(t2_x + aux_width + 0.8)
-        x_aux = snap(centre_main - aux_inner / 2 - RING)
-        shift = max(spine_avss + 2.0 - t1a_x, spine_avss + 2.0 - x_aux)
-        if shift <= 0:
-            break
-        x_main = snap(x_main + shift)
-    if x_main - 0.7 > col_no - GAP["no_to_input_riser"]:
-        raise LayoutError("the main pair's input risers do not fit between the mirror and no columns")
-
-    # mirror row
-    # the cascodes sit on their columns' trunks and the sinks follow xmcp, or take a row of their
-    # own below when they are too long for the gap up to xmcn
-    def at_trunk(name, column):
-        d = dev[name]
-        return snap(trunk[column] - SD - d["l"] - SD / 2)
-
-    def width(name):
-        return span([dev[name]["l"]] * dev[name]["nf"])
-
-    sinks = ("xmsp", "xmsn")
-    x = snap(at_trunk("xmcp", "mirror") + width("xmcp") + 0.8)
-    x_sinks = {}
-    for name in sinks:
-        x_sinks[name] = x
-        x = snap(x + width(name) + 0.5)
-    own_row = x - 0.5 + GAP["sinks"] > at_trunk("xmcn", "no")
-    if own_row:
-        # a tap between the sinks keeps every finger within the latch-up distance
-        x = snap((trunk["mirror"] + trunk["no"]) / 2 - (width(sinks[0]) + width(sinks[1]) + 1.8) / 2)
-        x_sinks = {sinks[0]: x, sinks[1]: snap(x + width(sinks[0]) + 1.8)}
-    mirror_right = max(at_trunk("xdcn_n", "twin_n") + width("xdcn_n"), x_sinks[sinks[1]] + width(sinks[1]))
-
-    # risers on the right
-    # the aux fold risers pass right of every row below the cascodes, the aux gate risers right of
-    # the twin_n column
-    aux_right = x_aux + RING + aux_inner + RING
-    main_right = x_main + RING + main_inner + RING
-    x_da = max(snap(aux_right + 3.0), snap(main_right + 1.4 + GAP["row_to_riser"]),
-               snap(t1b_x + side_width + GAP["row_to_riser"]), snap(mirror_right + GAP["row_to_riser"]))
-    x_db = snap(x_da + PITCH)
-    x_ga = max(snap(x_db + GAP["fold_to_gate_risers"]),
-               snap(col_tn + cas_width + GAP["column_to_vcnr_riser"]))
-    # the naux riser mirrors the vcnr riser about an avss riser between them
-    x_riser_shield = snap(x_ga + PITCH)
-    x_gb = snap(x_riser_shield + PITCH)
-    spine_avdd = snap(x_gb + GAP["riser_to_avdd_spine"])
-    for x in (snap(main_right + 0.7), snap(main_right + 1.4)):
-        if any(abs(x - x_trunk) < PITCH for x_trunk in trunk.values()):
-            raise LayoutError("a fold riser of the main pair runs into a node trunk of the mirror row")
-
-    # input pairs and tails
-    y = 0.0
-    exits_aux = {key: x - aux_right for key, x in (("da", x_da), ("db", x_db), ("ga", x_ga), ("gb", x_gb))}
-    block_aux = pair_block(c, x_aux, y, "xauxp", "xauxn", exits=exits_aux, guard=True)
-    y_top_aux = block_aux["y1"]
-
-    y_tail_aux = snap(y_top_aux + 0.6)
+    y_tail_aux = snap(block_aux["y1"] + 0.6)
     y_vbn = snap(y_tail_aux + PITCH)
     y_t = snap(y_vbn + 0.9)
     tails = [Mos(c, x, y_t, fingers, alternating(sink, drain, len(fingers)), head="bottom")
-             for x, fingers, drain in ((t1a_x, side_fingers[0], main["s"]), (t2_x, aux_fingers, aux["s"]),
-                                       (t1b_x, side_fingers[1], main["s"]))]
+             for x, fingers, drain in ((t1a_x, main_fingers[:half], main["s"]), (t2_x, aux_fingers, aux["s"]),
+                                       (t1b_x, main_fingers[half:], main["s"]))]
+    feed_mos = Mos(c, feed_x, y_t, [feed] * dev[feed]["nf"], alternating(sink, fold_gate, dev[feed]["nf"]), head="bottom")
     y_tail_sink = snap(max(t.y1 for t in tails) + 0.6)
     y_tail = snap(y_tail_sink + PITCH)
-    x_main_ring = snap(y_tail + 0.6)
-    block_main = pair_block(c, x_main, x_main_ring, "xinp", "xinn")
-    for mos in tails:
+    y_main = snap(y_tail + 0.6)
+    block_main = pair_block(c, x_main, y_main, "xinp", "xinn", offsets({"da": "da", "db": "db", "ga": "np", "gb": "inn"}),
+                            back={"da": -0.7, "db": -1.4})
+    y_feed = snap(feed_mos.y1 + 0.1)
+    for mos in tails + [feed_mos]:
         for index, net in enumerate(mos.regions):
             if net == sink:
                 mos.sd_to(index, y_tail_sink)
             elif net == main["s"]:
                 mos.sd_to(index, y_tail)
-            else:
+            elif net == aux["s"]:
                 mos.sd_to(index, y_tail_aux)
+            else:
+                mos.sd_to(index, y_feed)
         for index in range(len(mos.gates)):
             mos.gate_to(index, y_vbn)
-    implant(c, "nsdm", tails, 0.125)
+    implant(c, "nsdm", tails + [feed_mos], 0.125)
     c.hwire("m1", y_tail, tails[0].sd[1], tails[2].sd[-2], WIDTH_M1)
-    c.hwire("m1", y_tail_sink, spine_avss, tails[2].sd[-1], WIDTH_M1)
-    c.hwire("m1", y_vbn, spine_avss + 1.0, tails[2].gates[-1], WIDTH_M1)
+    c.hwire("m1", y_tail_sink, feed_mos.sd[0], tails[2].sd[-1], WIDTH_M1)
+    c.hwire("m1", y_vbn, feed_mos.x0 - 0.6, tails[2].gates[-1], WIDTH_M1)
     c.hwire("m1", y_tail_aux, min(tails[1].sd[1], block_aux["centre"]), max(tails[1].sd[-2], block_aux["centre"]),
             WIDTH_M1)
-    c.label(tail_unit["g"], "m1", spine_avss + 1.3, y_vbn)
+    c.label(tail_gate, "m1", feed_mos.x0 - 0.4, y_vbn)
     c.via1(block_main["centre"], y_tail)
     c.vwire("m2", block_main["centre"], y_tail, block_main["track"]["tail"], WIDTH_M2)
     c.via1(block_aux["centre"], y_tail_aux)
     c.vwire("m2", block_aux["centre"], block_aux["track"]["tail"], y_tail_aux, WIDTH_M2)
+    # the tail sources reach avss through the main pair's ring, which joins the aux pair's ring on the right
+    for x in (feed_mos.sd[0], tails[2].sd[-1]):
+        c.via1(x, y_tail_sink)
+        c.via1(x, block_main["ring_y"][0])
+        c.vwire("m2", x, y_tail_sink, block_main["ring_y"][0], WIDTH_M2)
+    tap_strip(c, main_right - RING, block_aux["y1"], main_right, y_main, "p", skip=[(-1e9, block_aux["y1"] + 0.25),
+                                                                                  (y_main - 0.25, 1e9)])
+    for key in ("da", "db"):
+        c.vwire("m2", channel[key], block_aux["track"][f"{key}_high"], block_main["track"][f"{key}_low"], WIDTH_M2)
     results["blocks"] = (block_aux, block_main)
 
-    # mirror row
-    mirror_row = {}
-    y_mrow = snap(block_main["y1"] + 0.6)
-    track_m = {}
-    if own_row:
-        y_sinks = snap(y_mrow + 0.9)
-        track_m["avss_sinks"] = y_mrow
-        for name in sinks:
-            d = dev[name]
-            mirror_row[name] = Mos(c, x_sinks[name], y_sinks, [name] * d["nf"], alternating(d["d"], d["s"], d["nf"]),
-                                   head="top")
-        y_top = max(mirror_row[name].y1 for name in sinks)
-        track_m["sink_p"] = snap(y_top + 0.9)
-        track_m["sink_n"] = snap(track_m["sink_p"] + PITCH)
-        y_mrow = snap(track_m["sink_n"] + PITCH)
-    track_m.update({"avss_low": y_mrow, "mirror": snap(y_mrow + PITCH), "vbnc": snap(y_mrow + 2 * PITCH)})
-    y_mc = snap(track_m["vbnc"] + 0.9)
-    for name, column in (("xdcm_n", "twin_m"), ("xmcp", "mirror"), ("xmcn", "no"), ("xdcn_n", "twin_n")):
-        d = dev[name]
-        mirror_row[name] = Mos(c, at_trunk(name, column), y_mc, [name] * d["nf"], alternating(d["s"], d["d"], d["nf"]),
-                               head="bottom")
-    if not own_row:
-        for name in sinks:
-            d = dev[name]
-            mirror_row[name] = Mos(c, x_sinks[name], y_mc, [name] * d["nf"], alternating(d["d"], d["s"], d["nf"]),
-                                   head="bottom")
-    mirror_row = {name: mirror_row[name] for name in ("xdcm_n", "xmcp", "xmsp", "xmsn", "xmcn", "xdcn_n")}
-    y_mtop = max(m.y1 for name, m in mirror_row.items() if m.y0 == y_mc)
-    track_m["avss_high"] = snap(y_mtop + 0.6)
-    if not own_row:
-        track_m["sink_p"] = snap(y_mtop + 0.6 + PITCH)
-        track_m["sink_n"] = snap(y_mtop + 0.6 + 2 * PITCH)
-    for name, mos in mirror_row.items():
-        d = dev[name]
-        for index, net in enumerate(mos.regions):
-            if net in ("sink_p", "sink_n"):
-                mos.sd_to(index, track_m[net])
-            elif net == "avss":
-                mos.sd_to(index, track_m["avss_sinks" if mos.y0 != y_mc else "avss_high"])
-            else:
-                mos.strap(index)
-        gate = d["g"]
-        for index in range(len(mos.gates)):
-            mos.gate_to(index, track_m["avss_low"] if gate == "avss" else track_m[gate])
-        drains = [mos.sd[index] for index, net in enumerate(mos.regions) if net == d["d"]]
-        if len(drains) > 1 and d["d"] not in ("sink_p", "sink_n"):
-            c.hwire("m1", (mos.contacts[0] + mos.contacts[-1]) / 2, drains[0], drains[-1], WIDTH_M1)
-    groups = [["xdcm_n"], ["xmcp", "xmsp", "xmsn"], ["xmcn"], ["xdcn_n"]]
-    if own_row:
-        groups = [["xdcm_n"], ["xmcp"], ["xmcn"], ["xdcn_n"], list(sinks)]
-    for group in groups:
-        implant(c, "nsdm", [mirror_row[name] for name in group], 0.125)
-    for name in ("xdcm_n", "xmcp", "xmcn", "xdcn_n"):
-        x_tap = snap(mirror_row[name].x0 - 0.9)
-        tap_strip(c, x_tap - 0.5, y_mc, x_tap + 0.5, y_mc + 0.41, "p")
-        c.rect("li", x_tap - 0.085, y_mc + 0.2, x_tap + 0.085, y_mtop + 0.6)
-        c.mcon(x_tap, y_mtop + 0.6)
-    row_right = col_tn + cas_width
-    c.hwire("m1", track_m["avss_low"], spine_avss, row_right, WIDTH_M1)
-    c.hwire("m1", track_m["avss_high"], spine_avss, row_right, WIDTH_M1)
-    sink_gates = [x for name in sinks for x in mirror_row[name].gates]
-    c.hwire("m1", track_m["mirror"], min(trunk["mirror"], *sink_gates), max(sink_gates), WIDTH_M1)
-    c.hwire("m1", track_m["vbnc"], spine_avss + 1.0, mirror_row["xmcn"].gates[-1], WIDTH_M1)
-    c.label("vbnc", "m1", spine_avss + 1.1, track_m["vbnc"])
-    for net in ("sink_p", "sink_n"):
-        strips = [mos.sd[index] for mos in mirror_row.values() for index, region in enumerate(mos.regions)
-                  if region == net]
-        c.hwire("m1", track_m[net], min(strips), max(strips), WIDTH_M1)
-    if own_row:
-        first, second = (mirror_row[name] for name in sinks)
-        for x_tap in (first.x0 - 0.9, (first.x1 + second.x0) / 2, second.x1 + 0.9):
-            x_tap = snap(x_tap)
-            tap_strip(c, x_tap - 0.5, y_sinks, x_tap + 0.5, y_sinks + 0.41, "p")
-            c.rect("li", x_tap - 0.085, track_m["avss_sinks"], x_tap + 0.085, y_sinks + 0.2)
-            c.mcon(x_tap, track_m["avss_sinks"])
-        c.hwire("m1", track_m["avss_sinks"], spine_avss, second.x1 + 0.9, WIDTH_M1)
-    c.via1(trunk["mirror"], track_m["mirror"])
-    for name, mos in mirror_row.items():
-        if name in sinks:
-            continue
-        for y_contact in mos.contacts[::2]:
-            c.via1(mos.sd[1], y_contact)
-    results["mirror_row"] = mirror_row
+    # fold row, raised until its top strip clears the main pair
+    fold_height = two_rows_height(c, sources[fold_p], fold_channel)
+    y_fold = snap(max(lower_left_top + 0.6, block_main["y1"] + 1.5 - fold_height + RING))
+    fold_block = two_rows(c, x_fold, y_fold, top_row, bottom_row, fold_channel, (fold_gate, fold_gate), "n")
+    c.rect("nwell", x_fold - 0.18, y_fold - 0.18, fold_block["x1"] + 0.18, fold_block["y1"] + 0.18)
+    results["fold"] = fold_block
+    track_f = fold_block["tracks"]
+    x_fold_right = fold_block["x1"]
+    # the fold nodes run on into the main pair's drain exits on its left
+    for net, key in ((fold_p, "da"), (fold_n, "db")):
+        x_exit = block_main["back"][key]
+        c.hwire("m1", track_f[net], x_fold + 1.0, x_exit, WIDTH_M1)
+        c.via1(x_exit, track_f[net])
+        c.vwire("m2", x_exit, block_main["track"][f"{key}_low"], track_f[net], WIDTH_M2)
+    # fold gate: both gate tracks, the reference's drain and the feed meet on one riser at the right
+    x_gate_riser = snap(x_fold_right - RING / 2)
+    for y, (x_from, _) in ((fold_block["gates"][1], fold_block["gate_spans"][1]),
+                           (track_f[fold_gate], fold_block["spans"][fold_gate]),
+                           (fold_block["gates"][0], fold_block["gate_spans"][0])):
+        c.hwire("m1", y, x_from, x_gate_riser, WIDTH_M1)
+        c.via1(x_gate_riser, y)
+    c.mcon(feed_mos.sd[1], y_feed)
+    c.via1(feed_mos.sd[1], y_feed)
+    c.hwire("m2", y_feed, x_gate_riser, feed_mos.sd[1], WIDTH_M2)
+    c.vwire("m2", x_gate_riser, y_feed, fold_block["gates"][0], WIDTH_M2)
+    # the two n-tap strips of the fold row meet on a riser at the left
+    x_bulk_riser = snap(x_fold + RING / 2)
+    for y in fold_block["bulk_track"]:
+        c.via1(x_bulk_riser, y)
+    c.vwire("m2", x_bulk_riser, fold_block["bulk_track"][0], fold_block["bulk_track"][1], WIDTH_M2)
 
-    # n-well rows
-    # each fold row sits on an n-tap strip of its own, with its vbp track below and its fold tracks above
-    def ntap_row(y_tap):
-        tap_strip(c, col_tm, y_tap, col_tn + cas_width, y_tap + 0.41, "n")
-        c.hwire("m1", y_tap + 0.205, col_tm + 0.2, spine_avdd, 0.23)
-        x = col_tm + 0.4
-        while x < col_tn + cas_width - 0.3:
-            c.cut("mcon", x, y_tap + 0.205, 0.17)
+    # resistor banks up to the fold row and to the sinks' channel
+    for name, (head, tail) in fold_ends.items():
+        node = dev[name]["p"] if dev[name]["p"] != "avdd" else dev[name]["n"]
+        c.mcon(*head)
+        c.mcon(*tail)
+        for x, y_to in ((head[0], track_f[node]), (tail[0], fold_block["bulk_track"][0])):
+            c.hwire("m1", y_to, x - 0.2, x + 0.2, WIDTH_M1)
+            c.via1(x, head[1])
+            c.via1(x, y_to)
+            c.vwire("m2", x, head[1], y_to, WIDTH_M2)
+    for name, net in degeneration.items():
+        x_head = fold_ends[fold_resistors[name]][0][0]
+        low, high = fold_block["spans"][net]
+        c.hwire("m1", track_f[net], min(low, x_head), max(high, x_head), WIDTH_M1)
+    sink_tracks = sink_block["tracks"]
+    for name, (head, tail) in sink_ends.items():
+        node = dev[name]["p"] if dev[name]["p"] != "avss" else dev[name]["n"]
+        c.mcon(*head)
+        c.mcon(*tail)
+        c.hwire("m1", sink_tracks[node], sink_block["spans"][node][1], head[0], WIDTH_M1)
+        c.via1(head[0], sink_tracks[node])
+        c.via1(*head)
+        c.vwire("m2", head[0], sink_tracks[node], head[1], WIDTH_M2)
+        c.vwire("m1", tail[0], sink_block["bulk_track"][0], tail[1], WIDTH_M1)
+    for net, x in edge.items():
+        if net == mirror:
+            for row, y in sink_block["gates"].items():
+                c.hwire("m1", y, x, sink_block["gate_spans"][row][0], WIDTH_M1)
+                c.via1(x, y)
+        else:
+            c.hwire("m1", sink_tracks[net], x, sink_block["spans"][net][0], WIDTH_M1)
+            c.via1(x, sink_tracks[net])
+    c.hwire("m1", sink_block["bulk_track"][1], spine_avss, sink_block["x0"] + 1.0, 0.23)
+    c.via1(spine_avss, sink_block["bulk_track"][1])
+
+    # cascode band: two stacked units a column, n-tap strips above and below every column
+    def bulk_row(x0, x1, y, kind="n"):
+        tap_strip(c, x0, y, x1, y + RING, kind)
+        x = x0 + 0.3
+        while x < x1 - 0.3:
+            c.cut("mcon", x, y + RING / 2, 0.17)
             x += 0.7
 
-    y_ntap = snap(track_m["sink_n" if not own_row else "avss_high"] + 0.9)
-
-    # fold sources
-    # with an odd nf a p stack and an n stack share avdd in each island, and the islands alternate
-    # PN and NP; with an even nf, or where a shared island is too wide, each stack is an island
-    def stacks(node):
-        found = []
-        for name, d in dev.items():
-            if d.get("d") == node and d["model"] in PMOS and d["s"] != "avdd":
-                lower = [n for n, e in dev.items() if e.get("d") == d["s"] and e["s"] == "avdd"]
-                if len(lower) != 1:
-                    raise LayoutError(f"{name}: no single source-side unit below {d['s']}")
-                if dev[lower[0]]["nf"] != d["nf"]:
-                    raise LayoutError(f"{name} and {lower[0]} must have the same nf")
-                found.append((name, lower[0]))
-        return sorted(found)
-
-    def stack_fingers(drain, source):
-        d = dev[drain]
-        names, regions = [], [d["d"]]
-        for k in range(d["nf"]):
-            names += [drain, source] if k % 2 == 0 else [source, drain]
-            regions += [d["s"], "avdd"] if k % 2 == 0 else [d["s"], d["d"]]
-        return names, regions
-
-    fold_p, fold_n = dev["xcasp"]["s"], dev["xcasn"]["s"]
-    stacks_p, stacks_n = stacks(fold_p), stacks(fold_n)
-    if len(stacks_p) != len(stacks_n) or not stacks_p:
-        raise LayoutError("the fold sources of the two branches do not pair up")
-    fold = dev[stacks_p[0][0]]
-    room = min(trunk["no"] - trunk["mirror"], trunk["twin_n"] - trunk["no"]) - GAP["fold_room"]
-    for shared in (True, False):
-        islands = []
-        for k, (stack_p, stack_n) in enumerate(zip(stacks_p, stacks_n)):
-            (p_names, p_regions), (n_names, n_regions) = stack_fingers(*stack_p), stack_fingers(*stack_n)
-            first, second = ((p_names, p_regions), (n_names, n_regions))[::1 if k % 2 == 0 else -1]
-            if shared and first[1][-1] == "avdd":
-                islands.append((first[0] + second[0][::-1], first[1] + second[1][::-1][1:]))
-            else:
-                islands += [first, second]
-        widths = [span([dev[name]["l"] for name in names]) for names, _ in islands]
-        if max(widths) <= room:
-            break
-    left_count = len(islands) // 2
-    groups = [(trunk["mirror"], trunk["no"], list(range(left_count))),
-              (trunk["no"], trunk["twin_n"], list(range(left_count, len(islands))))]
-
-    def extent(indices):
-        return sum(widths[k] for k in indices) + (len(indices) - 1) * GAP["fold_islands"]
-
-    # rows are added until each group's share of a row fits between its trunks
-    for row_count in range(1, len(islands) + 1):
-        shares = [[indices[r::row_count] for r in range(row_count)] for _, _, indices in groups]
-        if all(extent(share) <= x_high - x_low - GAP["fold_room"]
-               for (x_low, x_high, _), row_shares in zip(groups, shares) for share in row_shares if share):
-            break
-    else:
-        raise LayoutError("a fold island is wider than the room between the trunks")
-    fold_rows, row_tracks, y_vbps, y_taps = [], [], [], []
-    y_tap = y_ntap
-    for row in range(row_count):
-        ntap_row(y_tap)
-        y_taps.append(y_tap)
-        y_vbp = snap(y_tap + 0.41 + 0.6)
-        y_fold = snap(y_vbp + 0.9)
-        fold_row = []
-        for (x_low, x_high, _), row_shares in zip(groups, shares):
-            share = row_shares[row]
-            x = snap((x_low + x_high) / 2 - extent(share) / 2)
-            for k in share:
-                names, regions = islands[k]
-                island = Mos(c, x, y_fold, names, regions, head="bottom")
-                fold_row.append(island)
-                x = snap(island.x1 + GAP["fold_islands"])
-        track_f = {fold_p: snap(y_fold + fold["wf"] + 0.6)}
-        track_f[fold_n] = snap(track_f[fold_p] + PITCH)
-        track_f["avdd"] = snap(track_f[fold_n] + PITCH)
-        for island in fold_row:
-            for index, net in enumerate(island.regions):
-                if net in track_f:
-                    island.sd_to(index, track_f[net])
-            # the middle node of a stack with several fingers lies in several strips
-            for net in set(island.regions) - set(track_f):
-                strips = [island.sd[index] for index, region in enumerate(island.regions) if region == net]
-                if len(strips) > 1:
-                    y_join = snap((island.contacts[0] + island.contacts[-1]) / 2)
-                    for x_strip in strips:
-                        c.mcon(x_strip, y_join)
-                    c.hwire("m1", y_join, strips[0], strips[-1], WIDTH_M1)
-            for index in range(len(island.gates)):
-                island.gate_to(index, y_vbp)
-        implant(c, "psdm", fold_row, 0.125)
-        x_vbp = fold_row[0].gates[0] if row_count == 1 else snap(trunk["mirror"] + PITCH)
-        c.hwire("m1", y_vbp, x_vbp, spine_avdd - 1.5, WIDTH_M1)
-        c.hwire("m1", track_f[fold_p], col_mirror, block_aux["exits"]["da"], WIDTH_M1)
-        c.hwire("m1", track_f[fold_n], min(col_no, fold_row[0].x0), block_aux["exits"]["db"], WIDTH_M1)
-        c.hwire("m1", track_f["avdd"], col_tm, spine_avdd, WIDTH_M1)
-        fold_rows.append(fold_row)
-        row_tracks.append(track_f)
-        y_vbps.append(y_vbp)
-        y_tap = snap(track_f["avdd"] + 0.9)
-    c.label(fold["g"], "m1", spine_avdd - 1.9, y_vbps[0])
-    if row_count > 1:
-        x_vbp = snap(trunk["mirror"] + PITCH)
-        for y_vbp in y_vbps:
-            c.via1(x_vbp, y_vbp)
-        c.vwire("m2", x_vbp, y_vbps[0], y_vbps[-1], WIDTH_M2)
-    for block in (block_main, block_aux):
-        for key, net in (("da", fold_p), ("db", fold_n)):
-            x = block["exits"][key]
-            for tracks in row_tracks:
-                c.via1(x, tracks[net])
-            c.vwire("m2", x, block["track"][f"{key}_high"], track_f[net], WIDTH_M2)
-    results["fold_rows"] = fold_rows
-
-    # avss riser between the aux fold risers and the vcnr riser
-    # the risers that end at the fold tracks stop just under the cascodes' source risers
-    source_risers = [snap(x + offset) for x in columns.values() for offset in (SD / 2, cas_width - SD / 2)]
-
-    def clear_of_sources(x):
-        return all(abs(x - x_source) >= 0.6 for x_source in source_risers)
-
-    for block in (block_main, block_aux):
-        if not all(clear_of_sources(block["exits"][key]) for key in ("da", "db")):
-            raise LayoutError("a fold riser of an input pair runs into a cascode's source riser")
-    x_guard = snap((block_aux["exits"]["db"] + block_aux["exits"]["ga"]) / 2)
-    if not clear_of_sources(x_guard):
-        x_guard = snap(block_aux["exits"]["db"] + PITCH)
-    for level in ("low", "high"):
-        c.via1(x_guard, block_aux["track"][f"shield_{level}"])
-    c.vwire("m2", x_guard, block_aux["track"]["shield_low"], track_f[fold_n] + 0.35, WIDTH_M2)
-
-    y_cas = snap(track_f["avdd"] + 0.9)
-    units = cas["nf"] // 2
+    y_cs = fold_block["strips"][1]
+    y_cas = snap(y_cs + RING + GAP["fold_tap"])
     cascodes = {}
-    for name, column in (("xdcm_p", "twin_m"), ("xcasp", "mirror"), ("xcasn", "no"), ("xdcn_p", "twin_n")):
+    for name, column in (("xcasp", "mirror"), ("xcasn", "no"), ("xdcn_p", "twin_n"), ("xdcm_p", "twin_m")):
         d = dev[name]
-        stack = []
-        for k in range(units):
-            y_unit = snap(y_cas + k * (d["wf"] + 0.5))
-            head = "top" if k == units - 1 else "none"
-            stack.append(Mos(c, columns[column], y_unit, [name, name], [d["s"], d["d"], d["s"]], head=head))
-        for lower, upper in zip(stack, stack[1:]):
-            for gx in lower.gates:
-                c.rect("poly", gx - d["l"] / 2, lower.y1, gx + d["l"] / 2, upper.y0)
-            for sx in lower.sd:
-                c.rect("li", sx - 0.085, lower.contacts[-1], sx + 0.085, upper.contacts[0])
-                c.rect("m1", sx - 0.145, lower.contacts[-1], sx + 0.145, upper.contacts[0])
-        for unit in stack:
-            for index in range(3):
+        if (d["nf"], d["l"], d["wf"], d["model"]) != (cas["nf"], cas["l"], cas["wf"], cas["model"]):
+            raise LayoutError(f"{name} must have the size of xcasn")
+        regions = alternating(d["s"], d["d"], unit_fingers)
+        lower = Mos(c, columns[column], y_cas, [name] * unit_fingers, regions, head="none")
+        upper = Mos(c, columns[column], snap(y_cas + d["wf"] + 0.5), [name] * unit_fingers, regions, head="top")
+        for gx in lower.gates:
+            c.rect("poly", gx - d["l"] / 2, lower.y1, gx + d["l"] / 2, upper.y0)
+        for sx in lower.sd:
+            c.rect("li", sx - 0.085, lower.contacts[-1], sx + 0.085, upper.contacts[0])
+            c.rect("m1", sx - 0.145, lower.contacts[-1], sx + 0.145, upper.contacts[0])
+        for unit in (lower, upper):
+            for index in range(len(unit.sd)):
                 unit.strap(index)
+        drains = [index for index, net in enumerate(regions) if net == d["d"]]
+        for unit in (lower, upper):
             for y_contact in unit.contacts[::6]:
-                c.via1(unit.sd[1], y_contact)
-        for index in (0, 2):
-            x_source = stack[0].sd[index]
-            y_low = stack[0].contacts[0]
-            c.via1(x_source, y_low)
-            c.vwire("m2", x_source, track_f[d["s"]], y_low, WIDTH_M2)
-            c.via1(x_source, track_f[d["s"]])
-        cascodes[name] = stack
-    y_cas_top = cascodes["xcasn"][-1].y1
-    x_well_taps = [snap(columns[name] + cas_width + 0.43 + 0.205) for name in ("twin_m", "mirror", "no", "twin_n")]
-    x_well_taps += [snap(columns[name] - 0.43 - 0.205) for name in ("twin_m", "no", "twin_n")]
-    for x_tap in x_well_taps:
-        tap_strip(c, x_tap - 0.205, y_cas, x_tap + 0.205, y_cas_top, "n")
-    for stack in cascodes.values():
-        implant(c, "psdm", stack, 0.125)
-        implant(c, "lvtn", stack, 0.18)
+                c.via1(unit.sd[drains[0]], y_contact)
+        # the other drain strips join the trunk's strip on met2 at the top
+        y_join = upper.contacts[-1]
+        for index in drains:
+            c.via1(upper.sd[index], y_join)
+        c.hwire("m2", y_join, upper.sd[drains[0]], upper.sd[drains[-1]], WIDTH_M2)
+        cascodes[name] = (lower, upper)
+        implant(c, "psdm", [lower, upper], 0.125)
+        implant(c, "lvtn", [lower, upper], 0.18)
+    y_cas_top = cascodes["xcasn"][1].y1
+    y_vbpc = snap(y_cas_top + 0.9)
+    y_ts = snap(y_vbpc + 0.6)
+    for name, column in columns.items():
+        # the mirror and no columns stand on the fold row's upper strip
+        if column + cas_width + 0.2 > fold_block["x1"]:
+            bulk_row(column - 0.2, column + cas_width + 0.2, y_cs)
+        bulk_row(column - 0.2, column + cas_width + 0.2, y_ts)
+    y_avdd_low, y_avdd_high = snap(y_cs + RING / 2), snap(y_ts + RING / 2)
+    c.hwire("m1", y_avdd_low, x_fold + 0.2, spine_avdd, 0.23)
+    c.hwire("m1", y_avdd_high, columns["mirror"], spine_avdd, 0.23)
+    for name, (lower, upper) in cascodes.items():
+        d = dev[name]
+        for index, net in enumerate(upper.gate_nets):
+            if net == "avdd":
+                upper.gate_to(index, y_ts + 0.2, contact=False)
+            else:
+                upper.gate_to(index, y_vbpc)
+        for index, net in enumerate(lower.regions):
+            if net != d["s"]:
+                continue
+            x_source = lower.sd[index]
+            y_to = track_f[net] if net in track_f else y_avdd_low
+            c.via1(x_source, lower.contacts[0])
+            c.via1(x_source, y_to)
+            c.vwire("m2", x_source, y_to, lower.contacts[0], WIDTH_M2)
+    c.hwire("m1", y_vbpc, columns["mirror"], columns["twin_m"] + cas_width, WIDTH_M1)
+    c.label(dev["xcasn"]["g"], "m1", columns["mirror"] + 0.3, y_vbpc)
+
+    # power-down hold of the fold gate, right of the no column under the pd driver's output
+    driver_order = ["xdrive_ph2.xfirst", "xdrive_ph2.xsecond", "xdrive_ph1.xfirst", "xdrive_ph1.xsecond", driver_pd,
+                    "xdrive_clear", "xdrive_hold"]
+    inverter_l = dev[driver_pd + ".xn"]["l"]
+    x_pd_bar = snap(col_no + SWITCH_ROW["drivers"] + SWITCH_ROW["driver_pitch"] * driver_order.index(driver_pd)
+                    + SD + inverter_l + SD / 2)
+    hold = dev[holder]
+    hold_mos = Mos(c, snap(x_pd_bar - SD - hold["l"] / 2), y_cas, [holder], [hold["s"], hold["d"]], head="top")
+    if hold_mos.x0 < col_no + cas_width + 2.0:
+        raise LayoutError(f"{holder} runs into the no column's cascode")
+    hold_mos.sd_to(0, y_cs + 0.2, contact=False)
+    y_hold = snap(hold_mos.contacts[0])
+    c.mcon(hold_mos.sd[1], y_hold)
+    c.via1(hold_mos.sd[1], y_hold)
+    c.via1(hold_mos.sd[1], fold_block["gates"][0])
+    c.vwire("m2", hold_mos.sd[1], fold_block["gates"][0], y_hold, WIDTH_M2)
+    y_hold_gate = snap(hold_mos.y1 + 0.6)
+    hold_mos.gate_to(0, y_hold_gate)
+    c.via1(x_pd_bar, y_hold_gate)
+    implant(c, "psdm", [hold_mos], 0.125)
+    implant(c, "hvtp" if hold["model"].endswith("_hvt") else "lvtn", [hold_mos], 0.18)
+    well_top = snap(y_ts + RING + 0.18)
+    c.rect("nwell", columns["mirror"] - GAP["well"], y_cs - 0.18, hold_mos.x1 + GAP["well"], well_top)
+    for name in ("twin_n", "twin_m"):
+        c.rect("nwell", columns[name] - GAP["well"], y_cs - 0.18, columns[name] + cas_width + GAP["well"], well_top)
     results["cascodes"] = cascodes
 
+    # low-voltage cascodes on the trunks, their tracks run to the left edge
+    y_lv = snap(well_top + 0.5)
+    track_m = {"avss_low": y_lv, dev["xmcn"]["g"]: snap(y_lv + PITCH)}
+    y_mc = snap(track_m[dev["xmcn"]["g"]] + 0.9)
+    lv = {}
+    for name, column in (("xmcp", "mirror"), ("xmcn", "no"), ("xdcn_n", "twin_n"), ("xdcm_n", "twin_m")):
+        d = dev[name]
+        x = snap(trunk[column] - SD - d["l"] - SD / 2)
+        lv[name] = Mos(c, x, y_mc, [name] * d["nf"], alternating(d["s"], d["d"], d["nf"]), head="bottom")
+    y_mtop = max(m.y1 for m in lv.values())
+    track_m["avss_high"] = snap(y_mtop + 0.6)
+    for k, net in enumerate((dev["xmcp"]["s"], dev["xmcn"]["s"], mirror)):
+        track_m[net] = snap(track_m["avss_high"] + (k + 1) * PITCH)
+    for name, mos in lv.items():
+        d = dev[name]
+        for index, net in enumerate(mos.regions):
+            if net == "avss":
+                mos.sd_to(index, track_m["avss_high"])
+            elif net == d["d"]:
+                mos.strap(index)
+                for y_contact in mos.contacts[::2]:
+                    c.via1(mos.sd[index], y_contact)
+            else:
+                mos.sd_to(index, track_m[net])
+        for index, net in enumerate(mos.gate_nets):
+            mos.gate_to(index, track_m["avss_low" if net == "avss" else net])
+        x_tap = snap(mos.x0 - 0.9)
+        tap_strip(c, x_tap - 0.5, y_mc, x_tap + 0.5, y_mc + RING, "p")
+        c.rect("li", x_tap - 0.085, y_mc + 0.2, x_tap + 0.085, track_m["avss_high"])
+        c.mcon(x_tap, track_m["avss_high"])
+        implant(c, "nsdm", [mos], 0.125)
+    lv_right = snap(columns["twin_m"] + cas_width + 0.5)
+    for key in ("avss_low", "avss_high"):
+        c.hwire("m1", track_m[key], spine_avss, lv_right, WIDTH_M1)
+    c.hwire("m1", track_m[dev["xmcn"]["g"]], x_ll - 0.3, lv["xmcn"].gates[-1], WIDTH_M1)
+    c.label(dev["xmcn"]["g"], "m1", x_ll - 0.1, track_m[dev["xmcn"]["g"]])
+    for name, net in (("xmcp", dev["xmcp"]["s"]), ("xmcn", dev["xmcn"]["s"])):
+        c.hwire("m1", track_m[net], edge[net], lv[name].sd[0], WIDTH_M1)
+    c.hwire("m1", track_m[mirror], edge[mirror], trunk["mirror"], WIDTH_M1)
+    c.via1(trunk["mirror"], track_m[mirror])
+    c.vwire("m2", trunk["mirror"], cascodes["xcasp"][0].contacts[0], track_m[mirror], WIDTH_M2)
+    edge_low = {mirror: sink_block["gates"][1], **{net: sink_tracks[net] for net in sinks}}
+    for net, x in edge.items():
+        c.via1(x, track_m[net])
+        c.vwire("m2", x, edge_low[net], track_m[net], WIDTH_M2)
+    results["mirror_row"] = lv
     # switch row and its tracks
     track_p = {}
-    y_avdd_c = snap(y_cas_top + 0.9)
-    names_p = ["avdd_c", "vbpc", "hold_bar", "clear_bar", "ph2_buf", "ph2_bar", "ph1_bar", "avdd"]
+    y_p0 = snap(track_m[mirror] + 0.9)
+    names_p = ["hold_bar", "clear_bar", "ph2_buf", "ph2_bar", "ph1_bar", "avdd"]
     for k, net in enumerate(names_p):
-        track_p[net] = snap(y_avdd_c + k * PITCH)
+        track_p[net] = snap(y_p0 + k * PITCH)
     tallest_p = max(dev[n]["wf"] for n in dev if n.endswith(".xp"))
     y_pt = snap(track_p["avdd"] + 0.9 + tallest_p)
     y_a, y_pad, y_b = snap(y_pt + 0.55), snap(y_pt + 0.9), snap(y_pt + 1.25)
@@ -1048,14 +1233,6 @@ def build(c):
     rows = {name: snap(y_cover + 1.4 + k * 0.8) for k, name in enumerate(["jn", "jm", "p1", "p2", "p3", "vr", "gap", "an"])}
     y_vref = snap(track_p["clear_bar"])
 
-    for x_tap in x_well_taps:
-        c.rect("li", x_tap - 0.085, y_cas_top, x_tap + 0.085, track_p["avdd_c"])
-        c.mcon(x_tap, track_p["avdd_c"])
-    for unit_stack in cascodes.values():
-        for unit in unit_stack[-1:]:
-            for index, net in enumerate(unit.gate_nets):
-                unit.gate_to(index, track_p["avdd_c"] if net == "avdd" else track_p[net])
-
     # node trunks
     plan = {
         "no": {"s1": "xsn", "s2": "xsm", "s3": "xrn", "s4": "xrm"},
@@ -1063,13 +1240,19 @@ def build(c):
         "twin_m": {"s1": "xdcm_s", "s2": "xsmr", "s4": "xrmr"},
     }
     resistors = {"twin_n": "xtwn", "twin_m": "xtwm"}
+    cas_height = snap(y_cas_top - y_cas)
+    segments = 2
+    while max(dev[name]["l"] for name in resistors.values()) / segments + 2 * RES_HEAD > cas_height:
+        segments += 2
+    if (segments - 1) * pitch_r > 7 * pitch_r:
+        raise LayoutError("the twin resistors need more segments than there is room for beside the cascodes")
     cells = {}
     for node, slot_map in plan.items():
         column = columns[node]
         for slot, name in slot_map.items():
             cells[name] = tgate_cell(c, column + SLOT[slot], y_pt, y_nb, name, y_a, y_b)
         x_trunk = trunk[node]
-        c.vwire("m2", x_trunk, mirror_row[{"no": "xmcn", "twin_n": "xdcn_n", "twin_m": "xdcm_n"}[node]].contacts[0],
+        c.vwire("m2", x_trunk, cascodes[{"no": "xcasn", "twin_n": "xdcn_p", "twin_m": "xdcm_p"}[node]][0].contacts[0],
                 y_a, WIDTH_M2)
         a_strips = [cells[slot_map[s]][0].sd[0] for s in ("s1", "s2")]
         c.hwire("m1", y_a, a_strips[0], x_trunk, WIDTH_M1)
@@ -1085,50 +1268,50 @@ def build(c):
             name = resistors[node]
             d = dev[name]
             head, tail = resistor(c, name, x_head, y_cas_top - (d["l"] / segments + 2 * RES_HEAD),
-                                  segments, pitch=-GAP["resistor_pitch"])
+                                  segments, pitch=-pitch_r)
             c.mcon(*head)
             c.mcon(*tail)
             c.via1(*tail)
             c.vwire("m2", tail[0], tail[1], y_vref, WIDTH_M2)
             c.via2(tail[0], y_vref)
-    c.vwire("m2", trunk["mirror"], track_m["mirror"], y_cas_top, WIDTH_M2)
 
     # other switches and drivers
     exits_main = block_main["exits"]
     x_sinn = snap(exits_main["gb"] - GAP["inn_switch_to_riser"] - tgate_width(c, "xsinn"))
     x_sinp = snap(x_sinn - GAP["input_switches"] - tgate_width(c, "xsinp"))
-    if x_sinp - 1.5 < col_mirror + SWITCH_ROW["mirror_tap"] + 0.5:
-        raise LayoutError("the input switches do not fit between the mirror column's tap and the main pair's risers")
+    x_sin_tap = snap(x_sinp - 1.2)
+    if x_sin_tap - 0.5 < columns["twin_m"] + SWITCH_ROW["xpdm"] + 2.0:
+        raise LayoutError("the input switches do not fit between the twin_m column and the main pair's risers")
     for name, x in (("xsinp", x_sinp), ("xsinn", x_sinn)):
         cells[name] = tgate_cell(c, x, y_pt, y_nb, name, y_a, y_b)
     pd_switches = {}
-    for name, x, first in (("xpdm", col_tm + SWITCH_ROW["xpdm"], "vcmr"), ("xpdn", col_no + SWITCH_ROW["xpdn"], "vcn")):
+    for name, x, first in (("xpdm", columns["twin_m"] + SWITCH_ROW["xpdm"], "vcmr"), ("xpdn", col_no + SWITCH_ROW["xpdn"], "vcn")):
         d = dev[name]
         other = d["s"] if d["d"] == first else d["d"]
         pd_switches[name] = Mos(c, x, y_nb, [name], [first, other], head="top")
     inverters = {}
     # ph2 goes next to xpdn, since with ph1 there vcnr took about 8 aF more of ph1_bar than vcn
-    driver_order = ["xdrive_ph2.xfirst", "xdrive_ph2.xsecond", "xdrive_ph1.xfirst", "xdrive_ph1.xsecond",
-                    "xdrive_clear", "xdrive_hold"]
     for k, prefix in enumerate(driver_order):
         x = col_no + SWITCH_ROW["drivers"] + SWITCH_ROW["driver_pitch"] * k
         inverters[prefix] = inverter_cell(c, x, y_pt, y_nb, prefix, y_pad)
     x_driver_tap = snap(x + SWITCH_ROW["driver_tap"])
-    if x_driver_tap + 0.5 > col_tn + SLOT["s1"] - 1.0:
+    if x_driver_tap + 0.5 > columns["twin_n"] + SLOT["s1"] - 1.0:
         raise LayoutError("the drivers do not fit between the no and twin_n columns")
 
     # gate tracks
-    row_x0, row_x1 = col_tm, snap(col_tn + cas_width)
+    row_x0, row_x1 = columns["mirror"], snap(channel["inn"] + 0.5)
     for net, y_track in track_n.items():
-        c.hwire("m1", y_track, spine_avss if net == "avss" else row_x0, row_x1, WIDTH_M1)
-    # the vcnr riser passes the track ends and has no twin on vcn, so an avss riser stands between
-    x_end_guard = snap((row_x1 + block_aux["exits"]["ga"]) / 2)
-    c.hwire("m1", y_cover, spine_avss, x_riser_shield, WIDTH_M1)
-    c.via1(x_end_guard, y_cover)
-    c.vwire("m2", x_end_guard, track_p["avdd_c"] - 0.7, y_cover, WIDTH_M2)
+        c.hwire("m1", y_track, spine_avss if net == "avss" else row_x0, channel["guard"] if net == "avss" else row_x1,
+                WIDTH_M1)
+    # the vcnr riser passes the track ends and has no twin on vcn, so an avss riser stands between,
+    # all the way down to the aux pair, where it also keeps the inn riser off vcnr
+    x_guard = channel["guard"]
+    c.hwire("m1", y_cover, spine_avss, channel["shield"], WIDTH_M1)
+    for y in (block_aux["track"]["shield_low"], block_aux["track"]["shield_high"], track_n["avss"], y_cover):
+        c.via1(x_guard, y)
+    c.vwire("m2", x_guard, block_aux["track"]["shield_low"], y_cover, WIDTH_M2)
     for net, y_track in track_p.items():
         c.hwire("m1", y_track, row_x0, spine_avdd if net.startswith("avdd") else row_x1, WIDTH_M1)
-    c.label("vbpc", "m1", row_x0 + 0.5, track_p["vbpc"])
     for name, (n, p) in cells.items():
         for mos, tracks in ((n, track_n), (p, track_p)):
             for index, net in enumerate(mos.gate_nets):
@@ -1157,9 +1340,9 @@ def build(c):
                 route.setdefault(b_net, []).append(n.sd[1])
     x_vcm = route["vcm"][0]
     x_cap_n = snap(x_vcm - width_n - gap_n / 2)
-    x_route = {"vcm": x_vcm, "vcmr": snap(x_vcm - pitch_m),
+    x_route = {"vcm": x_vcm, "vcmr": snap(x_vcm + pitch_m),
                "vcn": snap(x_cap_n + width_n / 2), "vcnr": snap(x_cap_n + width_n / 2 + pitch_n)}
-    x_route["vref"] = x_vref
+    x_route["vref"] = snap(spine_avss + GAP["spine_to_vref"])
     row_of = {"vcn": "jn", "vcnr": "jn", "vcm": "jm", "vcmr": "jm", "vref": "vr"}
     extra = {"vcn": [], "vcnr": [], "vcm": [], "vcmr": [], "vref": []}
 
@@ -1243,6 +1426,11 @@ def build(c):
         to_tracks(x_pad, y_pad, d["g"])
         c.mcon(n.sd[1], y_b)
         to_tracks(n.sd[1], y_b, d["d"])
+    # the inverted pd drops to the fold gate's hold beside the no column
+    x_out = inverters[driver_pd][0].sd[1]
+    if abs(x_out - x_pd_bar) > 1e-6:
+        raise LayoutError(f"the output of {driver_pd} is not over the gate of {holder}")
+    c.vwire("m2", x_out, y_hold_gate, y_b, WIDTH_M2)
     # the pd port rises over the gate of xpdn, midway between the vcn and vcnr risers
     x_pd = pd_switches["xpdn"].gates[0]
     c.via1(x_pd, track_n["pd"])
@@ -1261,8 +1449,8 @@ def build(c):
             implant(c, "hvtp", [mos], 0.18)
 
     # latch-up taps
-    for x_tap in (col_tm + SLOT["tap"], col_mirror + SWITCH_ROW["mirror_tap"], col_no + SLOT["tap"],
-                  col_no + SWITCH_ROW["no_tap"], x_driver_tap, col_tn + SLOT["tap"]):
+    for x_tap in (col_no + SLOT["tap"], col_no + SWITCH_ROW["no_tap"], x_driver_tap, columns["twin_n"] + SLOT["tap"],
+                  columns["twin_m"] + SLOT["tap"], x_sin_tap):
         tap_strip(c, x_tap - 0.5, y_pt - 0.41, x_tap + 0.5, y_pt, "n")
         c.rect("li", x_tap - 0.085, track_p["avdd"], x_tap + 0.085, y_pt - 0.2)
         c.mcon(x_tap, track_p["avdd"])
@@ -1273,30 +1461,26 @@ def build(c):
     well_x0 = min(m.x0 for m in p_side) - 0.3
     well_x1 = max(m.x1 for m in p_side) + 0.3
     c.rect("nwell", well_x0, p_low - 0.18, well_x1, y_pt + 0.4)
-    y_well_low = y_ntap - 0.18
-    for x0, x1 in ((col_tm - 1.1, col_mirror + cas_width + 1.1), (col_no - 1.1, col_no + cas_width + 1.1),
-                   (col_tn - 1.1, col_tn + cas_width + 1.1)):
-        c.rect("nwell", x0 - 0.3, y_well_low, x1 + 0.3, p_low - 0.17)
-    c.rect("nwell", col_tm - 0.3, y_well_low, col_tn + cas_width + 0.3, y_cas - 0.3)
 
     # storage capacitors
     y_cap_n = snap(rows["an"] + 3.2)
     y_cap_m = snap(y_cap_n + dev["xcn"]["l"] + GAP["cap_rows"])
     caps = {"xcn": mim(c, "xcn", x_cap_n, y_cap_n), "xcnr": mim(c, "xcnr", x_cap_n + pitch_n, y_cap_n),
-            "xcm": mim(c, "xcm", x_cap_n + pitch_n + width_n - width_m, y_cap_m)}
-    caps["xcmr"] = mim(c, "xcmr", caps["xcm"]["x0"] - pitch_m, y_cap_m)
+            "xcm": mim(c, "xcm", snap(x_vcm - width_m / 2), y_cap_m)}
+    caps["xcmr"] = mim(c, "xcmr", caps["xcm"]["x0"] + pitch_m, y_cap_m)
     for net, cap in (("vcn", "xcn"), ("vcnr", "xcnr"), ("vcm", "xcm"), ("vcmr", "xcmr")):
         c.vwire("m4", x_route[net], rows[row_of[net]], caps[cap]["y0"] + 1.0, 1.0)
         if net in ("vcm", "vcmr"):
             c.label(net, "m4", x_route[net], rows["p3"] + 0.6)
-    x_left, x_right = snap(caps["xcmr"]["x0"] - 2.3), snap(caps["xcm"]["x1"] + 2.3)
+    x_left = snap(min(caps["xcn"]["x0"], caps["xcm"]["x0"]) - 2.3)
+    x_right = snap(max(caps["xcnr"]["x1"], caps["xcmr"]["x1"]) + 2.3)
     y_bar = snap(caps["xcm"]["y1"] + 1.5)
     c.vwire("m3", x_left, caps["xcn"]["y0"], y_bar, 1.0)
     c.vwire("m3", x_right, caps["xcn"]["y0"], y_bar, 1.0)
     c.hwire("m3", y_bar, x_left, x_right, 1.0)
     for cap in caps:
         y_tab = caps[cap]["y0"] + min(GAP["cap_tab"], dev[cap]["l"] - 2.0)
-        if cap in ("xcn", "xcmr"):
+        if cap in ("xcn", "xcm"):
             c.hwire("m3", y_tab, x_left, caps[cap]["x0"], 2.0)
         else:
             c.hwire("m3", y_tab, caps[cap]["x1"], x_right, 2.0)
@@ -1310,8 +1494,8 @@ def build(c):
     c.via2(x_vcnr, rows["p3"])
     c.hwire("m3", rows["p3"], x_route["vcnr"], x_vcnr, WIDTH_M3)
     c.via3(x_route["vcnr"], rows["p3"])
-    c.via1(x_riser_shield, y_cover)
-    c.vwire("m2", x_riser_shield, block_aux["track"]["ga_low"], rows["p3"], WIDTH_M2)
+    c.via1(channel["shield"], y_cover)
+    c.vwire("m2", channel["shield"], block_aux["track"]["ga_low"], rows["p3"], WIDTH_M2)
     c.vwire("m2", x_naux, block_aux["track"]["gb_high"], rows["an"], WIDTH_M2)
     c.via2(x_naux, rows["an"])
     x_pad = snap(x_route["vcn"] + 1.5)
@@ -1331,17 +1515,15 @@ def build(c):
     # supply spines
     y_spine_top = y_bar
     c.vwire("m2", spine_avss, block_aux["ring_y"][0], y_spine_top, WIDTH_M2)
-    for block in (block_aux, block_main):
-        for y_ring in block["ring_y"]:
-            c.hwire("m1", y_ring, spine_avss, block["x0"] + 1.0, 0.23)
-            c.via1(spine_avss, y_ring)
-    for y_track in [track_m[key] for key in ("avss_low", "avss_high", "avss_sinks") if key in track_m] + \
-            [track_n["avss"], y_cover, y_tail_sink]:
+    # the aux ring's lower side runs under the sinks' lower n-tap strip to the spine
+    y_ring = block_aux["ring_y"][0]
+    c.hwire("m1", y_ring, spine_avss, block_aux["x0"] + 1.0, 0.23)
+    c.via1(spine_avss, y_ring)
+    for y_track in (track_m["avss_low"], track_m["avss_high"], track_n["avss"], y_cover):
         c.via1(spine_avss, y_track)
     c.label("avss", "m2", spine_avss, block_aux["ring_y"][0] + 0.5)
-    c.vwire("m2", spine_avdd, y_ntap + 0.205, track_p["avdd"], WIDTH_M2)
-    avdd_rows = [y for tracks in row_tracks for y in (tracks["avdd"],)] + [y + 0.205 for y in y_taps]
-    for y_track in sorted(set(avdd_rows)) + [track_p["avdd_c"], track_p["avdd"]]:
+    c.vwire("m2", spine_avdd, y_avdd_low, track_p["avdd"], WIDTH_M2)
+    for y_track in (y_avdd_low, y_avdd_high, track_p["avdd"]):
         c.via1(spine_avdd, y_track)
     c.label("avdd", "m2", spine_avdd, track_p["avdd"] - 1.0)
 
