@@ -235,13 +235,11 @@ GAP = {
     "cap_rows": 2.5,
     "cap_tab": 20.0,
 }
-# right-hand riser channel, offsets from the right edge of the main pair's ring
-CHANNEL = {"da": 0.7, "db": 1.4, "np": 2.1, "inn": 2.8, "guard": 3.8, "vcnr": 4.8, "shield": 5.5, "naux": 6.2}
 # switch row offsets from the left edge of a cascode column
 SLOT = {"s1": 2.0, "s2": 5.0, "s3": 10.0, "s4": 13.0, "tap": 7.95}
 SWITCH_ROW = {"xpdm": 15.3, "no_tap": 17.0, "xpdn": 20.0, "drivers": 24.0, "driver_pitch": 3.0, "driver_tap": 2.0}
 # longest run of pair islands between substrate taps, within the 15 um latch-up reach
-TAP_RUN = 24.0
+TAP_RUN = 28.0
 
 def span(lengths):
     return snap(sum(SD + length for length in lengths) + SD)
@@ -452,23 +450,27 @@ def resistor(canvas, name, x, y, segments, pitch=1.0):
 # blocks
 
 def pair_rows(device):
-    """Channel offsets and tap positions of a pair block, from its finger size."""
-    wf, islands = device["wf"], device["nf"] // 2
-    island = 3 * SD + 2 * device["l"]
-    # rows taller than the ring's latch-up reach get substrate taps between islands
-    taps = []
-    if RING + 2.85 + wf > 14.0:
-        run = max(1, int((TAP_RUN + 0.6) / (island + 0.6)))
-        count = -(-islands // run) - 1
-        taps = sorted({round(k * islands / (count + 1)) for k in range(1, count + 1)})
-    return island, taps
+    """Finger counts of the diffusion runs of one row of a pair block, from its finger size."""
+    fingers = device["nf"]
+    finger = SD + device["l"]
+    # rows taller than the ring's latch-up reach get substrate taps between runs of fingers
+    if RING + 2.85 + device["wf"] <= 14.0:
+        return [fingers]
+    inner = int((TAP_RUN - 2 * GAP["fold_tap"] - SD) / finger)
+    end = int((TAP_RUN - 0.5 - (2 * SD + device["l"]) - 0.6 - GAP["fold_tap"] - SD) / finger)
+    count = 1
+    while 2 * end + (count - 1) * inner < fingers:
+        count += 1
+    runs = [fingers // (count + 1)] * (count + 1)
+    for k in range(fingers - sum(runs)):
+        runs[(k // 2) if k % 2 == 0 else -(k // 2) - 1] += 1
+    return runs
 
 
 def pair_inner(device):
-    island, taps = pair_rows(device)
-    islands = device["nf"] // 2
-    return 2 * 0.5 + 2 * (2 * SD + device["l"]) + islands * island + (islands + 1) * 0.6 + \
-        len(taps) * (2 * GAP["fold_tap"] + RING - 0.6)
+    runs = pair_rows(device)
+    return 2 * 0.5 + 2 * (2 * SD + device["l"]) + 2 * 0.6 + sum(span([device["l"]] * n) for n in runs) + \
+        (len(runs) - 1) * (2 * GAP["fold_tap"] + RING)
 
 
 def pair_block(c, x0, y0, device_a, device_b, exits, back=None, dummy_net="avss", guard=False):
@@ -477,8 +479,8 @@ def pair_block(c, x0, y0, device_a, device_b, exits, back=None, dummy_net="avss"
         raise LayoutError(f"{device_a} and {device_b} are not a matched pair with an even nf")
     if a["s"] != b["s"]:
         raise LayoutError(f"{device_a} and {device_b} do not share a source")
-    wf, islands = a["wf"], a["nf"] // 2
-    _, tap_before = pair_rows(a)
+    wf = a["wf"]
+    run_fingers = pair_rows(a)
     ring_width, gap, margin = RING, 0.6, 0.5
     bx0, by0 = x0 + ring_width, y0 + ring_width
     bx1 = bx0 + pair_inner(a)
@@ -503,30 +505,33 @@ def pair_block(c, x0, y0, device_a, device_b, exits, back=None, dummy_net="avss"
     by1 = snap(track["ga_high"] + 0.55)
     ring(c, bx0, by0, bx1, by1, ring_width)
 
+    # each row is one diffusion, A B B A ..., broken only by the taps; the lower row starts with B
     rows, runs, taps = [], [], []
-    for row, (y, order, head) in enumerate([(y_high, "ab", "top"), (y_low, "ba", "bottom")]):
+    for row, (y, first, second, head) in enumerate([(y_high, a, b, "top"), (y_low, b, a, "bottom")]):
+        names = {first["d"]: device_a if first is a else device_b, second["d"]: device_b if first is a else device_a}
+        strips = [first["d"] if k % 4 == 0 else second["d"] if k % 4 == 2 else a["s"] for k in range(a["nf"] + 1)]
         x = bx0 + margin
         dummy = Mos(c, x, y, [None], [dummy_net, dummy_net], head=head, like=device_a)
-        cells, run = [dummy], [dummy]
+        cells = [dummy]
         x = dummy.x1 + gap
-        for k in range(islands):
-            if k in tap_before:
+        start = 0
+        for k, count in enumerate(run_fingers):
+            if k:
                 x_tap = snap(x - gap + GAP["fold_tap"])
                 if row == 0:
                     taps.append(x_tap)
-                runs.append(run)
-                run = []
                 x = snap(x_tap + RING + GAP["fold_tap"])
-            first, second = (a, b) if order == "ab" else (b, a)
-            names = (device_a, device_b) if order == "ab" else (device_b, device_a)
-            island = Mos(c, x, y, list(names), [first["d"], a["s"], second["d"]], head=head)
+            regions = strips[start:start + count + 1]
+            fingers = [names[regions[j]] if regions[j] != a["s"] else names[regions[j + 1]] for j in range(count)]
+            island = Mos(c, x, y, fingers, regions, head=head)
             cells.append(island)
-            run.append(island)
+            runs.append([island])
             x = island.x1 + gap
+            start += count
         end = Mos(c, x, y, [None], [dummy_net, dummy_net], head=head, like=device_a)
         cells.append(end)
-        run.append(end)
-        runs.append(run)
+        runs[-len(run_fingers)].insert(0, dummy)
+        runs[-1].append(end)
         rows.append(cells)
     for x_tap in taps:
         tap_strip(c, x_tap, by0, x_tap + RING, by1, "p")
@@ -552,7 +557,7 @@ def pair_block(c, x0, y0, device_a, device_b, exits, back=None, dummy_net="avss"
     first_island, last_island = rows[0][1], rows[0][-2]
     left = first_island.x0
     right = last_island.x1
-    c.hwire("m1", track["tail"], first_island.sd[1], last_island.sd[1], WIDTH_M1)
+    c.hwire("m1", track["tail"], first_island.sd[1], last_island.sd[-2], WIDTH_M1)
     c.via1(centre, track["tail"])
 
     # exits
@@ -850,8 +855,8 @@ def build(c):
     edge = {name: snap(spine_avss + GAP["edge_riser"] + k * PITCH) for k, name in enumerate((mirror, *sinks))}
     x_ll = snap(max(edge.values()) + GAP["edge_to_blocks"])
     sink_a, sink_b = sinks.values()
-    half_a = ([sink_a] * 2, alternating(dev[sink_a]["d"], dev[sink_a]["s"], 2), None)
-    half_b = ([sink_b] * 2, alternating(dev[sink_b]["d"], dev[sink_b]["s"], 2), None)
+    half_a = ([sink_a] * 2, alternating(dev[sink_a]["s"], dev[sink_a]["d"], 2), None)
+    half_b = ([sink_b] * 2, alternating(dev[sink_b]["s"], dev[sink_b]["d"], 2), None)
     for name in (sink_a, sink_b):
         if islands_of(c, name) != 2:
             raise LayoutError(f"{name}: the sinks are drawn as two islands of two fingers, so nf must be 4")
@@ -887,7 +892,7 @@ def build(c):
 
     def island(name):
         d = dev[name]
-        return ([name] * 2, alternating(d["d"], d["s"], 2), None)
+        return ([name] * 2, alternating(d["s"], d["d"], 2), None)
 
     left = [island(sources[fold_p] if k % 2 == 0 else sources[fold_n]) for k in range(per_row)]
     swap = {sources[fold_p]: sources[fold_n], sources[fold_n]: sources[fold_p]}
@@ -904,11 +909,20 @@ def build(c):
     main_width = snap(pair_inner(main) + 2 * RING)
     aux_width = snap(pair_inner(aux) + 2 * RING)
     main_right = snap(x_main + main_width)
-    x_aux = snap(main_right - aux_width)
-    if lower_left_right + GAP["lower_left"] > x_aux:
-        raise LayoutError("the sinks and the resistor banks do not fit left of the aux pair")
-    channel = {key: snap(main_right + offset) for key, offset in CHANNEL.items()}
-    spine_avdd = snap(channel["naux"] + GAP["riser_to_avdd_spine"])
+    # the aux pair is right-aligned with the main pair, or sticks out on the right where the sinks
+    # and the resistor banks need the room
+    x_aux = snap(max(main_right - aux_width, lower_left_right + GAP["lower_left"]))
+    aux_right = snap(x_aux + aux_width)
+    channel = {"da": main_right + PITCH, "db": main_right + 2 * PITCH, "np": main_right + 3 * PITCH,
+               "inn": main_right + 4 * PITCH, "aux_da": aux_right + PITCH, "aux_db": aux_right + 2 * PITCH}
+    # the vcnr and naux risers mirror each other about an avss riser, with avss on their far sides too
+    channel["guard"] = max(channel["inn"], channel["aux_db"]) + 1.0
+    channel["vcnr"] = channel["guard"] + 1.0
+    channel["shield"] = channel["vcnr"] + PITCH
+    channel["naux"] = channel["shield"] + PITCH
+    channel["outer"] = channel["naux"] + 1.0
+    channel = {key: snap(x) for key, x in channel.items()}
+    spine_avdd = snap(channel["outer"] + GAP["riser_to_avdd_spine"])
 
     # columns at the capacitor pitches, so that each storage route and each node template is its
     # twin's moved sideways
@@ -932,11 +946,11 @@ def build(c):
         raise LayoutError("the twin_m column runs into the right-hand riser channel")
 
     # aux pair, tail row and main pair
-    def offsets(names):
-        return {key: snap(channel[name] - main_right) for key, name in names.items()}
+    def offsets(names, right):
+        return {key: snap(channel[name] - right) for key, name in names.items()}
 
-    block_aux = pair_block(c, x_aux, 0.0, "xauxp", "xauxn", offsets({"da": "da", "db": "db", "ga": "vcnr", "gb": "naux"}),
-                           guard=True)
+    block_aux = pair_block(c, x_aux, 0.0, "xauxp", "xauxn",
+                           offsets({"da": "aux_da", "db": "aux_db", "ga": "vcnr", "gb": "naux"}, aux_right), guard=True)
     main_tail = [n for n, d in dev.items() if d.get("d") == main["s"] and d["model"] in NMOS]
     aux_tail = [n for n, d in dev.items() if d.get("d") == aux["s"] and d["model"] in NMOS]
     tail_units = {(dev[n]["g"], dev[n]["s"], dev[n]["wf"], dev[n]["l"]) for n in main_tail + aux_tail + [feed]}
@@ -969,8 +983,8 @@ def build(c):
     y_tail_sink = snap(max(t.y1 for t in tails) + 0.6)
     y_tail = snap(y_tail_sink + PITCH)
     y_main = snap(y_tail + 0.6)
-    block_main = pair_block(c, x_main, y_main, "xinp", "xinn", offsets({"da": "da", "db": "db", "ga": "np", "gb": "inn"}),
-                            back={"da": -0.7, "db": -1.4})
+    block_main = pair_block(c, x_main, y_main, "xinp", "xinn",
+                            offsets({"da": "da", "db": "db", "ga": "np", "gb": "inn"}, main_right), back={"da": -0.7, "db": -1.4})
     y_feed = snap(feed_mos.y1 + 0.1)
     for mos in tails + [feed_mos]:
         for index, net in enumerate(mos.regions):
@@ -1002,8 +1016,15 @@ def build(c):
         c.vwire("m2", x, y_tail_sink, block_main["ring_y"][0], WIDTH_M2)
     tap_strip(c, main_right - RING, block_aux["y1"], main_right, y_main, "p", skip=[(-1e9, block_aux["y1"] + 0.25),
                                                                                   (y_main - 0.25, 1e9)])
-    for key in ("da", "db"):
-        c.vwire("m2", channel[key], block_aux["track"][f"{key}_high"], block_main["track"][f"{key}_low"], WIDTH_M2)
+    # the aux drains rise to the main pair's, with a jog in the tail row where the aux pair is wider
+    for key, y_jog in (("da", y_tail_sink), ("db", y_tail)):
+        x_main_exit, x_aux_exit = channel[key], channel[f"aux_{key}"]
+        c.vwire("m2", x_aux_exit, block_aux["track"][f"{key}_high"], y_jog, WIDTH_M2)
+        c.vwire("m2", x_main_exit, y_jog, block_main["track"][f"{key}_low"], WIDTH_M2)
+        if x_aux_exit != x_main_exit:
+            c.hwire("m1", y_jog, x_main_exit, x_aux_exit, WIDTH_M1)
+            c.via1(x_main_exit, y_jog)
+            c.via1(x_aux_exit, y_jog)
     results["blocks"] = (block_aux, block_main)
 
     # fold row, raised until its top strip clears the main pair
@@ -1230,7 +1251,9 @@ def build(c):
     # a grounded track over pd, and the storage rows 1.4 um above it, keep the m3 rows off the
     # switching tracks, which they still reach within Magic's 8 um side halo
     y_cover = snap(track_n["pd"] + PITCH)
-    rows = {name: snap(y_cover + 1.4 + k * 0.8) for k, name in enumerate(["jn", "jm", "p1", "p2", "p3", "vr", "gap", "an"])}
+    # the long vcnr and naux rows each run between avss rows, so that neither sees the vcm link or vref
+    row_names = ["jn", "jm", "p1", "p2", "vr", "s1", "p3", "s2", "an", "s3"]
+    rows = {name: snap(y_cover + 1.4 + k * 0.8) for k, name in enumerate(row_names)}
     y_vref = snap(track_p["clear_bar"])
 
     # node trunks
@@ -1306,7 +1329,7 @@ def build(c):
     # the vcnr riser passes the track ends and has no twin on vcn, so an avss riser stands between,
     # all the way down to the aux pair, where it also keeps the inn riser off vcnr
     x_guard = channel["guard"]
-    c.hwire("m1", y_cover, spine_avss, channel["shield"], WIDTH_M1)
+    c.hwire("m1", y_cover, spine_avss, channel["outer"], WIDTH_M1)
     for y in (block_aux["track"]["shield_low"], block_aux["track"]["shield_high"], track_n["avss"], y_cover):
         c.via1(x_guard, y)
     c.vwire("m2", x_guard, block_aux["track"]["shield_low"], y_cover, WIDTH_M2)
@@ -1463,7 +1486,7 @@ def build(c):
     c.rect("nwell", well_x0, p_low - 0.18, well_x1, y_pt + 0.4)
 
     # storage capacitors
-    y_cap_n = snap(rows["an"] + 3.2)
+    y_cap_n = snap(rows["s3"] + 2.4)
     y_cap_m = snap(y_cap_n + dev["xcn"]["l"] + GAP["cap_rows"])
     caps = {"xcn": mim(c, "xcn", x_cap_n, y_cap_n), "xcnr": mim(c, "xcnr", x_cap_n + pitch_n, y_cap_n),
             "xcm": mim(c, "xcm", snap(x_vcm - width_m / 2), y_cap_m)}
@@ -1495,7 +1518,14 @@ def build(c):
     c.hwire("m3", rows["p3"], x_route["vcnr"], x_vcnr, WIDTH_M3)
     c.via3(x_route["vcnr"], rows["p3"])
     c.via1(channel["shield"], y_cover)
-    c.vwire("m2", channel["shield"], block_aux["track"]["ga_low"], rows["p3"], WIDTH_M2)
+    for x in (channel["shield"], channel["outer"]):
+        c.vwire("m2", x, block_aux["track"]["ga_low"], rows["s3"], WIDTH_M2)
+        c.via1(x, y_cover)
+    for name in ("s1", "s2", "s3"):
+        c.hwire("m3", rows[name], spine_avss, channel["outer"], WIDTH_M3)
+        c.via2(spine_avss, rows[name])
+        c.via2(channel["shield"], rows[name])
+        c.via2(channel["outer"], rows[name])
     c.vwire("m2", x_naux, block_aux["track"]["gb_high"], rows["an"], WIDTH_M2)
     c.via2(x_naux, rows["an"])
     x_pad = snap(x_route["vcn"] + 1.5)
