@@ -416,10 +416,14 @@ def mim(canvas, name, x, y):
     return {"x0": x, "y0": y, "x1": x + width, "y1": y + length, "top": device["p"], "bottom": device["n"]}
 
 
+def segment_body(length, segments):
+    return snap(length / segments)
+
+
 def resistor(canvas, name, x, y, segments, pitch=1.0):
     device = canvas.device(name)
     canvas.place(name)
-    body = snap(device["l"] / segments)
+    body = segment_body(device["l"], segments)
     if abs(body * segments - device["l"]) > 1e-6:
         raise LayoutError(f"{name}: l = {device['l']} does not split into {segments} segments on the grid")
     half = RES_WIDTH / 2
@@ -671,10 +675,11 @@ def resistor_of(dev, node, other):
                 lambda d: d["model"] == RES and {d["p"], d["n"]} == {node, other})
 
 
-def segments_of(length, unit, parity):
-    """Series segments of a resistor, the fewest not longer than unit with the given parity."""
-    count = max(1, -(-round(length * 1000) // round(unit * 1000)))
-    if count % 2 != parity:
+def segments_of(length, height, parity=None):
+    """The fewest series segments of a resistor that fit a height, of a given parity if any."""
+    count = 1
+    while segment_body(length, count) + 2 * RES_HEAD > height or (parity is not None and count % 2 != parity) \
+            or abs(segment_body(length, count) * count - length) > 1e-6:
         count += 1
     return count
 
@@ -787,21 +792,18 @@ def two_rows_height(c, name, channel):
     return snap(RING + 0.79 + 0.9 + wf + 0.6 + (len(channel) - 1) * PITCH + 0.6 + wf + 0.9 + 0.6 + RING)
 
 
-def resistor_bank(c, plan, x, y_top, pitch):
-    """Resistors side by side at one pitch, each of (name, segments), top-aligned at y_top;
+def resistor_bank(c, plan, x, y, pitch):
+    """Resistors side by side at one pitch, each of (name, segments), bottom-aligned at y;
     returns {name: (head, tail)}."""
-    ends, x0, y_low = {}, x, y_top
+    ends, x0, y_top = {}, x, y
     for name, segments in plan:
-        d = c.device(name)
-        body = snap(d["l"] / segments)
-        y = snap(y_top - body - 2 * RES_HEAD)
-        y_low = min(y_low, y)
+        y_top = max(y_top, snap(y + segment_body(c.device(name)["l"], segments) + 2 * RES_HEAD))
         ends[name] = resistor(c, name, x, y, segments, pitch=pitch)
         x = snap(x + segments * pitch)
     # one implant over the bank, since the gaps between its resistors are under the implant spacings
     x1 = x - pitch
     for layer, margin_x, margin_y in (("rpm", 0.635, 0.2), ("psdm", 0.285, 0.11), ("npc", 0.27, 0.095)):
-        c.rect(layer, x0 - margin_x, y_top - margin_y - (y_top - y_low) - 0.0, x1 + margin_x, y_top + margin_y)
+        c.rect(layer, x0 - margin_x, y - margin_y, x1 + margin_x, y_top + margin_y)
     return ends
 
 
@@ -865,21 +867,13 @@ def build(c):
     results["sinks"] = sink_block
 
     pitch_r = GAP["resistor_pitch"]
-    sink_plan = [(name, segments_of(dev[name]["l"], 20.0, 1)) for name in sink_resistors.values()]
+    # the sink resistors end on avss at the bottom, so they take an odd number of segments
+    y_bank = 1.0
+    bank_height = snap(sink_block["y1"] - 0.2 - y_bank)
+    sink_plan = [(name, segments_of(dev[name]["l"], bank_height, 1)) for name in sink_resistors.values()]
     x_bank = snap(sink_block["x1"] + GAP["lower_left"] + 0.635)
-    y_bank = snap(sink_block["y1"] - 0.2)
     sink_ends = resistor_bank(c, sink_plan, x_bank, y_bank, pitch_r)
-    unit = min(dev[name]["l"] for name in fold_resistors.values())
-    fold_plan = [(fold_resistors[sources[fold_p]], 0), (fold_resistors[sources[fold_n]], 0),
-                 (fold_resistors[reference], 0)]
-    # one unit length for all three, so that the reference keeps its ratio to the fold sources
-    fold_plan = [(name, max(2, round(dev[name]["l"] / (unit / 2)))) for name, _ in fold_plan]
-    for name, segments in fold_plan:
-        if segments % 2:
-            raise LayoutError(f"{name}: l = {dev[name]['l']} is no even multiple of half of {unit} um")
-    x_fold_bank = snap(x_bank - 0.635 + bank_width(sink_plan, pitch_r) + GAP["lower_left"] + 0.635)
-    fold_ends = resistor_bank(c, fold_plan, x_fold_bank, y_bank, pitch_r)
-    lower_left_right = snap(x_fold_bank - 0.635 + bank_width(fold_plan, pitch_r))
+    lower_left_right = snap(x_bank - 0.635 + bank_width(sink_plan, pitch_r))
     lower_left_top = sink_block["y1"]
 
     # fold row: the two sources and their reference in common centroid, each on n-taps of its own
@@ -902,7 +896,13 @@ def build(c):
     fold_channel = [degeneration[sources[fold_p]], degeneration[sources[fold_n]], degeneration[reference],
                     fold_gate, fold_n, fold_p]
     fold_width = two_rows_width(c, top_row, "n")
-    x_fold = snap(x_ll + GAP["well"])
+    # the fold resistors stand in a column left of the fold row, in as few segments as its height
+    # allows, since every segment adds a head to the resistance that the schematic counts once
+    fold_height = two_rows_height(c, sources[fold_p], fold_channel)
+    fold_plan = [(fold_resistors[name], segments_of(dev[fold_resistors[name]]["l"], fold_height - 1.5))
+                 for name in (sources[fold_p], sources[fold_n], reference)]
+    x_fold_bank = snap(x_ll + 0.635)
+    x_fold = snap(x_fold_bank - 0.635 + bank_width(fold_plan, pitch_r) + GAP["well"])
 
     # main pair right of the fold row, aux pair below it, the right-hand riser channel beside both
     x_main = snap(x_fold + fold_width + GAP["well"] + GAP["fold_to_main"])
@@ -1028,7 +1028,6 @@ def build(c):
     results["blocks"] = (block_aux, block_main)
 
     # fold row, raised until its top strip clears the main pair
-    fold_height = two_rows_height(c, sources[fold_p], fold_channel)
     y_fold = snap(max(lower_left_top + 0.6, block_main["y1"] + 1.5 - fold_height + RING))
     fold_block = two_rows(c, x_fold, y_fold, top_row, bottom_row, fold_channel, (fold_gate, fold_gate), "n")
     c.rect("nwell", x_fold - 0.18, y_fold - 0.18, fold_block["x1"] + 0.18, fold_block["y1"] + 0.18)
@@ -1059,15 +1058,23 @@ def build(c):
     c.vwire("m2", x_bulk_riser, fold_block["bulk_track"][0], fold_block["bulk_track"][1], WIDTH_M2)
 
     # resistor banks up to the fold row and to the sinks' channel
+    fold_ends = resistor_bank(c, fold_plan, x_fold_bank, snap(y_fold + 0.7), pitch_r)
+    y_bulk_low, y_bulk_high = fold_block["bulk_track"]
+    for y in (y_bulk_low, y_bulk_high):
+        c.hwire("m1", y, x_fold_bank - 0.2, x_fold + 0.5, 0.23)
     for name, (head, tail) in fold_ends.items():
         node = dev[name]["p"] if dev[name]["p"] != "avdd" else dev[name]["n"]
         c.mcon(*head)
         c.mcon(*tail)
-        for x, y_to in ((head[0], track_f[node]), (tail[0], fold_block["bulk_track"][0])):
-            c.hwire("m1", y_to, x - 0.2, x + 0.2, WIDTH_M1)
-            c.via1(x, head[1])
-            c.via1(x, y_to)
-            c.vwire("m2", x, head[1], y_to, WIDTH_M2)
+        c.via1(*head)
+        c.via1(head[0], track_f[node])
+        c.vwire("m2", head[0], head[1], track_f[node], WIDTH_M2)
+        if tail[1] < head[1]:
+            c.vwire("m1", tail[0], y_bulk_low, tail[1], WIDTH_M1)
+        else:
+            c.via1(*tail)
+            c.via1(tail[0], y_bulk_high)
+            c.vwire("m2", tail[0], tail[1], y_bulk_high, WIDTH_M2)
     for name, net in degeneration.items():
         x_head = fold_ends[fold_resistors[name]][0][0]
         low, high = fold_block["spans"][net]
@@ -1185,6 +1192,9 @@ def build(c):
     c.rect("nwell", columns["mirror"] - GAP["well"], y_cs - 0.18, hold_mos.x1 + GAP["well"], well_top)
     for name in ("twin_n", "twin_m"):
         c.rect("nwell", columns[name] - GAP["well"], y_cs - 0.18, columns[name] + cas_width + GAP["well"], well_top)
+    # one band of n-well along the lower strips, where the fold row's well comes near the twin columns
+    c.rect("nwell", columns["mirror"] - GAP["well"], y_cs - 0.25, columns["twin_m"] + cas_width + GAP["well"],
+           y_cs + RING + 0.25)
     results["cascodes"] = cascodes
 
     # low-voltage cascodes on the trunks, their tracks run to the left edge
@@ -1265,7 +1275,7 @@ def build(c):
     resistors = {"twin_n": "xtwn", "twin_m": "xtwm"}
     cas_height = snap(y_cas_top - y_cas)
     segments = 2
-    while max(dev[name]["l"] for name in resistors.values()) / segments + 2 * RES_HEAD > cas_height:
+    while max(segment_body(dev[name]["l"], segments) for name in resistors.values()) + 2 * RES_HEAD > cas_height:
         segments += 2
     if (segments - 1) * pitch_r > 7 * pitch_r:
         raise LayoutError("the twin resistors need more segments than there is room for beside the cascodes")
@@ -1290,7 +1300,7 @@ def build(c):
         if node in resistors:
             name = resistors[node]
             d = dev[name]
-            head, tail = resistor(c, name, x_head, y_cas_top - (d["l"] / segments + 2 * RES_HEAD),
+            head, tail = resistor(c, name, x_head, y_cas_top - (segment_body(d["l"], segments) + 2 * RES_HEAD),
                                   segments, pitch=-pitch_r)
             c.mcon(*head)
             c.mcon(*tail)
