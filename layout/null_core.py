@@ -378,9 +378,9 @@ def tap_strip(canvas, x0, y0, x1, y1, kind, contacts=True, skip=()):
     horizontal = (x1 - x0) >= (y1 - y0)
     length = (x1 - x0) if horizontal else (y1 - y0)
     count = max(1, int((length - 0.24 - 0.17) / 0.34) + 1)
-    start = (x0 if horizontal else y0) + (length - 0.17 - 0.34 * (count - 1)) / 2 + 0.085
+    start = snap((x0 if horizontal else y0) + (length - 0.17 - 0.34 * (count - 1)) / 2 + 0.085)
     for k in range(count):
-        position = start + 0.34 * k
+        position = snap(start + 0.34 * k)
         if any(low <= position <= high for low, high in skip):
             continue
         if horizontal:
@@ -851,8 +851,8 @@ def build(c):
     driver_pd = find(dev, f"drivers of {dev[holder]['g']}",
                      lambda d: d["model"] in NMOS and d["d"] == dev[holder]["g"]).rsplit(".", 1)[0]
 
-    # lower left: the mirror sinks and the resistor banks
-    # sink_p and sink_n leave on the left edge beside the avss spine, with the mirror gates
+    # mirror sinks at the lower left
+    # sink_p, sink_n and the sinks' gates leave on risers at the left edge, beside the avss spine
     spine_avss = SPINE
     edge = {name: snap(spine_avss + GAP["edge_riser"] + k * PITCH) for k, name in enumerate((mirror, *sinks))}
     x_ll = snap(max(edge.values()) + GAP["edge_to_blocks"])
@@ -867,7 +867,7 @@ def build(c):
     results["sinks"] = sink_block
 
     pitch_r = GAP["resistor_pitch"]
-    # the sink resistors end on avss at the bottom, so they take an odd number of segments
+    # sink resistors, odd in segments so that they end on avss at the bottom
     y_bank = 1.0
     bank_height = snap(sink_block["y1"] - 0.2 - y_bank)
     sink_plan = [(name, segments_of(dev[name]["l"], bank_height, 1)) for name in sink_resistors.values()]
@@ -905,24 +905,16 @@ def build(c):
     x_fold = snap(x_fold_bank - 0.635 + bank_width(fold_plan, pitch_r) + GAP["well"])
 
     # main pair right of the fold row, aux pair below it, the right-hand riser channel beside both
-    x_main = snap(x_fold + fold_width + GAP["well"] + GAP["fold_to_main"])
+    # the tail row under the main pair starts right of the sinks and their resistors
+    x_main = snap(max(x_fold + fold_width + GAP["well"] + GAP["fold_to_main"],
+                      lower_left_right + GAP["lower_left"] - RING - 0.6))
     main_width = snap(pair_inner(main) + 2 * RING)
     aux_width = snap(pair_inner(aux) + 2 * RING)
     main_right = snap(x_main + main_width)
     # the aux pair is right-aligned with the main pair, or sticks out on the right where the sinks
-    # and the resistor banks need the room
+    # and their resistors need the room
     x_aux = snap(max(main_right - aux_width, lower_left_right + GAP["lower_left"]))
     aux_right = snap(x_aux + aux_width)
-    channel = {"da": main_right + PITCH, "db": main_right + 2 * PITCH, "np": main_right + 3 * PITCH,
-               "inn": main_right + 4 * PITCH, "aux_da": aux_right + PITCH, "aux_db": aux_right + 2 * PITCH}
-    # the vcnr and naux risers mirror each other about an avss riser, with avss on their far sides too
-    channel["guard"] = max(channel["inn"], channel["aux_db"]) + 1.0
-    channel["vcnr"] = channel["guard"] + 1.0
-    channel["shield"] = channel["vcnr"] + PITCH
-    channel["naux"] = channel["shield"] + PITCH
-    channel["outer"] = channel["naux"] + 1.0
-    channel = {key: snap(x) for key, x in channel.items()}
-    spine_avdd = snap(channel["outer"] + GAP["riser_to_avdd_spine"])
 
     # columns at the capacitor pitches, so that each storage route and each node template is its
     # twin's moved sideways
@@ -930,6 +922,9 @@ def build(c):
     if cas["nf"] % 4:
         raise LayoutError("the cascodes are drawn as two stacked units of an even number of fingers, so nf must be a multiple of 4")
     unit_fingers = cas["nf"] // 2
+    # the n-tap strips above and below the band reach every finger only while a unit is this short
+    if 2 * cas["wf"] + 0.5 > 2 * 14.0 - 2.0:
+        raise LayoutError("the cascode units are taller than the n-taps above and below them reach")
     cas_width = span([cas["l"]] * unit_fingers)
     drain_dx = snap(SD + cas["l"] + SD / 2)
     x_vcm_dx = SLOT["s2"] + SD + dev["xsm.xn"]["l"] + SD / 2
@@ -939,11 +934,32 @@ def build(c):
     columns = {"mirror": snap(col_no - GAP["mirror_to_no"] - cas_width), "no": col_no,
                "twin_n": snap(col_no + pitch_n), "twin_m": snap(col_no + pitch_m)}
     trunk = {name: snap(x + drain_dx) for name, x in columns.items()}
-    resistor_room = snap(GAP["head_to_column"] + 7 * pitch_r + 0.635 + GAP["well"] + 0.3)
+    if x_fold + fold_width < columns["no"] + cas_width + 1.0:
+        raise LayoutError("the fold row does not reach under the cascodes of the mirror and no columns")
+    # the twin resistors hang beside their columns' cascodes, as tall as the two cascode units
+    resistors = {"twin_n": "xtwn", "twin_m": "xtwm"}
+    cas_height = snap(2 * cas["wf"] + 0.5)
+    segments = 2
+    while max(segment_body(dev[name]["l"], segments) for name in resistors.values()) + 2 * RES_HEAD > cas_height:
+        segments += 2
+    resistor_room = snap(GAP["head_to_column"] + (segments - 1) * pitch_r + 0.635 + GAP["well"] + 0.3)
     if pitch_m - pitch_n < cas_width + resistor_room:
         raise LayoutError("the twin_m resistor does not fit between the twin_n and twin_m cascodes")
-    if columns["twin_m"] + cas_width + 1.0 > main_right:
-        raise LayoutError("the twin_m column runs into the right-hand riser channel")
+    # the risers that rise past the cascodes stand right of the twin_m column and of the input
+    # switches, which follow the twin_m column in the switch row
+    switches_right = columns["twin_m"] + SWITCH_ROW["xpdm"] + 2.5 + 1.2 + GAP["input_switches"] + \
+        GAP["inn_switch_to_riser"] + tgate_width(c, "xsinp") + tgate_width(c, "xsinn")
+    x_up = max(main_right + 2 * PITCH, snap(columns["twin_m"] + cas_width + 1.0), snap(switches_right - 2 * PITCH))
+    channel = {"da": main_right + PITCH, "db": main_right + 2 * PITCH, "np": x_up + PITCH, "inn": x_up + 2 * PITCH,
+               "aux_da": aux_right + PITCH, "aux_db": aux_right + 2 * PITCH}
+    # the vcnr and naux risers mirror each other about an avss riser, with avss on their far sides too
+    channel["guard"] = max(channel["inn"], channel["aux_db"]) + 1.0
+    channel["vcnr"] = channel["guard"] + 1.0
+    channel["shield"] = channel["vcnr"] + PITCH
+    channel["naux"] = channel["shield"] + PITCH
+    channel["outer"] = channel["naux"] + 1.0
+    channel = {key: snap(x) for key, x in channel.items()}
+    spine_avdd = snap(channel["outer"] + GAP["riser_to_avdd_spine"])
 
     # aux pair, tail row and main pair
     def offsets(names, right):
@@ -1057,7 +1073,7 @@ def build(c):
         c.via1(x_bulk_riser, y)
     c.vwire("m2", x_bulk_riser, fold_block["bulk_track"][0], fold_block["bulk_track"][1], WIDTH_M2)
 
-    # resistor banks up to the fold row and to the sinks' channel
+    # resistors to the fold row and to the sinks
     fold_ends = resistor_bank(c, fold_plan, x_fold_bank, snap(y_fold + 0.7), pitch_r)
     y_bulk_low, y_bulk_high = fold_block["bulk_track"]
     for y in (y_bulk_low, y_bulk_high):
@@ -1142,9 +1158,10 @@ def build(c):
     y_vbpc = snap(y_cas_top + 0.9)
     y_ts = snap(y_vbpc + 0.6)
     for name, column in columns.items():
-        # the mirror and no columns stand on the fold row's upper strip
-        if column + cas_width + 0.2 > fold_block["x1"]:
-            bulk_row(column - 0.2, column + cas_width + 0.2, y_cs)
+        # where a column stands on the fold row's upper strip, its own strip begins beyond it
+        x0 = max(column - 0.2, fold_block["x1"] + 0.8)
+        if x0 < column + cas_width - 0.8:
+            bulk_row(x0, column + cas_width + 0.2, y_cs)
         bulk_row(column - 0.2, column + cas_width + 0.2, y_ts)
     y_avdd_low, y_avdd_high = snap(y_cs + RING / 2), snap(y_ts + RING / 2)
     c.hwire("m1", y_avdd_low, x_fold + 0.2, spine_avdd, 0.23)
@@ -1177,6 +1194,8 @@ def build(c):
     hold_mos = Mos(c, snap(x_pd_bar - SD - hold["l"] / 2), y_cas, [holder], [hold["s"], hold["d"]], head="top")
     if hold_mos.x0 < col_no + cas_width + 2.0:
         raise LayoutError(f"{holder} runs into the no column's cascode")
+    if hold_mos.x1 + 1.0 > fold_block["x1"]:
+        raise LayoutError(f"the fold row does not reach under {holder}, which holds its gate")
     hold_mos.sd_to(0, y_cs + 0.2, contact=False)
     y_hold = snap(hold_mos.contacts[0])
     c.mcon(hold_mos.sd[1], y_hold)
@@ -1272,13 +1291,6 @@ def build(c):
         "twin_n": {"s1": "xsnr", "s2": "xdcn_s", "s3": "xrnr"},
         "twin_m": {"s1": "xdcm_s", "s2": "xsmr", "s4": "xrmr"},
     }
-    resistors = {"twin_n": "xtwn", "twin_m": "xtwm"}
-    cas_height = snap(y_cas_top - y_cas)
-    segments = 2
-    while max(segment_body(dev[name]["l"], segments) for name in resistors.values()) + 2 * RES_HEAD > cas_height:
-        segments += 2
-    if (segments - 1) * pitch_r > 7 * pitch_r:
-        raise LayoutError("the twin resistors need more segments than there is room for beside the cascodes")
     cells = {}
     for node, slot_map in plan.items():
         column = columns[node]
@@ -1555,7 +1567,7 @@ def build(c):
     # supply spines
     y_spine_top = y_bar
     c.vwire("m2", spine_avss, block_aux["ring_y"][0], y_spine_top, WIDTH_M2)
-    # the aux ring's lower side runs under the sinks' lower n-tap strip to the spine
+    # the aux ring's lower side runs under the sinks' lower tap strip to the spine
     y_ring = block_aux["ring_y"][0]
     c.hwire("m1", y_ring, spine_avss, block_aux["x0"] + 1.0, 0.23)
     c.via1(spine_avss, y_ring)
