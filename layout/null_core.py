@@ -880,8 +880,8 @@ def build(c):
     fingers_p, fingers_n = islands_of(c, sources[fold_p]), islands_of(c, sources[fold_n])
     if fingers_p != fingers_n or fingers_p % 2:
         raise LayoutError("the fold sources are drawn as an even number of two-finger islands each, two rows")
-    if dev[reference]["nf"] != 1:
-        raise LayoutError(f"{reference} is drawn as one finger at the centre of the fold row")
+    if dev[reference]["nf"] not in (1, 2):
+        raise LayoutError(f"{reference} is drawn as one finger at the centre of each row of the fold block")
     per_row = fingers_p // 2
 
     def island(name):
@@ -892,7 +892,11 @@ def build(c):
     swap = {sources[fold_p]: sources[fold_n], sources[fold_n]: sources[fold_p]}
     top_row = left + [([reference], [fold_gate, degeneration[reference]], None)] + left[::-1]
     bottom_row = [island(swap[f[0][0]]) for f in left]
-    bottom_row = bottom_row + [([None], ["avdd", "avdd"], reference)] + bottom_row[::-1]
+    # a second reference finger takes the place of the bottom row's dummy, so that the reference too
+    # has its centroid at the centre
+    centre = ([reference], [fold_gate, degeneration[reference]], None) if dev[reference]["nf"] == 2 \
+        else ([None], ["avdd", "avdd"], reference)
+    bottom_row = bottom_row + [centre] + bottom_row[::-1]
     fold_channel = [degeneration[sources[fold_p]], degeneration[sources[fold_n]], degeneration[reference],
                     fold_gate, fold_n, fold_p]
     fold_width = two_rows_width(c, top_row, "n")
@@ -1063,9 +1067,12 @@ def build(c):
                            (fold_block["gates"][0], fold_block["gate_spans"][0])):
         c.hwire("m1", y, x_from, x_gate_riser, WIDTH_M1)
         c.via1(x_gate_riser, y)
-    c.mcon(feed_mos.sd[1], y_feed)
-    c.via1(feed_mos.sd[1], y_feed)
-    c.hwire("m2", y_feed, x_gate_riser, feed_mos.sd[1], WIDTH_M2)
+    # every drain of the reference's sink joins vbpf on m2, above the m1 of its sources
+    gate_drains = [feed_mos.sd[k] for k, net in enumerate(feed_mos.regions) if net == fold_gate]
+    for x in gate_drains:
+        c.mcon(x, y_feed)
+        c.via1(x, y_feed)
+    c.hwire("m2", y_feed, min(x_gate_riser, gate_drains[0]), max(x_gate_riser, gate_drains[-1]), WIDTH_M2)
     c.vwire("m2", x_gate_riser, y_feed, fold_block["gates"][0], WIDTH_M2)
     # the two n-tap strips of the fold row meet on a riser at the left
     x_bulk_riser = snap(x_fold + RING / 2)
