@@ -1280,8 +1280,9 @@ def build(c):
     # a grounded track over pd, and the storage rows 1.4 um above it, keep the m3 rows off the
     # switching tracks, which they still reach within Magic's 8 um side halo
     y_cover = snap(track_n["pd"] + PITCH)
-    # the long vcnr and naux rows each run between avss rows, so that neither sees the vcm link or vref
-    row_names = ["jn", "jm", "p1", "p2", "vr", "s1", "p3", "s2", "an", "s3"]
+    # the long rows (the vcm link, vcnr and naux) each run between avss rows, so that none of them
+    # sees vref or another storage node along its length
+    row_names = ["jn", "vr", "jm", "p1", "s0", "p2", "s1", "p3", "s2", "an", "s3"]
     rows = {name: snap(y_cover + 1.4 + k * 0.8) for k, name in enumerate(row_names)}
     y_vref = snap(track_p["clear_bar"])
 
@@ -1424,6 +1425,12 @@ def build(c):
             c.vwire("m2", x, y_b, y_row, WIDTH_M2)
             c.via2(x, y_row)
         reach = xs + extra[net] + [x_route[net]]
+        if net == "vref":
+            # the vref row runs under the whole of the storage rows beside it, so that each storage
+            # node and its twin see the same length of it
+            reach += [x for other in ("vcn", "vcnr", "vcm", "vcmr") for x in route[other] + extra[other]
+                      + [x_route[other]]]
+            reach = [min(reach), max(reach) + 1.0]
         c.hwire("m3", y_row, min(reach), max(reach), WIDTH_M3)
         if net != "vref":
             c.via3(x_route[net], y_row)
@@ -1543,7 +1550,7 @@ def build(c):
     for x in (channel["shield"], channel["outer"]):
         c.vwire("m2", x, block_aux["track"]["ga_low"], rows["s3"], WIDTH_M2)
         c.via1(x, y_cover)
-    for name in ("s1", "s2", "s3"):
+    for name in ("s0", "s1", "s2", "s3"):
         c.hwire("m3", rows[name], spine_avss, channel["outer"], WIDTH_M3)
         c.via2(spine_avss, rows[name])
         c.via2(channel["shield"], rows[name])
