@@ -119,15 +119,17 @@ The full characteristics, with plots, are in doc/datasheet.md.
 ## The drawn null core
 
 null_core is drawn by layout/null_core.py (gdstk): both input pairs in common centroid with
-dummies and guard rings, the fold sources and mirror in matched rows, the switch row, and the four
-MIM capacitors each beside its twin. NO and the two twin nodes are drawn from one template and
-carry 14.8, 15.1 and 15.0 fF of wiring. The link from VCN to the aux gate NAUX is drawn in the cell
-as the mirror of the VCNR riser, and the naux pin sits beside the vcn pin, so VCN with its link
-carries 209.6 fF against 210.4 fF on VCNR. The script takes every position from the schematic's
-sizes, so a resize redraws the cell. `signoff run signoff/null_core.toml` ends in SIGNOFF PASS:
-no error in Magic's full rules or the kit's KLayout deck, an LVS match, and A_null of the core
-alone at least 90.7 dB. The cell is 129.5 by 205.0 um, about 18 percent over the 150 by 150 um of
-the plan. Antenna rules are not checked by either deck and were not run (doc/notes/null-core-layout.md).
+dummies and guard rings, the fold sources and their reference in one common-centroid row beside
+the main pair, the cascodes, mirror and switch row, and the four MIM capacitors each beside its
+twin. NO and the two twin nodes are drawn from one template and carry 22.1, 22.5 and 22.4 fF of
+wiring. The link from VCN to the aux gate NAUX is drawn in the cell as the mirror of the VCNR
+riser, and the naux pin sits beside the vcn pin, so VCN with its link carries 271.9 fF against
+272.0 fF on VCNR. The script takes every position from the schematic's sizes, so a resize redraws
+the cell. `signoff run signoff/null_core.toml` ends in SIGNOFF PASS: no error in Magic's full
+rules or the kit's KLayout deck, an LVS match, and A_null of the core alone at least 88.3 dB. The
+cell is 190.2 by 294.0 um, about 12 percent over the 200 by 250 um of the plan, most of it taken
+by the 16.2 pF storage pair. Antenna rules are not checked by either deck and were not run
+(doc/notes/null-core-layout.md).
 
 ![null_core layout](doc/null_core_layout.png)
 
