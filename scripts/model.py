@@ -56,8 +56,12 @@ DC_OPTIONS = ".options reltol=1e-6 vntol=1e-10 abstol=1e-15 gmin=1e-15"
 # first point starts from a railed no, which the low-noise core's degenerated sources and sinks
 # reach only after more than ngspice's default 50 iterations, and at ss the aux sweep's first
 # point did not converge at all with abstol 1e-14 and vntol 1e-9 (the crossing and the
-# transconductance moved by less than 1e-7 when both were loosened)
-NULL_OPTIONS = ".options reltol=1e-5 vntol=1e-8 abstol=1e-12 itl2=500"
+# transconductance moved by less than 1e-7 when both were loosened). neither set converges on
+# every sample, so the null run is made again at the looser set when the first one fails
+NULL_OPTIONS = ".options reltol=1e-5 vntol=1e-9 abstol=1e-14 itl2=500 gmin=1e-15"
+NULL_RETRIES = (".options reltol=1e-5 vntol=1e-8 abstol=1e-12 itl2=500 gmin=1e-15",
+                ".options reltol=1e-5 vntol=1e-9 abstol=1e-14 itl2=500",
+                ".options reltol=1e-4 vntol=1e-8 abstol=1e-12 itl1=1000 itl2=1000")
 TRAN_OPTIONS = ".options reltol=1e-4 trtol=7 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear"
 DELVTO = re.compile(r"^@(m\.\S+)\[delvto\]\s*=\s*(\S+)\s*$")
 
@@ -220,7 +224,7 @@ def main_deck(header, circuit, folder, devices):
     return lines
 
 
-def null_setup(title, header, circuit, folder, devices, record=()):
+def null_setup(title, header, circuit, folder, devices, record=(), options=NULL_OPTIONS):
     """The null amplifier in phase 2 with OUT and the null storage pair forced, its output no on
     the vcm node, and OUT swept coarsely and then finely through the point where no crosses VREF,
     which is left in the variable `fine`. `record` runs on the fine sweep's plot."""
@@ -229,7 +233,7 @@ def null_setup(title, header, circuit, folder, devices, record=()):
         "vsource source 0 {vdd/2}", "vpd pd_source 0 0",
         *forced({"ph1": 0, "ph2": "{vdd}", "clear": 0, "hold": 0, "out": "{vdd/2}",
                  "vcn": "{0.57*vdd}", "vcnr": "{0.57*vdd}"}),
-        NULL_OPTIONS, ".control", *threshold_lines(devices),
+        options, ".control", *threshold_lines(devices),
         *["op", f"let level = {vref}", 'set reference = "$&level"', "alter vf_vcn dc = $reference",
           "alter vf_vcnr dc = $reference"] * 2,
         "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -244,14 +248,14 @@ def null_setup(title, header, circuit, folder, devices, record=()):
         "meas dc fine when offset_no = 0 cross = 1", 'set fine = "$&fine"']
 
 
-def null_deck(header, circuit, folder, devices):
+def null_deck(header, circuit, folder, devices, options=NULL_OPTIONS):
     """Null amplifier as in null_setup, then a sweep of vcn with OUT moved, and the
     transconductance into the vcm node at the crossing."""
     columns = "offset_no out source pair"
     sweep = [f"let offset_no = v({NODES['vcm']}) - v({NODES['vref']})", "let out = v(OUT)",
              "let source = v(source)", f"let pair = v({NODES['vcnr']}) - v({NODES['vcn']})"]
     return null_setup("narcaz model: null amplifier", header, circuit, folder, devices,
-                      record=[*sweep, f"wrdata null_out.txt {columns}"]) + [
+                      record=[*sweep, f"wrdata null_out.txt {columns}"], options=options) + [
         # 100 uV at OUT moves the crossing by gm_pair / gm_aux times that, about 3.5 mV at ss_rlow
         "let moved = $fine + 100e-6", "alter vf_out dc = $&moved",
         "let low = $reference - 6e-3", "let high = $reference + 6e-3",
@@ -726,11 +730,24 @@ def spice_start(folder):
     (folder / ".spiceinit").write_text("\n".join(["set ngbehavior=hsa", "set ng_nomodcheck"] + spice) + "\n")
 
 
+def null_run(folder, header, circuit, devices):
+    """The null block run, made again at the next set of tolerances while it fails."""
+    for options in (NULL_OPTIONS, *NULL_RETRIES):
+        try:
+            return simulate(folder, "null", null_deck(header, circuit, folder, devices, options))
+        except ModelError as error:
+            failure = error
+            print(f"model: null run failed at '{options}': {error}", file=sys.stderr)
+    raise failure
+
+
 def block_runs(folder, header, circuit, devices):
     """The logs of the four block runs, made in `folder`."""
-    return {name: simulate(folder, name, deck(header, circuit, folder, devices))
-            for name, deck in (("main", main_deck), ("null", null_deck), ("capacitance", capacitance_deck),
-                               ("edges", edge_deck))}
+    logs = {"main": simulate(folder, "main", main_deck(header, circuit, folder, devices)),
+            "null": null_run(folder, header, circuit, devices)}
+    for name, deck in (("capacitance", capacitance_deck), ("edges", edge_deck)):
+        logs[name] = simulate(folder, name, deck(header, circuit, folder, devices))
+    return logs
 
 
 def main(argv=None):
