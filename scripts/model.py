@@ -54,8 +54,9 @@ DC_OPTIONS = ".options reltol=1e-6 vntol=1e-10 abstol=1e-15 gmin=1e-15"
 # main run stop Newton's method short of convergence on some samples; its crossings are interpolated
 # between points tens of millivolts apart at no, so these looser ones cost no accuracy. a sweep's
 # first point starts from a railed no, which the low-noise core's degenerated sources and sinks
-# reach only after more than ngspice's default 50 iterations at ff and ss
-NULL_OPTIONS = ".options reltol=1e-5 vntol=1e-9 abstol=1e-14 itl2=500"
+# reach only after more than ngspice's default 50 iterations at ff and ss. ngspice solves that
+# first point under itl1 rather than itl2, and the aux sweep of one ss sample needs 1000 there
+NULL_OPTIONS = ".options reltol=1e-5 vntol=1e-9 abstol=1e-14 itl1=1000 itl2=500"
 TRAN_OPTIONS = ".options reltol=1e-4 trtol=7 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear"
 DELVTO = re.compile(r"^@(m\.\S+)\[delvto\]\s*=\s*(\S+)\s*$")
 
