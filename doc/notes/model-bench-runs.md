@@ -1,6 +1,6 @@
 # Model bench runs that failed, and why
 
-Three failures of the model bench's own runs, each met once the bench ran over every corner and
+Four failures of the model bench's own runs, each met once the bench ran over every corner and
 sample.
 
 ## A null run that never finished
@@ -20,6 +20,17 @@ amplifier's full gain, where the main run's tolerances (reltol 1e-6, vntol 1e-10
 too tight for Newton's method to converge. Fix: the null run has its own, reltol 1e-5 and vntol
 1e-9 with the default gmin. Its crossings are interpolated between points tens of millivolts apart
 at no, so they lose nothing by it, and the figures of the other samples did not move.
+
+## A first sweep point that the null run could not solve
+
+After the null core's resizing for flicker noise, ss sample 3 stopped at the first point of the
+sweep of vcn with "The operating point could not be simulated successfully" (`signoff sim
+signoff/narcaz.toml model --corner ss --schematic`, commit f993f54), and every model row reported
+that run as not measured. Cause: the sweep starts from the fine sweep's last point, where no sits in
+its limit, and ngspice solves a sweep's first point under itl1 (default 100), not under the itl2 of
+500 that the null run set. Neither gmin nor source stepping found the point from there. Fix: the null
+run sets itl1 to 1000 as well (commit 4bc3596). The deck of that sample then converges with dynamic
+gmin stepping, and sweeping in 5 uV steps or downwards had passed too.
 
 ## A co-simulation that did not start in CI
 
