@@ -11,7 +11,7 @@ module narcaz_model (
     parameter real STEP_NS = 1.0;
     localparam real PI = 3.14159265358979;
 
-    // main amplifier in unity gain: error = vos_main + k_main (vcm - vcmr), settling at f_main
+    // main amplifier in unity gain: error = vos_main + k_main (vcm - vcmr) + INP, settling at f_main
     real vos_main, k_main, f_main;
 
     // null amplifier: i(no) = gm_null (vd + vos_null + k_null (vcnr - vcn)) - no gm_null / a_null,
@@ -35,8 +35,25 @@ module narcaz_model (
     // hold leakage, V/s
     real droop_vcn, droop_vcnr, droop_vcm, droop_vcmr;
 
-    // state, in volts from VREF
+    // each PH2 edge leaves a charge on INP, which drains with its own time constant while the
+    // main amplifier follows: the area of OUT's excursion (V s), its part per volt of OUT - INP
+    // as a PH2 rise joins NP to INP (s), and the time constants (s)
+    real kick_ph2_rise, kick_ph2_fall, share_ph2, tau_ph2_rise, tau_ph2_fall;
+
+    // as CLEAR falls, null_core takes a charge from OUT with a time constant while its fold node
+    // returns from the output limit, and OUT answers as the response run's OUT answers a unit
+    // charge (V/C at every response_step)
+    real charge_clear, tau_clear, response_step;
+    localparam integer RESPONSE_LIMIT = 4096;
+    real out_response[0:RESPONSE_LIMIT-1];
+    real clear_kick[0:2*RESPONSE_LIMIT-1];
+    integer response_count, clear_kick_count;
+    real clear_time;
+    bit clear_kicking;
+
+    // state, in volts from VREF; OUT and INP from the source
     real vcn, vcnr, vcm, vcmr, no;
+    real main_v, inp_rise_v, inp_fall_v;
     real error_v;
 
     // frame statistics, a frame running from one PH1 rise to the next
@@ -62,6 +79,7 @@ module narcaz_model (
         reg [8*256-1:0] line;
         real value;
         seen = 0;
+        response_count = 0;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "narcaz_model: cannot open %s", path);
         while ($fgets(line, file)) begin
@@ -102,15 +120,51 @@ module narcaz_model (
                 else if (name == "droop_vcnr")     droop_vcnr = value;
                 else if (name == "droop_vcm")      droop_vcm = value;
                 else if (name == "droop_vcmr")     droop_vcmr = value;
+                else if (name == "kick_ph2_rise")  kick_ph2_rise = value;
+                else if (name == "kick_ph2_fall")  kick_ph2_fall = value;
+                else if (name == "tau_ph2_rise")   tau_ph2_rise = value;
+                else if (name == "tau_ph2_fall")   tau_ph2_fall = value;
+                else if (name == "share_ph2")      share_ph2 = value;
+                else if (name == "charge_clear")   charge_clear = value;
+                else if (name == "tau_clear")      tau_clear = value;
+                else if (name == "response_step")  response_step = value;
+                else if (name == "out_response") begin
+                    if (response_count == RESPONSE_LIMIT) $fatal(1, "narcaz_model: %s holds more than %0d response values", path, RESPONSE_LIMIT);
+                    out_response[response_count] = value;
+                    response_count = response_count + 1;
+                    seen = seen - 1;
+                end
                 else $fatal(1, "narcaz_model: unknown parameter %0s in %s", name, path);
             end
         end
         $fclose(file);
-        if (seen != 30) $fatal(1, "narcaz_model: %s gives %0d values for the 30 parameters", path, seen);
-        if (f_main <= 0 || a_null <= 0 || gm_null <= 0 || c_no <= 0 || c_n <= 0 || c_m <= 0 || tau_vcnr <= 0 || tau_vcmr <= 0)
-            $fatal(1, "narcaz_model: %s gives a gain, bandwidth, capacitance or time constant that is not positive", path);
+        if (seen != 38) $fatal(1, "narcaz_model: %s gives %0d values for the 38 parameters", path, seen);
+        if (response_count < 2) $fatal(1, "narcaz_model: %s gives %0d response values", path, response_count);
+        if (f_main <= 0 || a_null <= 0 || gm_null <= 0 || c_no <= 0 || c_n <= 0 || c_m <= 0 || tau_vcnr <= 0 || tau_vcmr <= 0 || response_step <= 0)
+            $fatal(1, "narcaz_model: %s gives a gain, bandwidth, capacitance, time constant or step that is not positive", path);
+        if (tau_ph2_rise < 0 || tau_ph2_fall < 0 || tau_clear < 0)
+            $fatal(1, "narcaz_model: %s gives a negative time constant of a kick", path);
         if (!(no_low < 0 && no_high > 0))
             $fatal(1, "narcaz_model: %s gives output limits that do not hold VREF", path);
+    endtask
+
+    // OUT's answer to the charge that null_core takes as CLEAR falls, from the response to a unit
+    // charge: the release is cut into the charge of each response_step, and each part answered
+    task automatic build_clear_kick();
+        integer n, k, length;
+        real part;
+        length = response_count + (tau_clear > 0 ? $rtoi(10.0 * tau_clear / response_step) : 0);
+        if (length > 2 * RESPONSE_LIMIT) $fatal(1, "narcaz_model: tau_clear %g s is too long for the response", tau_clear);
+        for (n = 0; n < length; n = n + 1) clear_kick[n] = 0.0;
+        for (k = 0; k < length; k = k + 1) begin
+            if (tau_clear > 0)
+                part = charge_clear * ($exp(-k * response_step / tau_clear) - $exp(-(k + 1) * response_step / tau_clear));
+            else
+                part = k == 0 ? charge_clear : 0.0;
+            for (n = k; n < length && n - k < response_count; n = n + 1)
+                clear_kick[n] = clear_kick[n] - part * out_response[n - k];
+        end
+        clear_kick_count = length;
     endtask
 
     task automatic load_noise(input string path);
@@ -137,6 +191,10 @@ module narcaz_model (
         vcm = 0.0;
         vcmr = 0.0;
         no = 0.0;
+        main_v = vos_main;
+        inp_rise_v = 0.0;
+        inp_fall_v = 0.0;
+        clear_kicking = 0;
         error_v = vos_main;
         frame_sum = 0.0;
         frame_time = 0.0;
@@ -154,13 +212,24 @@ module narcaz_model (
         return gm_null * (input_v + vos_null + k_null * (vcnr - vcn)) - output_v * gm_null / a_null;
     endfunction
 
+    // a first-order lag's step for an input that decays with tau from its value at the step's start
+    function automatic real lag_of_decay(input real tau, input real lag, input real dt);
+        if (tau == lag) return dt / lag * $exp(-dt / lag);
+        return tau / (tau - lag) * ($exp(-dt / tau) - $exp(-dt / lag));
+    endfunction
+
+    // a time constant of INP's drain, at least the time step
+    function automatic real drain(input real tau);
+        return tau > step_ns * 1e-9 ? tau : step_ns * 1e-9;
+    endfunction
+
     // one time step
     task automatic advance(input real dt);
-        real target, input_v;
+        real target, input_v, lag, position;
         integer index;
 
         // null amplifier and the node it drives; its inputs see INP - OUT in phase 2 only
-        input_v = ph2 ? -error_v : 0.0;
+        input_v = ph2 ? inp_rise_v + inp_fall_v - error_v : 0.0;
         if (noise_count > 0) begin
             index = $rtoi($realtime * 1e-9 / noise_step);
             if (index >= noise_count) $fatal(1, "narcaz_model: the noise sequence ends at %g s", noise_count * noise_step);
@@ -194,9 +263,23 @@ module narcaz_model (
             vcmr = ph2 ? level_vcmr + (vcmr - level_vcmr) * $exp(-dt / tau_vcmr) : vcmr + droop_vcmr * dt;
         end
 
-        // main amplifier, first order
+        // main amplifier, first order, following what the PH2 edges leave on INP as well
         target = vos_main + k_main * (vcm - vcmr);
-        error_v = target + (error_v - target) * $exp(-2.0 * PI * f_main * dt);
+        lag = 1.0 / (2.0 * PI * f_main);
+        main_v = target + (main_v - target) * $exp(-dt / lag)
+                 + inp_rise_v * lag_of_decay(drain(tau_ph2_rise), lag, dt)
+                 + inp_fall_v * lag_of_decay(drain(tau_ph2_fall), lag, dt);
+        inp_rise_v = inp_rise_v * $exp(-dt / drain(tau_ph2_rise));
+        inp_fall_v = inp_fall_v * $exp(-dt / drain(tau_ph2_fall));
+
+        // the charge taken from OUT as CLEAR falls
+        error_v = main_v;
+        if (clear_kicking) begin
+            position = ($realtime * 1e-9 - clear_time) / response_step;
+            index = $rtoi(position);
+            if (index + 1 >= clear_kick_count) clear_kicking = 0;
+            else error_v = error_v + clear_kick[index] + (clear_kick[index + 1] - clear_kick[index]) * (position - index);
+        end
 
         frame_sum = frame_sum + error_v * dt;
         frame_time = frame_time + dt;
@@ -209,6 +292,7 @@ module narcaz_model (
         if (!$value$plusargs("model_parameters=%s", path))
             $fatal(1, "narcaz_model: no +model_parameters=FILE");
         load(path);
+        build_clear_kick();
         noise_count = 0;
         if ($value$plusargs("null_noise=%s", path)) load_noise(path);
         step_ns = STEP_NS;
@@ -247,12 +331,19 @@ module narcaz_model (
     always @(posedge ph2) if (loaded && !pd) begin
         vcm = (c_m * vcm + c_no * no) / (c_m + c_no);
         no = vcm;
+        inp_rise_v = inp_rise_v + (kick_ph2_rise + share_ph2 * (error_v - inp_rise_v - inp_fall_v)) / drain(tau_ph2_rise);
     end
 
     always @(negedge ph2) if (loaded && !pd) begin
         vcm = vcm + step_vcm_ph2;
         vcmr = vcmr + step_vcmr_ph2;
         no = no + step_no_ph2;
+        inp_fall_v = inp_fall_v + kick_ph2_fall / drain(tau_ph2_fall);
+    end
+
+    always @(negedge clear) if (loaded && !pd) begin
+        clear_time = $realtime * 1e-9;
+        clear_kicking = 1;
     end
 
     always @(negedge hold) if (loaded && !pd) begin

@@ -48,7 +48,11 @@ PARAMETERS = ["vos_main", "k_main", "f_main", "vos_null", "k_null", "a_null", "g
               "step_vcn_ph1", "step_vcnr_ph1", "step_no_ph1", "step_vcm_ph2", "step_vcmr_ph2", "step_no_ph2",
               "step_vcm_hold", "step_vcmr_hold", "step_vcn_hold", "step_vcnr_hold",
               "level_vcnr", "tau_vcnr", "level_vcmr", "tau_vcmr",
-              "droop_vcn", "droop_vcnr", "droop_vcm", "droop_vcmr"]
+              "droop_vcn", "droop_vcnr", "droop_vcm", "droop_vcmr",
+              "kick_ph2_rise", "kick_ph2_fall", "tau_ph2_rise", "tau_ph2_fall", "share_ph2",
+              "charge_clear", "tau_clear", "response_step"]
+# OUT's response to a unit charge on it, one value a line at every response_step from the charge
+RESPONSE = "out_response"
 DC_OPTIONS = ".options reltol=1e-6 vntol=1e-10 abstol=1e-15 gmin=1e-15"
 # the null amplifier's sweeps pass through a gain of tens of thousands, where the tolerances of the
 # main run stop Newton's method short of convergence on some samples; its crossings are interpolated
@@ -173,6 +177,18 @@ def prepare(folder, slow):
         raise ModelError("benches/narcaz.inc does not place the sequencer's output bridges as expected")
     (folder / "narcaz_buffered.inc").write_text(
         "\n".join(line for line in lines if line not in cosim_lines + bridge_lines))
+
+    # the edge run reads the current that null_core draws from INN (OUT) through a source of 0 V
+    # in series with its pin, which leaves the devices and their order as they are
+    analog = (ROOT / "spice/narcaz_analog.spice").read_text().split("\n")
+    pins = "xnull AVDD AVSS INP INN "
+    placed = [k for k, line in enumerate(analog) if line.startswith(pins)]
+    if len(placed) != 1:
+        raise ModelError("spice/narcaz_analog.spice does not place null_core on INP and INN as expected")
+    line = analog[placed[0]]
+    analog[placed[0]:placed[0] + 1] = ["xnull AVDD AVSS INP null_inn " + line[len(pins):],
+                                       "vprobe_inn INN null_inn 0"]
+    (folder / "narcaz_analog_probed.spice").write_text("\n".join(analog))
     stimulus = (ROOT / "benches/stimulus.inc").read_text()
     clock = "pulse(0 {vdd} 1u 2n 2n 2.498u 5u)"
     if clock not in stimulus:
@@ -182,10 +198,10 @@ def prepare(folder, slow):
         clock, f"pulse(0 {{vdd}} 1u 2n 2n {(period / 2 - 2e-9) * 1e6:.6g}u {period * 1e6:.6g}u)"))
 
 
-def head(title, header, circuit, folder, whole="narcaz_forced.inc"):
+def head(title, header, circuit, folder, whole="narcaz_forced.inc", analog=None):
+    analog = ROOT / "spice/narcaz_analog.spice" if analog is None else analog
     return [title, f".include {header}", f".include {circuit}", f".include {folder}/standard_cells.spice",
-            f".include {folder}/{whole}", f".include {ROOT}/spice/narcaz_analog.spice",
-            f".include {folder}/stimulus.inc", ""]
+            f".include {folder}/{whole}", f".include {analog}", f".include {folder}/stimulus.inc", ""]
 
 
 def forced(levels):
@@ -312,7 +328,8 @@ def pwl(rises, falls, start_high):
 
 def edge_deck(header, circuit, folder, devices):
     """Two frames driven from forced phase pins after a reset, then every switch open: the step
-    that each opening switch leaves and the droop of each held node."""
+    that each opening switch leaves, the droop of each held node, OUT and INP at each edge, and
+    the current that null_core draws from OUT."""
     times = EDGE_TIMES
     sources = [
         f"vf_ph1 xdut.ph1_r 0 {pwl([times['clear_fall'], times['ph1_rise_2']], [times['ph1_fall_1'], times['ph1_fall_2']], 0)}",
@@ -322,15 +339,45 @@ def edge_deck(header, circuit, folder, devices):
         "vf_ready xdut.ready_r 0 0"]
     # "no" is a word of ngspice's control language, so the vector of node no is named null_out
     vectors = {"vcn": "vcn", "vcnr": "vcnr", "vcm": "vcm", "vcmr": "vcmr", "no": "null_out", "vref": "vref"}
-    return head("narcaz model: switch edges and hold leakage", header, circuit, folder, "narcaz_buffered.inc") + [
+    probe = "v.xdut.xanalog.xcore.vprobe_inn#branch"
+    return head("narcaz model: switch edges and hold leakage", header, circuit, folder, "narcaz_buffered.inc",
+                folder / "narcaz_analog_probed.spice") + [
         "vsource source 0 {vdd/2}", "vpd pd_source 0 0", *sources, TRAN_OPTIONS, ".control",
         *threshold_lines(devices),
-        "save " + " ".join(f"v({NODES[name]})" for name in vectors),
+        "save " + " ".join(f"v({NODES[name]})" for name in vectors) + f" v(OUT) v(INP) v(source) {probe}",
         f"tran 1n {HOLD_WINDOW[1] * 1e6:g}u 0 5n",
         *[f"let {vector} = v({NODES[name]})" for name, vector in vectors.items()],
+        "let out = v(OUT) - v(source)", "let inp = v(INP) - v(source)",
+        f"let null_inn = {probe}",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-        "wrdata edges.txt " + " ".join(vectors.values()),
+        "wrdata edges.txt " + " ".join(vectors.values()) + " out inp null_inn",
         ".endc", ".end", ""]
+
+
+# the response run puts a test charge on OUT with every phase low and CLEAR and HOLD high, as they
+# are just before CLEAR falls; the charge is about the largest that null_core takes there
+RESPONSE_AT = 1e-6
+RESPONSE_CURRENT = 20e-6
+RESPONSE_RAMP = 0.5e-9
+RESPONSE_FLAT = 1e-9
+TEST_CHARGE = RESPONSE_CURRENT * (RESPONSE_RAMP + RESPONSE_FLAT)
+RESPONSE_STEP = 2e-9
+RESPONSE_SPAN = 400e-9
+
+
+def response_deck(header, circuit, folder, devices):
+    """OUT after a test charge on it, the whole circuit in unity gain and null_core as it is just
+    before CLEAR falls: the response of the main amplifier's output to a charge there."""
+    at, ramp, flat = RESPONSE_AT, RESPONSE_RAMP, RESPONSE_FLAT
+    pulse = (f"pwl(0 0 {at:.6g} 0 {at + ramp:.6g} {RESPONSE_CURRENT:g} {at + ramp + flat:.6g} {RESPONSE_CURRENT:g} "
+             f"{at + 2 * ramp + flat:.6g} 0)")
+    return head("narcaz model: response of OUT to a charge", header, circuit, folder, "narcaz_buffered.inc") + [
+        "vsource source 0 {vdd/2}", "vpd pd_source 0 0", "vf_ph1 xdut.ph1_r 0 0", "vf_ph2 xdut.ph2_r 0 0",
+        "vf_clear xdut.clear_r 0 {vdd}", "vf_hold xdut.hold_r 0 {vdd}", "vf_ready xdut.ready_r 0 0",
+        f"itest 0 OUT {pulse}", TRAN_OPTIONS, ".control", *threshold_lines(devices),
+        "save v(OUT) v(source)", f"tran 0.2n {(at + RESPONSE_SPAN + 100e-9) * 1e6:g}u 0 0.5n",
+        "let out = v(OUT) - v(source)", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+        "wrdata response.txt out", ".endc", ".end", ""]
 
 
 STARTUP_COLUMNS = ["time", "error", "supply", "ph1", "ph2", "clear", "vcn", "vcnr", "vcm", "vcmr"]
@@ -398,7 +445,8 @@ def edge_parameters(path):
     storage node's step is read once it has settled and excludes its droop over that time, which
     the model adds itself; no moves on after its step, so its step is read at once."""
     try:
-        table = measure.read_table(path, ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out", "vref"])
+        table = measure.read_table(path, ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out", "vref", "out", "inp",
+                                          "null_inn"])
     except MeasureError as error:
         raise ModelError(str(error)) from None
     time = table["time"]
@@ -434,7 +482,82 @@ def edge_parameters(path):
                                                      EDGE_TIMES[fall] - LEVEL_WINDOW, EDGE_TIMES[fall])
         except MeasureError as error:
             raise ModelError(f"{path}: {error}") from None
+    found.update(kick_parameters(table, path))
     return found
+
+
+# OUT and INP are read over this span after each PH2 edge, from their level this long before it
+KICK_BEFORE = 20e-9
+KICK_AFTER = 300e-9
+# null_core's fold node is back from the output limit within this time after CLEAR falls. the
+# self-loop then moves the charge on by a few percent over microseconds, too slowly to reach OUT
+RELEASE_SPAN = 200e-9
+
+
+def excursion(time, signal, at, before, after):
+    """Area of `signal` less its value `before` the event at `at`, up to `after` it, and the
+    excursion's first moment in time about `at` over that area (its delay)."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    start, stop = at - before, at + after
+    if not (time[0] <= start and stop <= time[-1]):
+        raise MeasureError(f"the excursion at {at:g} s reaches outside the run")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, signal) - np.interp(start, time, signal)
+    area = float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2)
+    weighted = values * (grid - at)
+    moment = float(np.sum((weighted[1:] + weighted[:-1]) * np.diff(grid)) / 2)
+    if area == 0:
+        raise MeasureError(f"no excursion at {at:g} s")
+    return area, moment / area
+
+
+def kick_parameters(table, path):
+    """What the switch edges leave on OUT, from the edge run's table. Each PH2 edge puts a charge
+    on INP, which drains through the source's resistance, and OUT follows INP. The kick is the
+    area of OUT's excursion at the second PH2 rise and fall, where OUT sits at the source's level,
+    and INP's delay gives the time constant of its drain (none where INP swings both ways, so that
+    its delay is negative). The area of INP's excursion grows with OUT - INP as a PH2 rise joins
+    NP, charged to OUT, to INP; the two rises give that share. As CLEAR falls, null_core takes a
+    charge from OUT while its fold node returns from the output limit."""
+    time = table["time"]
+
+    def measured(node, edge, after=KICK_AFTER):
+        try:
+            return excursion(time, table[node], EDGE_TIMES[edge] + EDGE, KICK_BEFORE, after)
+        except MeasureError as error:
+            raise ModelError(f"{path}: {error}") from None
+
+    across = {edge: float(np.interp(EDGE_TIMES[edge] + EDGE - KICK_BEFORE, time, table["out"] - table["inp"]))
+              for edge in ("ph2_rise_1", "ph2_rise_2")}
+    if across["ph2_rise_1"] == across["ph2_rise_2"]:
+        raise ModelError(f"{path}: OUT - INP is the same before both PH2 rises")
+    share = ((measured("inp", "ph2_rise_1")[0] - measured("inp", "ph2_rise_2")[0])
+             / (across["ph2_rise_1"] - across["ph2_rise_2"]))
+    found = {"share_ph2": share,
+             "kick_ph2_rise": measured("out", "ph2_rise_2")[0] - share * across["ph2_rise_2"],
+             "kick_ph2_fall": measured("out", "ph2_fall_2")[0],
+             "tau_ph2_rise": max(measured("inp", "ph2_rise_2")[1], 0.0),
+             "tau_ph2_fall": max(measured("inp", "ph2_fall_2")[1], 0.0)}
+    charge, delay = measured("null_inn", "clear_fall", RELEASE_SPAN)
+    found["charge_clear"] = charge
+    found["tau_clear"] = delay if 0 < delay < RELEASE_SPAN else 0.0
+    return found
+
+
+def response_parameters(path):
+    """OUT's response to a unit charge on it, from the response run, sampled from the test
+    charge's centre on."""
+    try:
+        table = measure.read_table(path, ["time", "out"])
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    time, out = table["time"], table["out"]
+    centre = RESPONSE_AT + RESPONSE_RAMP + RESPONSE_FLAT / 2
+    times = centre + np.arange(round(RESPONSE_SPAN / RESPONSE_STEP) + 1) * RESPONSE_STEP
+    if time[0] > RESPONSE_AT or time[-1] < times[-1]:
+        raise ModelError(f"{path}: the response run ends before {times[-1]:g} s")
+    base = np.interp(RESPONSE_AT, time, out)
+    return {"response_step": RESPONSE_STEP, RESPONSE: list((np.interp(times, time, out) - base) / TEST_CHARGE)}
 
 
 PRINTED = re.compile(r"^(\w+)\s*=\s*([-+]?\d[^\s,]*)")
@@ -509,37 +632,51 @@ def block_parameters(logs, folder):
                   "tau_vcmr": caps["tau_vcmr"], "no_low": null["null_low"],
                   "no_high": null["null_high"]})
     found.update(edge_parameters(folder / "edges.txt"))
+    found.update(response_parameters(folder / "response.txt"))
     return found
 
 
 def write_parameters(path, values):
-    missing = [name for name in PARAMETERS if name not in values]
+    missing = [name for name in PARAMETERS + [RESPONSE] if name not in values]
     if missing:
         raise ModelError(f"no value for {', '.join(missing)}")
+    response = list(values[RESPONSE])
+    if len(response) < 2:
+        raise ModelError(f"{RESPONSE} holds {len(response)} values")
     bad = [name for name in PARAMETERS if not math.isfinite(values[name])]
+    if not all(math.isfinite(value) for value in response):
+        bad.append(RESPONSE)
     if bad:
         raise ModelError(f"{', '.join(bad)} not a number")
-    Path(path).write_text("".join(f"{name} {values[name]:.9e}\n" for name in PARAMETERS))
+    Path(path).write_text("".join(f"{name} {values[name]:.9e}\n" for name in PARAMETERS)
+                          + "".join(f"{RESPONSE} {value:.9e}\n" for value in response))
 
 
 def read_parameters(path):
     """The values of a parameter file as write_parameters writes it, with comment lines starting
-    '# '; every parameter must be given once."""
+    '# '; every parameter must be given once, and the response at least twice, in order."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no such file")
-    values = {}
+    values = {RESPONSE: []}
     for line in path.read_text().split("\n"):
         if not line.strip() or line.startswith("# "):
             continue
         words = line.split()
-        if len(words) != 2 or words[0] not in PARAMETERS or words[0] in values:
+        if len(words) != 2 or (words[0] not in PARAMETERS and words[0] != RESPONSE) or \
+                (words[0] != RESPONSE and words[0] in values):
             raise ModelError(f"{path}: unparsed line '{line}'")
         try:
-            values[words[0]] = float(words[1])
+            value = float(words[1])
         except ValueError:
             raise ModelError(f"{path}: unparsed line '{line}'") from None
+        if words[0] == RESPONSE:
+            values[RESPONSE].append(value)
+        else:
+            values[words[0]] = value
     missing = [name for name in PARAMETERS if name not in values]
+    if len(values[RESPONSE]) < 2:
+        missing.append(RESPONSE)
     if missing:
         raise ModelError(f"{path}: no value for {', '.join(missing)}")
     return values
@@ -550,11 +687,11 @@ def changed(values, changes):
     multiplied by its factor."""
     result = dict(values)
     for pattern, factor in changes.items():
-        names = fnmatch.filter(PARAMETERS, pattern)
+        names = fnmatch.filter(PARAMETERS + [RESPONSE], pattern)
         if not names:
             raise ModelError(f"no parameter matches {pattern}")
         for name in names:
-            result[name] *= factor
+            result[name] = [value * factor for value in result[name]] if name == RESPONSE else result[name] * factor
     return result
 
 
@@ -569,7 +706,7 @@ def run_model(folder, parameters, supply, slow, extra=(), stop=None, sample=None
         raise ModelError(f"iverilog (model): {build.stderr.strip()}")
     table = folder / "model.txt"
     stop = run_length(slow) if stop is None else stop
-    sample = 10e-9 * slow if sample is None else sample
+    sample = 2e-9 * slow if sample is None else sample
     done = subprocess.run(["vvp", "-n", str(model), f"+model_parameters={parameters}",
                            f"+clock_ns={CLOCK * slow * 1e9:g}", f"+pd_fall_ns={PD_FALL * 1e9:g}",
                            f"+stop_ns={stop * 1e9:g}", f"+sample_ns={sample * 1e9:g}",
@@ -726,10 +863,10 @@ def spice_start(folder):
 
 
 def block_runs(folder, header, circuit, devices):
-    """The logs of the four block runs, made in `folder`."""
+    """The logs of the five block runs, made in `folder`."""
     return {name: simulate(folder, name, deck(header, circuit, folder, devices))
             for name, deck in (("main", main_deck), ("null", null_deck), ("capacitance", capacitance_deck),
-                               ("edges", edge_deck))}
+                               ("edges", edge_deck), ("response", response_deck))}
 
 
 def main(argv=None):
@@ -762,7 +899,7 @@ def main(argv=None):
 
         # the block runs share the offset run's mismatch draws, device by device
         reference = thresholds(logs["offset"], "offset run")
-        for name in ("main", "null", "capacitance", "edges"):
+        for name in ("main", "null", "capacitance", "edges", "response"):
             differ = threshold_differences(reference, thresholds(logs[name], f"{name} run"), devices)
             if differ:
                 raise ModelError(f"the {name} run draws other thresholds than the offset run: "
@@ -782,6 +919,8 @@ def main(argv=None):
         return 1
     for name in PARAMETERS:
         print(f"model: {name} {values[name]:.6g}")
+    response = values[RESPONSE]
+    print(f"model: {RESPONSE} {len(response)} values, {response[0]:.6g} to {min(response):.6g} V/C")
     return print_figures(result)
 
 

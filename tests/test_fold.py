@@ -63,7 +63,9 @@ def test_spectrum_refuses_garbled_and_missing(tmp_path):
 def test_model_reads_noise_and_refuses_garbled(tmp_path):
     values = {name: 0.0 for name in model.PARAMETERS}
     values.update(vos_main=1e-3, k_main=0.1, f_main=5e6, vos_null=-5e-4, k_null=0.07, a_null=1e6, gm_null=6e-5,
-                  no_low=-0.8, no_high=0.6, c_no=35e-15, c_n=3.3e-12, c_m=5.8e-12, tau_vcnr=0.5e-6, tau_vcmr=0.8e-6)
+                  no_low=-0.8, no_high=0.6, c_no=35e-15, c_n=3.3e-12, c_m=5.8e-12, tau_vcnr=0.5e-6, tau_vcmr=0.8e-6,
+                  response_step=2e-9)
+    values[model.RESPONSE] = [0.0, 0.0]
     model.write_parameters(tmp_path / "parameters.txt", values)
     quiet = fold.sequence(np.array([1.0, 1e8]), np.array([1e-12, 1e-12]), 50e-9, 4000, 1)
     loud = quiet * 1e5
@@ -74,8 +76,9 @@ def test_model_reads_noise_and_refuses_garbled(tmp_path):
         fold.write_sequence(folder / "noise.txt", sequence, 50e-9)
         table = model.run_model(folder, tmp_path / "parameters.txt", 1.8, 1, extra=[f"+null_noise={folder / 'noise.txt'}"],
                                 stop=150e-6)
-        results[name] = model.measure.read_table(table, ["time", "error"])["error"]
-    assert np.std(results["loud"][-5000:]) > 10 * np.std(results["quiet"][-5000:])
+        found = model.measure.read_table(table, ["time", "error"])
+        results[name] = found["error"][found["time"] > 100e-6]
+    assert np.std(results["loud"]) > 10 * np.std(results["quiet"])
 
     folder = tmp_path / "garbled"
     folder.mkdir()

@@ -51,12 +51,12 @@ def test_offsets_replace_only_the_named_values():
                                  "vos_null -2.250000000e-03"]
 
 
-def test_offsets_of_the_committed_parameters():
-    text = logic.with_offsets(MODEL_TT.read_text(), logic.RAW_OFFSETS)
-    values = dict(line.split() for line in text.splitlines() if line and not line.startswith("#"))
-    assert float(values["vos_main"]) == 2.25e-3
-    assert float(values["vos_null"]) == -2.25e-3
-    assert len(values) == 30
+def test_offsets_of_the_committed_parameters(tmp_path):
+    (tmp_path / "offsets.txt").write_text(logic.with_offsets(MODEL_TT.read_text(), logic.RAW_OFFSETS))
+    values = model.read_parameters(tmp_path / "offsets.txt")
+    assert values["vos_main"] == 2.25e-3
+    assert values["vos_null"] == -2.25e-3
+    assert values == {**model.read_parameters(MODEL_TT), "vos_main": 2.25e-3, "vos_null": -2.25e-3}
 
 
 @pytest.mark.parametrize("text", [
@@ -120,8 +120,7 @@ def test_failed_block_run_fails(kit, tmp_path):
 
 
 def values_of(path):
-    return {name: float(value) for name, value in (line.split() for line in path.read_text().splitlines()
-                                                   if line and not line.startswith("#"))}
+    return model.read_parameters(path)
 
 
 @pytest.mark.parametrize("damage", ["missing", "nan"])

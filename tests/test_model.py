@@ -117,14 +117,38 @@ def test_main_parameters_known_answer():
         model.main_parameters(log + "\nshift_up = 2.0e-04")
 
 
-def edge_table(path, steps, droops):
+def decay(times, at, area, tau):
+    """A pulse of the given area that jumps at `at` and decays with `tau`."""
+    return np.where(times > at, area / tau * np.exp(-np.clip(times - at, 0, None) / tau), 0.0)
+
+
+EDGE_KICKS = {"kick_ph2_rise": 4.1e-12, "kick_ph2_fall": -3.8e-12, "share_ph2": 6.4e-9, "tau_ph2_rise": 5.5e-9,
+              "charge_clear": 21e-15, "tau_clear": 22e-9}
+RAW_OFFSET = 150e-6
+
+
+def edge_table(path, steps, droops, kicks=EDGE_KICKS):
     """The edge run's nodes with the given steps as the switches open, each storage node drooping
-    while it is held and flat while a switch drives it."""
-    times = np.arange(0, 60.001e-6, 5e-9)
-    columns = ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out", "vref"]
+    while it is held and flat while a switch drives it. OUT sits at the raw offset until 1 us after
+    the first PH2 rise and at 1 uV after it, INP drains an exponential charge at the PH2 rises and
+    swings both ways at the second PH2 fall, OUT moves by the kicks' areas, and null_core draws
+    its charge from OUT as CLEAR falls."""
+    at = {edge: model.EDGE_TIMES[edge] + model.EDGE for edge in model.EDGE_TIMES}
+    fine = [at[edge] + np.concatenate((np.arange(-30e-9, 400e-9, 0.1e-9), np.arange(0, 1e-9, 1e-12)))
+            for edge in ("clear_fall", "ph2_rise_1", "ph2_rise_2", "ph2_fall_2")]
+    times = np.union1d(np.arange(0, 60.001e-6, 5e-9), np.concatenate(fine))
+    columns = ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out", "vref", "out", "inp", "null_inn"]
     data = {name: np.full(times.shape, 1.0) for name in columns[1:]}
     data["vref"] = data["vref"] - VREF_BELOW
-    at = {edge: model.EDGE_TIMES[edge] + model.EDGE for edge in model.EDGE_TIMES}
+    settled = 1e-6
+    data["out"] = np.where(times < at["ph2_rise_1"] + 1e-6, RAW_OFFSET, settled)
+    data["inp"] = np.zeros(times.shape)
+    for edge, across in (("ph2_rise_1", RAW_OFFSET), ("ph2_rise_2", settled)):
+        data["inp"] += decay(times, at[edge], kicks["kick_ph2_rise"] + kicks["share_ph2"] * across, kicks["tau_ph2_rise"])
+    data["inp"] += decay(times, at["ph2_fall_2"], -2e-12, 2e-9) - decay(times, at["ph2_fall_2"] + 4e-9, -1e-12, 2e-9)
+    data["out"] += decay(times, at["ph2_rise_2"], kicks["kick_ph2_rise"] + kicks["share_ph2"] * settled, 20e-9)
+    data["out"] += decay(times, at["ph2_fall_2"], kicks["kick_ph2_fall"], 20e-9)
+    data["null_inn"] = decay(times, at["clear_fall"], kicks["charge_clear"], kicks["tau_clear"])
     first = {"vcn": steps["step_vcn_ph1"] + steps["step_vcn_hold"],
              "vcnr": steps["step_vcnr_ph1"] + steps["step_vcnr_hold"]}
     events = {"vcn": [("ph1_fall_1", first["vcn"]), ("ph1_fall_2", steps["step_vcn_ph1"])],
@@ -157,6 +181,10 @@ VREF_BELOW = 2.1e-3
 def test_edge_parameters_known_answer(tmp_path):
     edge_table(tmp_path / "edges.txt", EDGE_STEPS, EDGE_DROOPS)
     found = model.edge_parameters(tmp_path / "edges.txt")
+    for name, value in EDGE_KICKS.items():
+        assert found[name] == pytest.approx(value, rel=5e-3), name
+    # INP swings both ways at the PH2 fall, so that its delay is negative, and is taken as none
+    assert found["tau_ph2_fall"] == 0
     for name, value in {**EDGE_STEPS, **EDGE_DROOPS}.items():
         assert found[name] == pytest.approx(value, rel=1e-6, abs=1e-12), name
     # vcmr enters its first phase 2 with the HOLD step and 2.5 us of droop, and stays there
@@ -183,6 +211,55 @@ def test_edge_parameters_refuse_short_run(tmp_path):
         model.edge_parameters(tmp_path / "edges.txt")
 
 
+def test_excursion_known_answer_both_signs():
+    times = np.union1d(np.arange(0, 2e-6, 1e-9), 1e-6 + np.arange(0, 1e-9, 1e-12))
+    for area, tau in ((3e-12, 8e-9), (-2e-12, 30e-9)):
+        signal = 5e-4 + decay(times, 1e-6, area, tau)
+        found, delay = model.excursion(times, signal, 1e-6, 20e-9, 500e-9)
+        assert found == pytest.approx(area, rel=2e-3)
+        assert delay == pytest.approx(tau, rel=5e-3)
+    with pytest.raises(model.MeasureError, match="outside"):
+        model.excursion(times, signal, 1.9e-6, 20e-9, 500e-9)
+    with pytest.raises(model.MeasureError, match="no excursion"):
+        model.excursion(times, np.full(times.shape, 1e-3), 1e-6, 20e-9, 500e-9)
+
+
+def test_kick_parameters_refuse_equal_levels_and_missing_columns(tmp_path):
+    edge_table(tmp_path / "edges.txt", EDGE_STEPS, EDGE_DROOPS)
+    columns = ["time", "vcn", "vcnr", "vcm", "vcmr", "null_out", "vref", "out", "inp", "null_inn"]
+    table = model.measure.read_table(tmp_path / "edges.txt", columns)
+    with pytest.raises(ModelError, match="same before both"):
+        model.kick_parameters({**table, "out": np.full(table["time"].shape, 1e-6)}, "edges.txt")
+    text = (tmp_path / "edges.txt").read_text().split("\n")
+    (tmp_path / "short.txt").write_text("\n".join([text[0].replace(" null_inn", " current")] + text[1:]))
+    with pytest.raises(ModelError, match="null_inn"):
+        model.edge_parameters(tmp_path / "short.txt")
+
+
+def response_table(path, charge_gain, tau, base=2e-4, stop=None):
+    """OUT of the response run: a level, then the test charge's answer from its centre on."""
+    centre = model.RESPONSE_AT + model.RESPONSE_RAMP + model.RESPONSE_FLAT / 2
+    stop = model.RESPONSE_AT + model.RESPONSE_SPAN + 100e-9 if stop is None else stop
+    times = np.arange(0, stop, 0.2e-9)
+    out = base + model.TEST_CHARGE * charge_gain * np.where(times > centre, np.exp(-np.clip(times - centre, 0, None) / tau), 0)
+    write(path, ["time", "out"], np.column_stack([times, out]))
+
+
+def test_response_parameters_known_answer(tmp_path):
+    response_table(tmp_path / "response.txt", 4e10, 25e-9)
+    found = model.response_parameters(tmp_path / "response.txt")
+    assert found["response_step"] == model.RESPONSE_STEP
+    response = np.array(found[model.RESPONSE])
+    assert len(response) == round(model.RESPONSE_SPAN / model.RESPONSE_STEP) + 1
+    steps = np.arange(1, len(response)) * model.RESPONSE_STEP
+    assert response[1:] == pytest.approx(4e10 * np.exp(-steps / 25e-9), rel=1e-3, abs=1e3)
+    response_table(tmp_path / "short.txt", 4e10, 25e-9, stop=model.RESPONSE_AT + 200e-9)
+    with pytest.raises(ModelError, match="ends"):
+        model.response_parameters(tmp_path / "short.txt")
+    with pytest.raises(ModelError, match="no such file"):
+        model.response_parameters(tmp_path / "none.txt")
+
+
 def test_percent_with_floor_and_sign():
     assert model.percent(10.2e-3, 10e-3) == pytest.approx(2.0)
     assert model.percent(-10.2e-3, -10e-3) == pytest.approx(-2.0)
@@ -191,12 +268,19 @@ def test_percent_with_floor_and_sign():
 
 def test_write_parameters_refuses_missing_and_nan(tmp_path):
     values = {name: 1.0 for name in model.PARAMETERS}
+    values[model.RESPONSE] = [3.0, 2.0, 1.0]
     model.write_parameters(tmp_path / "p.txt", values)
-    assert len((tmp_path / "p.txt").read_text().split("\n")) == len(model.PARAMETERS) + 1
+    lines = (tmp_path / "p.txt").read_text().split("\n")
+    assert len(lines) == len(model.PARAMETERS) + 3 + 1
+    assert lines[-4:-1] == [f"{model.RESPONSE} {value:.9e}" for value in (3.0, 2.0, 1.0)]
     with pytest.raises(ModelError, match="droop_vcmr"):
         model.write_parameters(tmp_path / "p.txt", {k: v for k, v in values.items() if k != "droop_vcmr"})
     with pytest.raises(ModelError, match="c_m"):
         model.write_parameters(tmp_path / "p.txt", {**values, "c_m": float("nan")})
+    with pytest.raises(ModelError, match=model.RESPONSE):
+        model.write_parameters(tmp_path / "p.txt", {**values, model.RESPONSE: [1.0, float("nan")]})
+    with pytest.raises(ModelError, match=model.RESPONSE):
+        model.write_parameters(tmp_path / "p.txt", {**values, model.RESPONSE: [1.0]})
 
 
 # the model against known circuits
@@ -205,7 +289,8 @@ def parameters(**changes):
     values = {name: 0.0 for name in model.PARAMETERS}
     values.update(vos_main=1e-3, k_main=0.1, f_main=5e6, vos_null=-5e-4, k_null=0.07, a_null=1e6, gm_null=6e-5,
                   no_low=-0.8, no_high=0.6, c_no=35e-15, c_n=3.3e-12, c_m=5.8e-12, tau_vcnr=0.5e-6,
-                  tau_vcmr=0.8e-6)
+                  tau_vcmr=0.8e-6, response_step=2e-9)
+    values[model.RESPONSE] = [0.0, 0.0]
     values.update(changes)
     return values
 
@@ -497,16 +582,92 @@ def test_model_refuses_limits_that_miss_vref(tmp_path):
         model.run_model(folder, folder / "parameters.txt", 1.8, 1)
 
 
+def model_table(tmp_path, name, values):
+    folder = tmp_path / name
+    folder.mkdir()
+    model.write_parameters(folder / "parameters.txt", values)
+    return model.measure.read_table(model.run_model(folder, folder / "parameters.txt", 1.8, 1), model.STARTUP_COLUMNS)
+
+
+def ph2_edges(table, edge):
+    half = table["supply"][0] / 2
+    start = model.measure.crossing(table["time"], table["clear"] - half, 0, "fall")
+    return start, model.measure.edges(table["time"], table["ph2"] - half, 0, edge, start, start + 2 * FRAME)
+
+
+def test_model_kicks_out_at_ph2_edges(tmp_path):
+    # the loops of these parameters have settled by the second frame, where OUT sits at the source
+    tau_lag = 1 / (2 * np.pi * 5e6)
+    plain = model_table(tmp_path, "plain", parameters())
+    kicked = model_table(tmp_path, "kicked", parameters(kick_ph2_rise=4e-12, kick_ph2_fall=-3e-12, tau_ph2_rise=6e-9))
+    difference = kicked["error"] - plain["error"]
+    time = plain["time"]
+    _, rises = ph2_edges(plain, "rise")
+    _, falls = ph2_edges(plain, "fall")
+    for at, area, tau in ((rises[1], 4e-12, 6e-9), (falls[1], -3e-12, 1e-9)):
+        inside = (time >= at - 10e-9) & (time <= at + 600e-9)
+        assert np.trapezoid(difference[inside], time[inside]) == pytest.approx(area, rel=0.03)
+        # a decay through a first-order lag peaks at its area over the lag, times this share
+        peak = area / tau_lag * (tau_lag / tau) ** (-tau / (tau_lag - tau))
+        extreme = difference[inside].max() if area > 0 else difference[inside].min()
+        assert extreme == pytest.approx(peak, rel=0.05)
+
+
+def test_model_shares_np_at_the_first_ph2_rise(tmp_path):
+    # the first PH2 rise finds OUT at the main amplifier's raw offset of 1 mV
+    plain = model_table(tmp_path, "plain", parameters())
+    shared = model_table(tmp_path, "shared", parameters(share_ph2=6e-9, tau_ph2_rise=6e-9))
+    time, difference = plain["time"], shared["error"] - plain["error"]
+    _, rises = ph2_edges(plain, "rise")
+    inside = (time >= rises[0] - 10e-9) & (time <= rises[0] + 600e-9)
+    assert np.trapezoid(difference[inside], time[inside]) == pytest.approx(6e-9 * 1e-3, rel=0.05)
+    later = (time >= rises[1] - 10e-9) & (time <= rises[1] + 600e-9)
+    assert abs(np.trapezoid(difference[later], time[later])) < 0.01 * 6e-12
+
+
+def test_model_clear_kick_known_answer(tmp_path):
+    # null_core takes 20 fC from OUT with 40 ns, and OUT answers a unit charge with 1/(25 pF),
+    # decaying with 30 ns
+    step, capacitance, tau_response, charge = 1e-9, 25e-12, 30e-9, 20e-15
+    response = list(np.exp(-np.arange(400) * step / tau_response) / capacitance)
+    plain = model_table(tmp_path, "plain", parameters(response_step=step, **{model.RESPONSE: response}))
+    for name, tau in (("slow", 40e-9), ("instant", 0.0)):
+        kicked = model_table(tmp_path, name, parameters(response_step=step, charge_clear=charge, tau_clear=tau,
+                                                        **{model.RESPONSE: response}))
+        start, _ = ph2_edges(plain, "rise")
+        for after in (20e-9, 50e-9, 100e-9):
+            found = np.interp(start + after, plain["time"], kicked["error"] - plain["error"])
+            if tau:
+                expected = -charge / capacitance * tau_response / (tau - tau_response) * (
+                    np.exp(-after / tau) - np.exp(-after / tau_response))
+            else:
+                expected = -charge / capacitance * np.exp(-after / tau_response)
+            assert found == pytest.approx(expected, rel=0.04), (name, after)
+
+
+def test_model_refuses_negative_kick_time_constant(tmp_path):
+    folder = tmp_path / "negative"
+    folder.mkdir()
+    model.write_parameters(folder / "parameters.txt", parameters(tau_clear=-1e-9))
+    with pytest.raises(ModelError, match="negative time constant"):
+        model.run_model(folder, folder / "parameters.txt", 1.8, 1)
+
+
 # the model alone again on a finished run
 
 def test_read_parameters_round_trip_and_refusals(tmp_path):
-    values = parameters(step_vcm_ph2=5.25e-5, droop_vcn=-0.44)
+    values = parameters(step_vcm_ph2=5.25e-5, droop_vcn=-0.44, **{model.RESPONSE: [4e10, -1e10, 2e9]})
     model.write_parameters(tmp_path / "p.txt", values)
     text = (tmp_path / "p.txt").read_text()
     (tmp_path / "p.txt").write_text("# generated for a test\n" + text)
-    assert model.read_parameters(tmp_path / "p.txt") == pytest.approx(values)
+    found = model.read_parameters(tmp_path / "p.txt")
+    assert found[model.RESPONSE] == pytest.approx([4e10, -1e10, 2e9])
+    assert {k: v for k, v in found.items() if k != model.RESPONSE} == \
+        pytest.approx({k: v for k, v in values.items() if k != model.RESPONSE})
+    one = "\n".join(line for line in text.split("\n") if not line.startswith(model.RESPONSE)) + f"{model.RESPONSE} 1\n"
     for name, garbled in (("short", "\n".join(text.split("\n")[1:])), ("word", text.replace("5.25", "5.x5", 1)),
-                          ("twice", text + "k_main 0.1\n"), ("unknown", text + "k_other 0.1\n")):
+                          ("twice", text + "k_main 0.1\n"), ("unknown", text + "k_other 0.1\n"),
+                          ("one", one), ("response", text.replace("-1.0", "-x.0", 1))):
         (tmp_path / f"{name}.txt").write_text(garbled)
         with pytest.raises(ModelError):
             model.read_parameters(tmp_path / f"{name}.txt")
@@ -515,12 +676,13 @@ def test_read_parameters_round_trip_and_refusals(tmp_path):
 
 
 def test_changed_scales_matching_parameters():
-    values = parameters(step_vcm_ph2=5e-5, step_vcmr_ph2=4e-5, step_no_ph2=-8e-3)
-    found = model.changed(values, {"gm_null": 2, "step_vcm*_ph2": 0})
+    values = parameters(step_vcm_ph2=5e-5, step_vcmr_ph2=4e-5, step_no_ph2=-8e-3, **{model.RESPONSE: [2.0, -1.0]})
+    found = model.changed(values, {"gm_null": 2, "step_vcm*_ph2": 0, model.RESPONSE: 3})
     assert found["gm_null"] == pytest.approx(1.2e-4)
     assert found["step_vcm_ph2"] == 0 and found["step_vcmr_ph2"] == 0
     assert found["step_no_ph2"] == -8e-3
-    assert values["gm_null"] == 6e-5
+    assert found[model.RESPONSE] == [6.0, -3.0]
+    assert values["gm_null"] == 6e-5 and values[model.RESPONSE] == [2.0, -1.0]
     with pytest.raises(ModelError, match="matches"):
         model.changed(values, {"gm_main": 2})
 
