@@ -36,7 +36,7 @@ module narcaz_model (
     real droop_vcn, droop_vcnr, droop_vcm, droop_vcmr;
 
     // each PH2 edge leaves a charge on INP, which drains with its own time constant while the
-    // main amplifier follows: the area of OUT's excursion (V s), its part per volt of OUT - INP
+    // main amplifier follows: the area of INP's excursion (V s), its part per volt of OUT - INP
     // as a PH2 rise joins NP to INP (s), and the time constants (s)
     real kick_ph2_rise, kick_ph2_fall, share_ph2, tau_ph2_rise, tau_ph2_fall;
 

@@ -513,12 +513,12 @@ def excursion(time, signal, at, before, after):
 
 def kick_parameters(table, path):
     """What the switch edges leave on OUT, from the edge run's table. Each PH2 edge puts a charge
-    on INP, which drains through the source's resistance, and OUT follows INP. The kick is the
-    area of OUT's excursion at the second PH2 rise and fall, where OUT sits at the source's level,
-    and INP's delay gives the time constant of its drain (none where INP swings both ways, so that
-    its delay is negative). The area of INP's excursion grows with OUT - INP as a PH2 rise joins
-    NP, charged to OUT, to INP; the two rises give that share. As CLEAR falls, null_core takes a
-    charge from OUT while its fold node returns from the output limit."""
+    on INP, which drains through the source's resistance while OUT follows INP. The kick is the
+    area of INP's excursion at the second PH2 rise and fall, where OUT sits at the source's level,
+    and its delay the time constant of the drain (none where INP swings both ways, so that its
+    delay is negative). The area grows with OUT - INP as a PH2 rise joins NP, charged to OUT, to
+    INP, and the two rises give that share. As CLEAR falls, null_core takes a charge from OUT
+    while its fold node returns from the output limit."""
     time = table["time"]
 
     def measured(node, edge, after=KICK_AFTER):
@@ -531,13 +531,11 @@ def kick_parameters(table, path):
               for edge in ("ph2_rise_1", "ph2_rise_2")}
     if across["ph2_rise_1"] == across["ph2_rise_2"]:
         raise ModelError(f"{path}: OUT - INP is the same before both PH2 rises")
-    share = ((measured("inp", "ph2_rise_1")[0] - measured("inp", "ph2_rise_2")[0])
-             / (across["ph2_rise_1"] - across["ph2_rise_2"]))
-    found = {"share_ph2": share,
-             "kick_ph2_rise": measured("out", "ph2_rise_2")[0] - share * across["ph2_rise_2"],
-             "kick_ph2_fall": measured("out", "ph2_fall_2")[0],
-             "tau_ph2_rise": max(measured("inp", "ph2_rise_2")[1], 0.0),
-             "tau_ph2_fall": max(measured("inp", "ph2_fall_2")[1], 0.0)}
+    rise, rise_delay = measured("inp", "ph2_rise_2")
+    fall, fall_delay = measured("inp", "ph2_fall_2")
+    share = (measured("inp", "ph2_rise_1")[0] - rise) / (across["ph2_rise_1"] - across["ph2_rise_2"])
+    found = {"share_ph2": share, "kick_ph2_rise": rise - share * across["ph2_rise_2"], "kick_ph2_fall": fall,
+             "tau_ph2_rise": max(rise_delay, 0.0), "tau_ph2_fall": max(fall_delay, 0.0)}
     charge, delay = measured("null_inn", "clear_fall", RELEASE_SPAN)
     found["charge_clear"] = charge
     found["tau_clear"] = delay if 0 < delay < RELEASE_SPAN else 0.0

@@ -131,8 +131,8 @@ def edge_table(path, steps, droops, kicks=EDGE_KICKS):
     """The edge run's nodes with the given steps as the switches open, each storage node drooping
     while it is held and flat while a switch drives it. OUT sits at the raw offset until 1 us after
     the first PH2 rise and at 1 uV after it, INP drains an exponential charge at the PH2 rises and
-    swings both ways at the second PH2 fall, OUT moves by the kicks' areas, and null_core draws
-    its charge from OUT as CLEAR falls."""
+    swings both ways at the second PH2 fall, OUT follows with a tenth more area, and null_core
+    draws its charge from OUT as CLEAR falls."""
     at = {edge: model.EDGE_TIMES[edge] + model.EDGE for edge in model.EDGE_TIMES}
     fine = [at[edge] + np.concatenate((np.arange(-30e-9, 400e-9, 0.1e-9), np.arange(0, 1e-9, 1e-12)))
             for edge in ("clear_fall", "ph2_rise_1", "ph2_rise_2", "ph2_fall_2")]
@@ -145,9 +145,10 @@ def edge_table(path, steps, droops, kicks=EDGE_KICKS):
     data["inp"] = np.zeros(times.shape)
     for edge, across in (("ph2_rise_1", RAW_OFFSET), ("ph2_rise_2", settled)):
         data["inp"] += decay(times, at[edge], kicks["kick_ph2_rise"] + kicks["share_ph2"] * across, kicks["tau_ph2_rise"])
-    data["inp"] += decay(times, at["ph2_fall_2"], -2e-12, 2e-9) - decay(times, at["ph2_fall_2"] + 4e-9, -1e-12, 2e-9)
-    data["out"] += decay(times, at["ph2_rise_2"], kicks["kick_ph2_rise"] + kicks["share_ph2"] * settled, 20e-9)
-    data["out"] += decay(times, at["ph2_fall_2"], kicks["kick_ph2_fall"], 20e-9)
+    fall = kicks["kick_ph2_fall"]
+    data["inp"] += decay(times, at["ph2_fall_2"], 2 * fall, 2e-9) - decay(times, at["ph2_fall_2"] + 4e-9, fall, 2e-9)
+    data["out"] += decay(times, at["ph2_rise_2"], 1.1 * (kicks["kick_ph2_rise"] + kicks["share_ph2"] * settled), 20e-9)
+    data["out"] += decay(times, at["ph2_fall_2"], 1.1 * fall, 20e-9)
     data["null_inn"] = decay(times, at["clear_fall"], kicks["charge_clear"], kicks["tau_clear"])
     first = {"vcn": steps["step_vcn_ph1"] + steps["step_vcn_hold"],
              "vcnr": steps["step_vcnr_ph1"] + steps["step_vcnr_hold"]}
