@@ -5,8 +5,8 @@ Block runs of the offset bench's own hierarchy give each parameter of the real-n
 (rtl/narcaz_model.sv); the model and the whole-circuit offset then run on the same sample, and the
 two are compared.
 
-    SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=... SIGNOFF_VDD=... python3 scripts/model.py [--slow 8]
-    python3 scripts/model.py --again RUN_FOLDER [--slow 8] --change 'step_*=0' --change gm_null=2
+    SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=... SIGNOFF_VDD=... python3 scripts/model.py [--slow 20]
+    python3 scripts/model.py --again RUN_FOLDER [--slow 20] --change 'step_*=0' --change gm_null=2
 """
 import argparse
 import fnmatch
