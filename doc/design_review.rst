@@ -173,7 +173,7 @@ the drawn core and the model bench.
      - high
      - Project rows model_vcn_level and model_vcm_level (model against transistors on VCN - VCNR
        and VCM - VCMR at the end of the offset run, within 3 percent) on the runs of the locked
-       row, and model_stress (settled offset at ff with a clock eight times slower, within
+       row, and model_stress (settled offset at ff with a clock twenty times slower, within
        10 uV). The storage levels follow the raw offsets over the aux gains, so the level rows
        judge the offsets and aux gains of both amplifiers and nothing else. Both loops null the
        model and the transistors alike, and the twins cancel each pair's droop, so model_stress

@@ -119,8 +119,8 @@ the first run.
 
 ## Model parameters from block runs
 
-The script imports scripts/model.py and makes its four block runs (main, null, capacitance and
-edges) in the folder blocks/ of the run's folder, through the header and netlist that signoff gives
+The script imports scripts/model.py and makes its five block runs (main, null, capacitance, edges
+and response) in the folder blocks/ of the run's folder, through the header and netlist that signoff gives
 the bench at tt. It sets the folder up as the model bench does (`spice_start` and `prepare` with
 the clock at 5 us), reads the parameters with `block_parameters` and writes them with
 `write_parameters`, which refuses a missing or non-finite value. The model reads that file in the

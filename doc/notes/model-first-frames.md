@@ -1,8 +1,9 @@
 # Disagreements of the model in the first frames
 
 The rows that compare the model with the transistors over the first two frames after CLEAR falls
-(doc/notes/model.md) showed five disagreements on their first runs. Four came from the model's
-equations or from how it took a parameter, and were fixed there. The fifth is open.
+(doc/notes/model.md) showed six disagreements. Each came from the model's equations or from how it
+took a parameter, and each was fixed there. The last two, the kicks at OUT, took five attempts,
+which are recorded below.
 
 ## Forced phase lines at the combined edge
 
@@ -60,14 +61,63 @@ the phase switch closed (capacitance over the conductance that the resistor adds
 and 1.33 us at tt, 0.63 and 1.08 us at ff). On commit 3eeedbd the model's dip is -63.6 uV against
 the transistors' -60.7 uV at ff sample 2, and model_frame1 reads -0.043 to -0.025 at ff.
 
-## The null amplifier's kick on OUT at wake (open)
+## Kicks at OUT as CLEAR falls and at every PH2 edge
 
-As CLEAR falls, PH1 joins no, which sits at its limit, to VCN, and the null amplifier comes out of
-its limit within about 100 ns. OUT moves with it, by up to 82 uV for about 100 ns (tt sample 1: -374
-uV against a level of -292 uV, 50 ns after CLEAR falls); in phase 1 both null inputs sit on INN,
-which is OUT. The bench's edge deck of tt sample 1, run by hand with OUT saved, shows the same kick
-(-374.00 uV, against -374.12 uV in the whole circuit). The model has no path from the null amplifier
-to OUT in phase 1, so model_startup_ripple misses at every corner (doc/notes/model.md), and the row
-is listed in signoff/pending. A term for it would take its size from the edge run; none is written
-yet. The model holds no switch feedthrough at OUT either, and the part of it left after the row's
-low-pass (up to 13 uV an edge) would nearly fill the row's band even without the kick.
+On commit 3eeedbd the null amplifier moved OUT by up to 82 uV as CLEAR fell, and model_startup_ripple
+missed at 7 of its 15 runs. The null core's resizing for flicker noise (a 1500/1 um pair, 16 pF
+storage, 5 um input switches) changed both effects at OUT. On commit f993f54 (`signoff sim
+signoff/narcaz.toml model --corner C --schematic -j 2` at tt, ss and ff, with OUT and INP added to
+the edge run's table, which moves no parameter) the row missed at all 14 runs that finished, from
+-8.23 (ss) to -1.78 (ff) of its band, and ss sample 3 did not finish (doc/notes/model-bench-runs.md).
+After the row's low-pass the transistors' OUT shows these events, none of which the model held:
+
+| Event | Low-passed excursion of OUT | Where it is largest |
+|---|---|---|
+| CLEAR falls | -200 uV, then +105 uV, within 300 ns | ff sample 2 |
+| PH2 rises | -18 to -44 uV, then +39 to +109 uV | ss sample 3 |
+| PH2 falls | +18 to +44 uV, then -37 to -102 uV | ss sample 3 |
+
+The unfiltered ripple after READY grew from 59 to 100 uVpp to 311 to 632 uVpp.
+
+As CLEAR falls, PH1 joins no to VCN and the null amplifier leaves its output limit. Where no sits
+in its high limit (vos_null positive), the fold node fold_n has followed it up through the output
+cascode in triode, and it now returns by tens of millivolts (46 mV at tt sample 2) with a time
+constant of about 45 ns. The drain overlap of the null pair's INN device returns the charge to OUT,
+22 fC there. Where no sits in its low limit the fold node stays put and OUT does not move. OUT
+answers a charge on it as the main amplifier's loop does. It jumps by the charge over about 26 pF,
+swings through zero after 20 ns and is back after about 100 ns, so that the answer holds no area.
+
+At each PH2 edge the input switches put a charge on INP, which drains through the bridge's 1.5 kOhm,
+and OUT follows INP. The area of INP's excursion is the charge times the source's resistance, 3.4
+to 4.5 pV s at tt and ss and 1.8 to 2.2 pV s at ff. At a PH2 rise NP, charged to OUT, joins INP,
+and the area grows by 6.3 to 7.1 ns times OUT - INP (tt and ss), which is the main amplifier's raw
+offset at the first PH2 rise. The two rises of the edge run give that share, so it is loosely set
+where the raw offset is small (2.0 to 13.5 ns at ff samples 1, 2 and 4, with 19 to 29 uV before the
+first rise), and then it hardly matters. A faster lobe of the opposite sign comes from the charge
+that reaches OUT directly.
+
+Fix (commit f6a6d12): the model holds both paths (doc/notes/model.md). The edge run reads the
+current that null_core draws from INN through a source of 0 V in series with its pin, and a fifth
+block run puts a test charge of 30 fC on OUT in the state before CLEAR falls. As CLEAR falls, the
+model releases the measured charge with the delay of that current and adds OUT's measured answer
+to it. At each PH2 edge it puts on INP an exponential decay with the area and delay of INP's
+excursion at the second PH2 rise or fall of the edge run, plus the share at a rise, and its main
+amplifier follows INP with its one pole at f_main. The direct lobe is not held.
+
+| Attempt | Commit, command | model_startup_ripple, tt | ss | ff |
+|---|---|---|---|---|
+| none | f993f54, bench at each corner | -5.02 to -3.01 | -8.23 to -2.08, sample 3 failed | -7.34 to -1.78 |
+| 1: OUT's area and the share at each PH2 edge as an impulse into the pole at f_main, the CLEAR release computed from the response | f993f54, by hand from the runs' tables, the probed edge decks and response decks run by hand | 0.09 to 0.42 | 0.13 to 1.14, without sample 3 | -0.09 to 0.55 |
+| 2: OUT's area, INP's delay, the share and the CLEAR release in the model | 11d2ffd, bench at each corner | 0.09 to 0.29 | 0.09 to 1.22 | -0.05 to 0.50 |
+| 3: as 2, with OUT following INP at f_follow, the -3 dB frequency of OUT against INP (5.0 to 8.9 MHz at ss against f_main of 7.6 to 11.6 MHz) | 11d2ffd, `python3 scripts/model.py --again` on the runs of 2 with f_follow from an AC run of the main deck by hand | not run | -1.24 to 0.32 | -0.17 to 0.50 |
+| 4: as 2, with the charge that the INN pin carries in the first 10 or 30 ns of each PH2 edge on OUT, answered as the CLEAR charge | 11d2ffd, by hand from the runs of 2 | not run | -2.36 to -0.16 | -0.66 to 0.51 |
+| 5: as 2, with INP's area in place of OUT's | f6a6d12, bench at each corner | -0.20 to 0.06 | 0.04 to 0.84 | -0.21 to 0.50 |
+
+Attempt 1 missed at ss, where the single pole overstates the low-passed kicks by 10 to 20 percent.
+In attempt 2, ss sample 3 missed at 1.22 (model 379.6 uVpp against 338.4). The kicks' areas at OUT
+exceed INP's by up to 15 percent, the part of OUT's excursion that a slow tail of the main
+amplifier's answer holds, which the row's low-pass hardly sees. Attempt 3 missed at ss nominal, where
+the -3 dB frequency of OUT against INP is lowered by a slow doublet (a delay of 44 ns at 1 MHz
+against 28 ns of its pole) and understates how fast OUT answers. Attempt 4 cut the main lobes along
+with adding the fast ones. Attempt 5 is kept. The row's largest figure is 0.84 at ss sample 3 and
+0.50 at ff sample 2, where the CLEAR kick alone sets the peak to peak.

@@ -3,11 +3,14 @@
 ## The model
 
 rtl/narcaz_model.sv steps the two loops of narcaz on a fixed time step (1 ns by default) in real
-arithmetic, driven by the sequencer's PH1, PH2, CLEAR, HOLD and PD. Voltages are taken from VREF.
+arithmetic, driven by the sequencer's PH1, PH2, CLEAR, HOLD and PD. Storage voltages are taken
+from VREF, and OUT and INP from the source.
 
 | Part | Equation |
 |---|---|
-| main amplifier in unity gain | error = vos_main + k_main (vcm - vcmr), reached with a single pole at f_main |
+| main amplifier in unity gain | error = vos_main + k_main (vcm - vcmr) + INP, reached with a single pole at f_main |
+| INP at a PH2 edge | INP jumps by area / tau and decays with tau: area kick_ph2_rise + share_ph2 (OUT - INP) as PH2 rises, kick_ph2_fall as it falls, tau at least the time step |
+| OUT as CLEAR falls | null_core takes charge_clear from OUT, released with tau_clear, and OUT adds the convolution of that current with out_response, its answer to a unit charge |
 | null amplifier output current | i = gm_null (vd + vos_null + k_null (vcnr - vcn)) - no gm_null / a_null, vd = INP - OUT in phase 2 and 0 otherwise |
 | null amplifier output | no, and the storage node that it drives, between no_low and no_high |
 | phase 1 | (c_n + c_no) dvcn/dt = i, no = vcn; vcnr approaches level_vcnr with tau_vcnr |
@@ -38,11 +41,14 @@ place.
 | main | CLEAR high, HOLD low, vcm and vcmr forced to VREF and to VREF ± 1 mV, then AC on vcm | vos_main, k_main, f_main (-3 dB of OUT against vcm) |
 | null | PH2 high, OUT, vcn and vcnr forced; a sweep of OUT through the point where no crosses VREF, a sweep of vcn with OUT moved by 200 uV, AC at 100 kHz | vos_null, a_null, k_null from the two crossings, gm_null / (c_m + c_no), no_low and no_high from the ends of the coarse sweep |
 | capacitance | every switch open, each node tied to VREF's level through 1 MOhm, AC current at 1 MHz; then each twin with its phase switch closed, AC current at 200 kHz | c_no, c_n, c_m from the imaginary part of each admittance; tau_vcnr and tau_vcmr, each twin's capacitance over the conductance that its resistor adds |
-| edges | two frames after a reset, the sequencer's buffers driven with the 1 ns ramps of its bridges, then 20 us with every switch open | steps of vcn, vcnr and no as PH1 opens, of vcm, vcmr and no as PH2 opens, of vcm and vcmr as HOLD opens and the extra step of vcn and vcnr there, each twin's level at the end of its first phase, and the droop of each storage node |
+| edges | two frames after a reset, the sequencer's buffers driven with the 1 ns ramps of its bridges, then 20 us with every switch open; null_core's INN pin through a source of 0 V | steps of vcn, vcnr and no as PH1 opens, of vcm, vcmr and no as PH2 opens, of vcm and vcmr as HOLD opens and the extra step of vcn and vcnr there, each twin's level at the end of its first phase, the droop of each storage node; the area and delay of INP's excursion over 300 ns at the second PH2 rise and fall (kick_ph2_rise, kick_ph2_fall, tau_ph2_rise, tau_ph2_fall), its growth with OUT - INP between the two rises (share_ph2), and the charge and delay of the INN current over 200 ns after CLEAR falls (charge_clear, tau_clear) |
+| response | every phase low, CLEAR and HOLD high, a test charge of 30 fC on OUT at 1 us | OUT's answer per coulomb every 2 ns for 400 ns from the charge's centre (out_response, response_step) |
 
 A storage node's step is read from 50 ns before to 1 us after its edge, less its droop over that
 microsecond, because the node settles for about 0.3 us after VREF's kick at the edge; the step of
-no is read 20 ns after the edge. The edge run drives the buffer inputs rather than the phase lines,
+no is read 20 ns after the edge. A delay is an excursion's first moment in time over its area. A
+negative one (INP swinging both ways at the PH2 fall at ff) is taken as none, and the model then
+lets INP decay within one time step. The edge run drives the buffer inputs rather than the phase lines,
 because the null pair's step where HOLD and PH1 fall together depends on how both edges reach
 null_core, and forced edges missed it by 4.8 uV (doc/notes/model-first-frames.md).
 
@@ -54,28 +60,37 @@ the clock and the run stretched.
 
 ## Agreement
 
-`signoff sim signoff/narcaz.toml model --corner C` at each corner, nominal and four mismatch
-samples, on commit 3eeedbd:
+`signoff sim signoff/narcaz.toml model --corner C --schematic -j 2` at each corner, nominal and four
+mismatch samples, on commit f6a6d12 (the schematic of every block, since the resized null core is
+not yet drawn):
 
-| Corner | Model minus transistors (uV) | Transistors' offset (uV) | VCN - VCNR, model error (%) | VCM - VCMR, model error (%) | Ripple, nominal (uVpp) |
+| Corner | Model minus transistors (uV) | Transistors' offset (uV) | VCN - VCNR, model error (%) | VCM - VCMR, model error (%) | Ripple, model (uVpp) |
 |---|---|---|---|---|---|
-| tt | 0.17 to 0.35 | -1.27 to 0.81 | -0.01 to 0.20 | 0.11 to 0.20 | 2.1 |
-| ss | -0.18 to 0.01 | -1.12 to 0.82 | -0.03 to 0.32 | 0.04 to 0.18 | 0.6 |
-| ff | 0.34 to 0.52 | -1.38 to 0.87 | -0.06 to 0.10 | 0.09 to 0.61 | 4.7 |
+| tt | 0.06 to 0.07 | 0.02 to 0.40 | -0.03 to 0.05 | 0.01 | 238 to 294 |
+| ss | -0.07 to 0.01 | -0.08 to 0.17 | -0.04 to 0.09 | -0.10 to -0.01 | 298 to 415 |
+| ff | 0.23 to 0.25 | -0.12 to 0.28 | -0.65 to -0.04 | 0.05 to 0.31 | 152 to 171 |
+
+The model's ripple now holds the kicks of the PH2 edges at INP (doc/notes/model-first-frames.md),
+so the locked stretch row ripple (at most 100 uVpp) is missed from this commit on. Before it the
+model held no switch feedthrough and read 0.1 to 5.2 uVpp, while the transistors' ripple after READY
+is 311 to 632 uVpp (row model_transistor_ripple).
 
 ss_rlow and ff_rhigh, which the rows do not name, were last run on commit f30bcfa, before the
 changes of doc/notes/model-first-frames.md (model minus transistors -0.01 to 0.45 uV).
 
-The storage levels reach -17 to +7 mV for VCN - VCNR and -5 to +6 mV for VCM - VCMR over these
+The storage levels reach -0.3 to +19 mV for VCN - VCNR and -5 to +6 mV for VCM - VCMR over these
 samples. They follow the raw offsets over the aux gains, so the level rows judge the offsets and
 aux gains of both amplifiers, and nothing else: both loops null the model and the transistors
 alike, whatever the model's steps, droops, gm_null, c_no or f_main.
 
-In the stress case (`signoff sim signoff/narcaz.toml model_stress --corner ff`, CLK at 25 kHz,
-commit a31dfab) each storage node droops by 6.3 to 10.8 V/s and the twins cancel it: the model reads
-0.50 uV against the transistors' 0.46 uV, with 16 uVpp of ripple. The row therefore fails a model
-whose droop terms no longer cancel within a pair, as in the fault model_without_main_droop (17.9 uV,
-below), and not a model with every droop zeroed.
+In the stress case (`signoff sim signoff/narcaz.toml model_stress --corner ff --schematic`, CLK at
+10 kHz, commit 9314435) vcn and vcnr droop by 9.8 V/s and vcm and vcmr by 2.2 V/s, and the twins
+cancel it: the model reads 0.43 uV against the transistors' 0.29 uV. The row therefore fails a model
+whose droop terms no longer cancel within a pair, as in the fault model_without_main_droop (15.2 uV,
+below), and not a model with every droop zeroed. The clock was eight times slower until the null
+core's 16 pF main storage cut the main pair's droop to a quarter, after which that fault moved the
+row by only 6.2 uV against its limit of 10 (commit f993f54 as well, where it had read 17.9 uV on the
+old core at commit a31dfab).
 
 ## The first frames after CLEAR falls
 
@@ -100,82 +115,90 @@ the 50 ns before the first edges, while the first corrections still settle, a fe
 1 uV covers it and is 1 percent of a single node's step of about 100 uV, while the pairs step by
 -8 to +21 uV over these samples.
 
-The ripple is compared within the model's own bandwidth. The transistors' OUT carries the
-feedthrough of every switch edge, pulses of up to 50 uV that last about 1 ns, which the model does
-not hold. The raw offset and its correction set the rest of this figure, as they set the frame
-means, so it has the same band.
+The ripple is compared within the model's own bandwidth. The transistors' OUT carries pulses at
+every switch edge that last a few nanoseconds, which the low-pass removes. The kicks that outlast
+it, at CLEAR's fall and at the PH2 edges, are in the model, and the raw offset and its correction
+set the rest of this figure, as they set the frame means, so it has the same band.
 
-`signoff sim signoff/narcaz.toml model --corner C`, commit 3eeedbd, nominal and four samples:
+`signoff sim signoff/narcaz.toml model --corner C --schematic -j 2`, commit f6a6d12, nominal and four
+samples:
 
 | Corner | First frame, transistors (uV) | model_frame1 | model_frame2 | model_step_null (uV) | model_step_main (uV) | model_startup_ripple | Transistors' ripple after READY, unfiltered (uVpp) |
 |---|---|---|---|---|---|---|---|
-| tt | -161.2 to 129.2 | -0.010 to 0.005 | 0.003 to 0.018 | -0.011 to 0.013 | -0.11 to 0.11 | -2.00 to -0.34 | 76.0 to 79.5 |
-| ss | -270.5 to 71.7 | -0.026 to -0.015 | -0.041 to 0.004 | -0.047 to 0.034 | -0.10 to 0.37 | -1.47 to -0.24 | 59.2 to 62.0 |
-| ff | -23.1 to 236.0 | -0.043 to -0.025 | 0.011 to 0.020 | 0.006 to 0.011 | 0.04 to 0.12 | -1.88 to -0.25 | 96.3 to 100.1 |
+| tt | -163.4 to 131.9 | -0.016 to 0.012 | -0.023 to 0.019 | -0.070 to -0.059 | -0.21 to 0.24 | -0.20 to 0.06 | 420 to 428 |
+| ss | -273.8 to 73.6 | -0.052 to -0.012 | -0.097 to 0.005 | -0.66 to -0.58 | -0.25 to 0.67 | 0.04 to 0.84 | 311 to 323 |
+| ff | -32.8 to 231.1 | 0.033 to 0.052 | -0.042 to -0.022 | 0.016 to 0.021 | 0.22 to 0.39 | -0.21 to 0.50 | 621 to 632 |
 
-model_startup_ripple misses at 7 of the 15 runs, by the null amplifier's kick on OUT as CLEAR falls,
-which the model does not hold (doc/notes/model-first-frames.md): the low-passed error of the
-transistors dips by 46 to 70 uV, or rises by 20 to 40 uV, within 200 ns of CLEAR's fall. The
-feedthrough is not removed by the low-pass either. Of it, up to 13 uV per edge is left (at the
-PH1 fall where HOLD falls, and at the second PH2 rise), so that from 300 ns after CLEAR's fall on
-the two peak-to-peak figures still differ by 0.4 to 19.5 uV, nearly the whole band of 20 uV. The
-row is listed in signoff/pending; it needs both terms in the model. The transistors' ripple
-after READY, which the stretch row model_transistor_ripple reports, is the feedthrough at the
-switch edges: 59 to 100 uVpp against the model's 0.5 to 8.8 uVpp, which the locked ripple row
-judges.
+Every row holds at all 15 runs, on the schematic, and model_startup_ripple has left signoff/pending.
+It reads 0.84 at ss sample 3 (model 367.0 uVpp
+against 338.4) and 0.50 at ff sample 2, where the kick at CLEAR's fall alone sets the peak to peak.
+Without the kicks (commit f993f54) it missed at every run, from -8.23 to -1.78 of its band. The step
+rows at ss read as they did on f993f54 before the kicks (-0.66 to -0.60 uV for model_step_null).
+The transistors' raw ripple after READY, which the stretch row model_transistor_ripple reports, is
+the feedthrough at the switch edges, pulses of some hundred microvolts that outlast neither the
+low-pass nor the model's own pole.
 
 ## What the rows catch
 
 `python3 scripts/model.py --again RUN --change PATTERN=FACTOR` runs the model alone again on the
 parameters of a finished run of the bench, changed, and prints every figure against that run's
-transistor tables. On the five tt runs of commit 3eeedbd, runs outside their row's limit out of
+transistor tables. On the five tt runs of commit f6a6d12, runs outside their row's limit out of
 five:
 
 | Model changed | model_agreement | level rows | model_frame1, model_frame2 | model_step_null | model_step_main | model_startup_ripple |
 |---|---|---|---|---|---|---|
-| none | 0 | 0 | 0 | 0 | 0 | 2 |
-| every step zeroed (`step_*=0`) | 0 | 0 | 0 | 5 (up to -13.8 uV) | 5 (up to -18.6 uV) | 2 |
-| every droop zeroed (`droop_*=0`) | 0 | 0 | 0 | 0 | 0 | 2 |
-| gm_null halved | 0 | 0 | 0 (up to 0.80) | 2 (up to 1.45 uV) | 4 (up to 2.09 uV) | 2 |
-| gm_null doubled | 0 | 0 | 0 (up to 0.38) | 0 | 0 | 2 |
-| c_no doubled | 0 | 0 | 0 | 0 | 0 | 2 |
-| f_main halved | 0 | 0 | 0 | 0 | 0 | 2 |
+| none | 0 | 0 | 0 | 0 | 0 | 0 (up to -0.20) |
+| every step zeroed (`step_*=0`) | 0 | 0 | 0 | 5 (up to -9.37 uV) | 5 (up to -3.04 uV) | 0 |
+| every droop zeroed (`droop_*=0`) | 0 | 0 | 0 | 0 | 0 | 0 |
+| gm_null halved | 0 | 0 | 0 (up to -0.90) | 1 (up to 1.00 uV) | 5 (up to 3.14 uV) | 0 |
+| gm_null doubled | 0 | 0 | 0 (up to 0.43) | 0 | 0 | 0 |
+| c_no doubled | 0 | 0 | 0 | 0 | 0 | 0 |
+| f_main halved | 0 | 0 | 0 | 0 | 0 | 2 (up to -1.72) |
+| no kick at the PH2 edges (`kick_ph2_*=0`) | 0 | 0 | 0 | 0 | 0 | 5 (up to -4.50) |
+| no share at a PH2 rise (`share_ph2=0`) | 0 | 0 | 0 | 0 | 0 | 0 (up to -0.75) |
+| INP's delays tripled (`tau_ph2_*=3`) | 0 | 0 | 0 | 0 | 0 | 0 (up to -0.63) |
+| no charge as CLEAR falls (`charge_clear=0`) | 0 | 0 | 0 | 0 | 0 | 3 (up to -3.04) |
+| that charge doubled (`charge_clear=2`) | 0 | 0 | 0 | 0 | 0 | 3 (up to 3.17) |
+| OUT's answer doubled (`out_response=2`) | 0 | 0 | 0 | 0 | 0 | 3 (up to 3.17) |
 
 The step rows catch a model without its injected charge, and a null amplifier too weak to settle
 the first corrections. The twins cancel the droop in the first frames as in the settled ones, a
-larger gm_null or a slower main pole only settles the first correction sooner or later within
-the band of 20 uV, and a doubled c_no moves the frame means by under 0.5 uV, so no row sees those
-four. model_startup_ripple misses two runs in every case, as with the unchanged model, by the
-kick at CLEAR's fall.
+larger gm_null settles the first correction sooner within the band of 20 uV, and a doubled c_no
+moves the frame means by under 0.5 uV, so no row sees those three. model_startup_ripple catches a
+model without the kicks of the PH2 edges, a slower main pole, and a CLEAR charge or answer that is
+missing or doubled in the three samples whose null amplifier sits in its high limit at wake. It
+does not see the share, which moves only the first PH2 rise by 6.4 ns times the raw offset, nor the
+drain's delay.
 
 ## Faults
 
 | Fault | Caught by | Effect on the model |
 |---|---|---|
-| model_without_main_injection (no step of vcm and vcmr as PH2 opens) | model_step_main: -18.6 to +7.6 uV at tt against ±1, every run (commit a31dfab) | every other model row holds, below |
-| model_without_main_droop | model_stress: 17.9 uV against 10 (commit a31dfab) | in the same stress run model_frame1 reads 2.85 and model_step_main 6.3 uV, figures that no row judges at the slow clock |
+| model_without_main_injection (no step of vcm and vcmr as PH2 opens) | model_step_main: -3.04 to -1.54 uV at tt against ±1, every run (commit b2a016a) | every other model row holds, below |
+| model_without_main_droop | model_stress: 15.2 uV against 10 (commit 9314435) | the clean model reads 0.14 uV in the same run |
 | aux_degeneration_length (main aux source resistors 200 um long) | doublet_min: 35 kHz at tt against 100 (commit 49be931) | k_main falls from 0.085 to 0.016, so each correction needs five times the storage level and settles five times slower |
 
-With model_without_main_injection applied to a copy of commit a31dfab (`signoff sim
-signoff/narcaz.toml model --corner tt`, and `model_stress --corner ff`), every model row:
+With model_without_main_injection applied to a copy of commit b2a016a (`signoff sim
+signoff/narcaz.toml model --corner tt --schematic -j 2`), every model row over the nominal run and
+four samples:
 
-| Row | Clean, tt | Fault, tt | Clean, stress ff | Fault, stress ff |
-|---|---|---|---|---|
-| model_agreement (uV) | 0.17 to 0.35 | -1.02 to 0.36 | | |
-| model_stress (uV) | | | 0.03 | -0.55 |
-| model_vcn_level (%) | -0.01 to 0.20 | -0.01 to 0.20 | -0.03 | -0.03 |
-| model_vcm_level (%) | 0.11 to 0.20 | -0.45 to 0.39 | 0.05 | -0.17 |
-| model_frame1 | -0.010 to 0.005 | -0.013 to 0.001 | -0.016 | -0.021 |
-| model_frame2 | 0.003 to 0.018 | -0.058 to 0.013 | -0.000 | -0.030 |
-| model_step_null (uV) | -0.011 to 0.013 | -0.011 to 0.013 | 0.012 | 0.012 |
-| model_step_main (uV) | -0.11 to 0.11 | -18.6 to 7.6 | -0.03 | -9.71 |
-| model_startup_ripple | -2.00 to -0.34 | -2.05 to -0.35 | 0.16 | 0.16 |
-| ripple, model (uVpp) | 1.7 to 8.8 | 0.2 to 8.6 | 16.5 | 18.7 |
+| Row | Clean, tt | Fault, tt |
+|---|---|---|
+| model_agreement (uV) | 0.06 to 0.07 | -0.15 to -0.06 |
+| model_vcn_level (%) | -0.03 to 0.05 | -0.03 to 0.05 |
+| model_vcm_level (%) | 0.01 | -0.14 to -0.06 |
+| model_frame1 | -0.016 to 0.012 | -0.017 to 0.011 |
+| model_frame2 | -0.023 to 0.019 | -0.033 to 0.011 |
+| model_step_null (uV) | -0.070 to -0.059 | -0.070 to -0.059 |
+| model_step_main (uV) | -0.21 to 0.24 | -3.04 to -1.54 |
+| model_startup_ripple | -0.20 to 0.06 | -0.20 to 0.06 |
 
-The tt columns span the nominal run and four samples. Without the injected charge the loops still
-null the offset and the levels to within a microvolt and half a percent, so only the step row
-sees it. With model_without_main_droop on the same commit the stress run reads model minus
-transistors 17.85 uV (model 18.32 uV against 0.46 uV), and the clean stress run 0.03 uV.
+Without the injected charge the loops still null the offset and the levels to within a fraction of
+a microvolt and a percent, so only the step row sees it. The resized null core's main switches
+leave -6 to +28 uV on vcm as PH2 opens, against about 50 uV before, so the fault moves the row by less
+than it did at commit a31dfab (-18.6 to +7.6 uV) but still by 1.5 times its limit or more. With
+model_without_main_droop the stress run of commit 9314435 reads model minus transistors 15.21 uV
+(model 15.50 uV against 0.29 uV).
 
 The circuit fault aux_degeneration_length moves the model's figures and the transistors' together.
 On commit a5d00f1, with the patch applied to a copy (`signoff sim signoff/narcaz.toml model
@@ -204,22 +227,26 @@ because the loop that the switch joins corrects it within its phase. The main am
 pole, and each droop is a constant slope measured at the working levels. A pair held through the
 other phase's edges is not stepped there: VCN - VCNR steps by about +4.5 uV as PH2 rises and -5.3 uV
 as PH2 falls (tt edge run on commit aac4821), which shifts the null amplifier by k_null times that
-in phase 2, and is the likely source of the 0.17 to 0.35 uV by which the model's offset sits above
-the transistors' at tt.
+in phase 2, and is the likely source of the 0.06 to 0.25 uV by which the model's offset sits above
+the transistors' at tt and ff (commit f6a6d12).
 
 VREF is the model's ground. VREF jumps at the switch edges (by 1.2 mV at tt where HOLD and PH1 fall
 together) and is back within 0.3 us. It reaches a storage node and its twin alike, and only the
-difference of each pair drives an aux pair, so the model's levels agree within 0.61 percent, and
+difference of each pair drives an aux pair, so the model's levels agree within 0.65 percent, and
 each step is read after the kick has passed. While PH1 and PH2 are high the twins sit above VREF,
 held there by the leakage of the twin nodes' dummy drains through the 150 kOhm resistors (2.1 mV at
 ff, about a microvolt at tt and ss); the model takes that level and the resistor's time constant.
 
-Two effects at OUT are not in the model. Every switch edge feeds through to OUT as a pulse of up to
-50 uV that lasts about 1 ns, so the transistors' ripple after READY is 59 to 100 uVpp (row
-model_transistor_ripple) against the model's 0.5 to 8.8 uVpp. The locked ripple row judges the
-model's figure, which therefore covers the ripple of the loops and not this feedthrough. As CLEAR
-falls the null amplifier comes out of its output limit and moves OUT by up to 82 uV for about 100
-ns (doc/notes/model-first-frames.md).
+At OUT the model holds the kicks that outlast the main amplifier's pole (doc/notes/model-first-frames.md).
+Left out are the fast lobe at each PH2 edge from the charge that reaches OUT directly, of the
+opposite sign to the main one and 18 to 44 uV after the row's low-pass, and the pulses of a few
+nanoseconds at every switch edge, which set most of the transistors' raw ripple after READY (311 to
+632 uVpp). The model's PH2 kick follows INP through the pole at f_main, measured from the aux pair,
+while OUT's own answer to INP has a slow doublet at ss (its -3 dB frequency 5.0 to 8.9 MHz against
+f_main of 7.6 to 11.6 MHz), so the model's low-passed kicks there sit up to 15 percent above the
+transistors'. The charge at CLEAR's fall and the share at a PH2 rise are the edge run's, at the
+same sample, and are not recomputed when a bench replaces the raw offsets (the logic bench's wake
+case).
 
 ## Noise folding
 
@@ -240,6 +267,10 @@ limits and refreshed twins (not rerun since):
 | ff | 264 |
 | ss_rlow | 215 |
 | ff_rhigh | 247 |
+
+With the resized null core and the model's kicks (commit 9314435, `signoff sim signoff/narcaz.toml
+fold --corner tt --schematic -j 2`) the figure is 166 nV/rtHz at tt, with 32 nV/rtHz of the null
+amplifier's own noise at 100 Hz. The other corners were not run on that commit.
 
 Auto-zeroing removes the null amplifier's flicker noise at 100 Hz (407 nV/rtHz at ff_rhigh in the
 same run) but samples its wideband noise, about 46 nV/rtHz from 100 kHz to 1 MHz, once a frame
