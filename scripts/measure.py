@@ -167,14 +167,19 @@ def largest(values):
     return max(values, key=abs)
 
 
-def average(time, signal, start, stop):
-    """Time average of a piecewise-linear waveform over [start, stop]."""
+def integral(time, signal, start, stop):
+    """Integral of a piecewise-linear waveform over [start, stop]."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run ({time[0]:g} to {time[-1]:g} s)")
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     values = np.interp(grid, time, signal)
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2)
+
+
+def average(time, signal, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    return integral(time, signal, start, stop) / (stop - start)
 
 
 def frame_averages(time, signal, start, frames):
@@ -191,11 +196,7 @@ def peak(time, signal, start, stop):
 
 
 def largest_error(time, signal, start, stop):
-    time, signal = np.asarray(time, float), np.asarray(signal, float)
-    if not (time[0] <= start < stop <= time[-1]):
-        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
-    inside = (time >= start) & (time <= stop)
-    return float(np.max(np.abs(signal[inside])))
+    return abs(peak(time, signal, start, stop))
 
 
 def wake_time(time, error, ready, pd_fall, limit, frames):

@@ -501,14 +501,11 @@ def excursion(time, signal, at, before, after):
     start, stop = at - before, at + after
     if not (time[0] <= start and stop <= time[-1]):
         raise MeasureError(f"the excursion at {at:g} s reaches outside the run")
-    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    values = np.interp(grid, time, signal) - np.interp(start, time, signal)
-    area = float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2)
-    weighted = values * (grid - at)
-    moment = float(np.sum((weighted[1:] + weighted[:-1]) * np.diff(grid)) / 2)
+    values = signal - np.interp(start, time, signal)
+    area = measure.integral(time, values, start, stop)
     if area == 0:
         raise MeasureError(f"no excursion at {at:g} s")
-    return area, moment / area
+    return area, measure.integral(time, values * (time - at), start, stop) / area
 
 
 def kick_parameters(table, path):
