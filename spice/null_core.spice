@@ -121,6 +121,6 @@ xp a off b avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2
 .ends null_core_reset
 
 .subckt null_core_input_gate a b on off avdd avss
-xn a on b avss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 kOhm with xp at mid-rail, ss 1.62 V -40 C
-xp a off b avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.8 kOhm at tt, 6 nV/rtHz at most
+xn a on b avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 8 kOhm with xp at mid-rail, ss 1.62 V -40 C
+xp a off b avdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3 kOhm at tt; wider gates add charge at INP and little less noise
 .ends null_core_input_gate
