@@ -376,7 +376,9 @@ bias, and R37 and R38 to the clock monitor; they stand open until then.
      - The minimum NP switch put 27 to 39 nV/rtHz of thermal noise in series with the null gate,
        and a larger pair loads OUT and lifts fz.
      - high
-     - The NP gates are W = 5 um lvt devices (2 kOhm at ss, -40 C). Main_amp's Miller capacitor
+     - The NP gates are W = 1.5 um lvt devices (8 kOhm at ss, -40 C); at W = 5 um (2 kOhm) their
+       charge at INP raised the tracking error fivefold and the model's clock ripple above
+       100 uVpp (doc/notes/noise-phase2.md, attempt 3). Main_amp's Miller capacitor
        went from 8.8 to 9.9 pF for the null gates on OUT, and Cm and Cmr from 5.03 to 16.2 pF with
        the pair's gm. The current into INP is reported.
      - noise_phase2, pm_phase1, pm_phase2, the supply rows, doublet_min, input_current and
@@ -412,7 +414,8 @@ below. Parts that held in the review: the bias ratios over nine process, supply 
 points, the pair's and tails' headroom, the raw offset (0.28 mV sigma), the self-loop over 40
 samples, the noise at every point tried, the power-down and active current, the NP switch's charge
 at INP and the NO node's loading. The review also measured the NP switch at 2.0 kOhm at ss,
--40 C, where the schematic's comment said 6 kOhm; the comment now gives the simulated value.
+-40 C, where the schematic's comment said 6 kOhm; the comment now gives the simulated value,
+and the gates were later narrowed to W = 1.5 um (8 kOhm) for the charge they put on INP.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ of pfet_01v8_lvt at the same current and geometry.
 | fold reference xfoldref, xrfoldref, xfoldsink | none (vbp from bias) | two fingers of the fold source on 32 kOhm, fed by four vbnt units (2 uA) | the fold current follows the tail current, which also comes from vbnt (review R36) |
 | PMOS cascodes and twin dummies | pfet_01v8_lvt W = 48, L = 8 | W = 96, L = 8, nf = 8 | lower vdsat above the degenerated sources |
 | mirror sinks xmsp, xmsn | nfet_01v8 W = 2, L = 4 | W = 40, L = 8, nf = 4, gm/ID 21, 100 kOhm source resistor | weak inversion and degeneration cut the nfet's flicker current by about 4.6 |
-| NP switches | minimum lvt gate | lvt gate W = 5, L = 0.35 (2 kOhm at ss, -40 C) | its thermal noise sits in series with the null gate (review R35) |
+| NP switches | minimum lvt gate | lvt gate W = 1.5, L = 0.35 (8 kOhm at ss, -40 C, 3 kOhm at tt) | its thermal noise sits in series with the null gate (review R35); wider gates put more charge on INP (attempt 3) |
 | Cn, Cnr | 3.07 pF | 3.55 pF (42 by 42 um) | holds the self-loop margin above 70 deg |
 | Cm, Cmr | 5.03 pF | 16.2 pF (90 by 90 um) | scaled with the pair's gm, so that fz stays between 100 kHz and a fifteenth of the unity-gain frequency |
 | main_amp Cc | 8.8 pF | 9.9 pF | both null gates sit on OUT in phase 1 (review R35) |
@@ -51,21 +51,21 @@ from VREF, which the budget line of A_null takes into account through a_null_mis
 
 Noise at 100 Hz in phase 2 from `signoff sim signoff/narcaz.toml noise --schematic --corner
 tt,ss,ff,ss_rlow,ff_rhigh -j 2` and `signoff sim sweeps/crossings.toml noise --schematic -j 2` on
-commit a0fcb48, which simulate the schematic of null_core. Figures on the extracted core of the
-redrawn layout are under "Attempt 2 drawn" below.
+commit 2b12fd3, which simulate the schematic of null_core. Figures on the extracted core of the
+redrawn layout are under "Attempt 3 drawn" below.
 
 | Corner | Before (nV/rtHz) | After (nV/rtHz) |
 |---|---|---|
-| tt | 387 | 32.0 |
-| ss | | 28.0 |
-| ff | 410 | 37.7 |
-| ss_rlow | | 26.9 |
-| ff_rhigh | | 39.7 |
-| ss_hot | 432 | 39.7 |
-| ss_hot_rlow | 434 | 38.0 |
-| ff_cold | 341 | 26.3 |
-| ff_low_hot | 422 | 38.6 |
-| ss_high_cold | 357 | 26.8 |
+| tt | 387 | 32.5 |
+| ss | | 29.0 |
+| ff | 410 | 38.1 |
+| ss_rlow | | 28.0 |
+| ff_rhigh | | 40.1 |
+| ss_hot | 432 | 40.7 |
+| ss_hot_rlow | 434 | 38.9 |
+| ff_cold | 341 | 26.6 |
+| ff_low_hot | 422 | 39.2 |
+| ss_high_cold | 357 | 27.1 |
 
 The before figures are the README's (tt, and ff as the worst of the five CI corners, which ranged
 from 372 to 410 on the extracted core of commit 34df611) and those of doc/notes/crossings.md
@@ -74,22 +74,21 @@ from 372 to 410 on the extracted core of commit 34df611) and those of doc/notes/
 ## Noise budget
 
 Contributions at 100 Hz, input-referred, from ngspice's per-device output of the deck that
-`signoff sim` wrote (commit a0fcb48, schematic), split into flicker and white parts. The white
+`signoff sim` wrote (commit 2b12fd3, schematic), split into flicker and white parts. The white
 floor is the line that sampling folds (see the fold bench below).
 
 | Group | tt flicker | tt white | ss flicker | ss white | ff flicker | ff white | ss_rlow flicker | ss_rlow white | ff_rhigh flicker | ff_rhigh white |
 |---|---|---|---|---|---|---|---|---|---|---|
-| input pair | 19.5 | 9.6 | 16.7 | 8.2 | 23.5 | 11.0 | 16.4 | 6.9 | 24.1 | 13.1 |
-| aux pair | 12.9 | 3.1 | 10.9 | 2.7 | 15.4 | 3.7 | 10.7 | 2.2 | 15.8 | 4.7 |
-| fold sources and reference | 11.5 | 4.3 | 10.2 | 3.5 | 13.2 | 5.4 | 9.7 | 3.1 | 13.9 | 6.2 |
-| sinks and mirror cascodes | 11.6 | 1.6 | 10.2 | 1.3 | 13.3 | 2.1 | 9.9 | 1.2 | 13.9 | 2.3 |
-| NP switch | 0 | 7.6 | 0 | 7.8 | 0.1 | 8.6 | 0 | 7.6 | 0.1 | 8.8 |
-| PMOS cascodes | 3.0 | 1.3 | 2.7 | 1.1 | 3.5 | 1.7 | 2.6 | 1.0 | 3.6 | 1.9 |
-| rest of null_core | 1.2 | 3.5 | 1.2 | 3.3 | 1.3 | 3.7 | 1.1 | 3.0 | 1.4 | 4.0 |
-| bias and main_amp | 2.8 | 0.3 | 2.4 | 0.3 | 3.0 | 0.3 | 2.2 | 0.2 | 3.2 | 0.5 |
-| total | 28.8 | 13.9 | 24.9 | 12.7 | 34.1 | 16.1 | 24.3 | 11.5 | 35.2 | 18.3 |
+| input pair | 19.3 | 9.5 | 16.6 | 8.2 | 23.2 | 10.9 | 16.4 | 6.9 | 23.8 | 12.9 |
+| aux pair | 12.7 | 3.1 | 10.8 | 2.7 | 15.3 | 3.7 | 10.7 | 2.2 | 15.7 | 4.6 |
+| fold sources and reference | 11.4 | 4.3 | 10.2 | 3.5 | 13.0 | 5.4 | 9.7 | 3.1 | 13.8 | 6.1 |
+| sinks and mirror cascodes | 11.5 | 1.6 | 10.2 | 1.3 | 13.2 | 2.1 | 9.9 | 1.2 | 13.7 | 2.3 |
+| NP switch | 0 | 10.4 | 0 | 11.2 | 0.1 | 11.5 | 0 | 11.0 | 0.1 | 11.9 |
+| PMOS cascodes | 3.0 | 1.3 | 2.7 | 1.1 | 3.5 | 1.7 | 2.6 | 1.0 | 3.5 | 1.9 |
+| total | 28.5 | 15.6 | 24.8 | 15.0 | 33.7 | 17.7 | 24.3 | 13.9 | 34.8 | 19.8 |
 
-All in nV/rtHz. The pair's flicker sets the figure at every corner, and its weight grows when hot,
+All in nV/rtHz. The rest of null_core (twin resistors, tails, switches other than NP) and the bias
+and main_amp add at most 4 nV/rtHz each and are in the total. The pair's flicker sets the figure at every corner, and its weight grows when hot,
 where gm/ID falls from 29 to 23 and the other sources are divided by less.
 
 ## Attempts
@@ -143,9 +142,25 @@ headroom over 10 samples at 1.62 V at least 71 mV (ss_rlow), 86 mV nominal at th
 project rows now hold A_null (a_null_mismatch at ff and ss_rlow, both supplies) and the headroom
 (headroom_mismatch_phase1 and _phase2) over mismatch.
 
-### Attempt 2 drawn
+### Attempt 3 (commit 2b12fd3): narrower NP switches
 
-See below, after the redrawn core's sign-off.
+The whole sign-off run on the drawn attempt 2 (commit 67748a0) met every noise, loop, headroom and
+current row, but the tracking error at tt rose from 0.078 to 0.418 mV (limit 0.5), and once the
+model held the kicks that the PH2 switches leave at INP, its clock ripple read 161 to 350 uVpp
+against the stretch row's 100. Both came from the W = 5 um NP gates, which take their channel
+charge from INP through the 1.5 kOhm bridge at each PH2 edge (up to 1.9 uA of input current). They
+were about four times wider than the 7 kOhm the noise budget asks for (2 kOhm at ss, -40 C).
+At W = 1.5 um (8 kOhm at ss, -40 C, 3 kOhm at tt) the phase-2 noise rises by 0.4 nV/rtHz at
+ff_rhigh, the tracking error falls to 0.125 mV at tt and 0.167 mV at ff_rhigh (`signoff sim
+signoff/narcaz.toml track --schematic --corner tt,ff_rhigh`), and the model's ripple to 61, 92
+and 29 uVpp at tt, ss and ff (`model --schematic --corner tt` and `--corner ss,ff`), with every
+model row met. The redrawn cell (189.4 by 287.5 um) is SIGNOFF PASS in
+`signoff run signoff/null_core.toml`.
+
+### Attempt 3 drawn
+
+The whole sign-off run of the fresh-clone `.ci/run` on commit 2b12fd3 gives the figures of the
+README's results table.
 
 ## Folded noise
 
