@@ -30,12 +30,10 @@ to 1.98 V and -40 to 125 C with a 200 kHz clock, and powers down between measure
 The whole circuit is simulated at transistor level: bias and main_amp as schematics, null_core as
 the netlist extracted from its drawn layout (capacitance only), the sequencer as RTL in d_cosim
 with sky130_fd_sc_hd output buffers. signoff marks these figures "on the schematic" because two of
-the three blocks are. The figures are from the whole sign-off run `signoff run signoff/narcaz.toml` at commit 67748a0
-(the resized null amplifier, drawn; spec/table.md under build/signoff/narcaz/). Its spec check
-ended with 36 of 38 items met (the two model rows below missed, both listed in signoff/pending),
-and the run was stopped before its faults had all run. The layout was redrawn once more after it
-(the VREF row between the storage rows, commit 3796a1b), which the fresh-clone run of `.ci/run`
-on the final commit covers. Five corners:
+the three blocks are. The figures are from the whole sign-off run of `.ci/run` on a fresh clone at commit 2b12fd3
+(`signoff run signoff/narcaz.toml`, spec/table.md under build/signoff/narcaz/). Its spec check met
+36 of 38 items. The two missed model rows below are listed in signoff/pending, which the next
+commit brought up to date with that run's figures. Five corners:
 
 | Corner | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -47,53 +45,50 @@ on the final commit covers. Five corners:
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| offset, 10 samples at 1.62 and 1.98 V, tt, ss, ff | within 60 uV | | -2.96 uV, ff 1.62 V sample 1 | met |
-| offset, 10 samples at both supplies, ss_rlow and ff_rhigh (project row) | within 60 uV | | -8.51 uV, ff_rhigh 1.62 V sample 1 | met |
-| unity-gain frequency, phase 2 | at least 2 MHz at ss, 125 C | | 2.91 MHz, ss 125 C | met |
+| offset, 10 samples at 1.62 and 1.98 V, tt, ss, ff | within 60 uV | | 5.85 uV, ff 1.62 V sample 5 | met |
+| offset, 10 samples at both supplies, ss_rlow and ff_rhigh (project row) | within 60 uV | | -8.03 uV, ff_rhigh 1.62 V sample 2 | met |
+| unity-gain frequency, phase 2 | at least 2 MHz at ss, 125 C | | 2.90 MHz, ss 125 C | met |
 | unity-gain frequency, phase 2, ss and ff_rhigh at both supplies (project row) | at least 2 MHz | | 2.45 MHz, ff_rhigh 1.62 V | met |
-| phase margin, phase 1 | at least 55 deg | 71.8 deg | 63.5 deg, ff | met |
-| phase margin, null self-loop in phase 1 | at least 55 deg | 73.8 deg | 71.5 deg, ff | met |
-| phase margin, phase 2 | at least 55 deg | 71.2 deg | 62.8 deg, ff | met |
-| phase margin, both phases, ff and ff_rhigh at both supplies (project rows) | at least 55 deg | | 62.4 deg, phase 2, ff 1.62 V | met |
-| doublet fz, phase 2 (project row) | at least 100 kHz | 150 kHz | 115 kHz, ff_rhigh | met |
+| phase margin, phase 1 | at least 55 deg | 72.1 deg | 63.7 deg, ff | met |
+| phase margin, null self-loop in phase 1 | at least 55 deg | 73.6 deg | 71.4 deg, ff | met |
+| phase margin, phase 2 | at least 55 deg | 72.1 deg | 63.5 deg, ff | met |
+| phase margin, both phases, ff and ff_rhigh at both supplies (project rows) | at least 55 deg | | 63.1 deg, phase 1, ff 1.62 V | met |
+| doublet fz, phase 2 (project row) | at least 100 kHz | 151 kHz | 116 kHz, ff_rhigh | met |
 | A_null, NP to NO, both supplies (project row) | at least 80 dB | | 84.6 dB, ff 1.62 V | met |
-| A_null, 10 samples at ss_rlow and ff, both supplies (project row) | at least 80 dB | | 83.5 dB, ff 1.62 V sample 9 | met |
+| A_null, 10 samples at ss_rlow and ff, both supplies (project row) | at least 80 dB | | 83.5 dB, ff 1.62 V sample 1 | met |
 | headroom above saturation, both phases, over the input range (project rows) | at least 50 mV | 98.3 mV | 89.2 mV, ss_rlow | met |
-| headroom, 10 samples at 1.62 V, tt, ss_rlow, ff (project rows) | at least 50 mV | | 74.6 mV, ss_rlow sample 8 | met |
-| step of vcn - vcnr as PH1 falls (project row) | within 60 uV | 4.71 uV | 7.23 uV, ff | met |
-| step of vcm - vcmr as PH2 falls (project row) | within 60 uV | 6.13 uV | 14.2 uV, ff | met |
+| headroom, 10 samples at 1.62 V, tt, ss_rlow, ff (project rows) | at least 50 mV | | 76.0 mV, ss_rlow sample 5 | met |
+| step of vcn - vcnr as PH1 falls (project row) | within 60 uV | 3.31 uV | 4.88 uV, ff | met |
+| step of vcm - vcmr as PH2 falls (project row) | within 60 uV | 2.57 uV | 4.94 uV, ff | met |
 | wake to READY, offset within 100 uV, 8 samples | at most 100 us at ss | | 59.0 us, ss | met |
 | power-down analog current | at most 500 nA at ff | | 118 nA, ff | met |
 | active analog current | at most 220 uA at tt | 194.5 uA | | met |
-| tracking error, 0.2 Vpp 1 kHz, typical | at most 0.5 mV at tt | 0.418 mV | | met |
-| tracking error, 0.2 Vpp 1 kHz, every corner | at most 1 mV | 0.418 mV | 0.518 mV, ff_rhigh | met |
+| tracking error, 0.2 Vpp 1 kHz, typical | at most 0.5 mV at tt | 0.154 mV | | met |
+| tracking error, 0.2 Vpp 1 kHz, every corner | at most 1 mV | 0.154 mV | 0.195 mV, ff_rhigh | met |
 | bias start-up after PD falls or a supply ramp | at most 10 us | 1.18 us | 2.02 us, ss | met |
-| model minus transistors, settled offset, 4 samples at tt, ss, ff | within 20 uV | | 0.37 uV, ff sample 1 | met |
-| model minus transistors, VCN - VCNR and VCM - VCMR at the end of the run (project rows) | within 3 percent | | 1.25 percent, VCN, ss sample 1 | met |
-| model minus transistors, offset with CLK eight times slower (project row) | within 10 uV | | 0.34 uV, ff | met |
-| model minus transistors, mean error of each of the first two frames after CLEAR falls (project rows) | within 10 percent or 20 uV | | 0.13 of the band, frame 2, ss sample 1 | met |
-| model minus transistors, step of VCM - VCMR at PH2's fall in those frames (project row) | within 1 uV | | 0.71 uV, ss sample 1 | met |
-| model minus transistors, step of VCN - VCNR at PH1's fall in those frames (project row) | within 1 uV | | -1.51 uV, ss sample 1 | missed, pending |
-| model minus transistors, low-passed ripple over those frames (project row) | within 10 percent or 20 uV | | -6.4 of the band, ss sample 3 | missed, pending |
-| clock ripple at the input, from the model (stretch) | at most 100 uVpp | | not measured: the model bench's null run lost its operating point at ss; the null run's tolerances were loosened after this run | not measured |
+| model minus transistors, settled offset, 4 samples at tt, ss, ff | within 20 uV | | 0.27 uV, ff sample 2 | met |
+| model minus transistors, VCN - VCNR and VCM - VCMR at the end of the run (project rows) | within 3 percent | | 0.58 percent, VCN, ss sample 2 | met |
+| model minus transistors, offset with CLK twenty times slower (project row) | within 10 uV | | 0.13 uV, ff | met |
+| model minus transistors, mean error of each of the first two frames after CLEAR falls (project rows) | within 10 percent or 20 uV | | 0.14 of the band, frame 2, ss sample 1 | met |
+| model minus transistors, step of VCM - VCMR at PH2's fall in those frames (project row) | within 1 uV | | 0.80 uV, ss sample 1 | met |
+| model minus transistors, step of VCN - VCNR at PH1's fall in those frames (project row) | within 1 uV | | -1.45 uV, ss sample 2 | missed, pending |
+| model minus transistors, low-passed ripple over those frames (project row) | within 10 percent or 20 uV | | -1.25 of the band, ff sample 2 | missed, pending |
+| clock ripple at the input, from the model (stretch) | at most 100 uVpp | 58.3 uVpp | 95.4 uVpp, ss_rlow | met |
 | failed checks of the sequencer's cocotb bench around the model | 0 | 0 | | met |
 | unknown outputs in the Icarus reset test | 0 | 0 | | met |
 | routed sequencer, worst slack at the slow corner, 5 percent derate | at least 0 ns | | 0.641 ns | met |
 | routed sequencer, worst slack at the fast corner, 5 percent derate | at least 0 ns | | 0.154 ns | met |
 | routed sequencer, routing DRC violations | 0 | | 0 | met |
 | input noise at 100 Hz, phase 1 (stretch, .noise estimate) | at most 60 nV/rtHz | 46.4 nV/rtHz | 54.3 nV/rtHz, ff_rhigh | met |
-| input noise at 100 Hz, phase 2 (stretch, .noise estimate) | at most 60 nV/rtHz | 32.0 nV/rtHz | 39.2 nV/rtHz, ff_rhigh | met |
-| input noise, phase 2 with auto-zero folding, from the model (stretch) | at most 60 nV/rtHz | 163 nV/rtHz | 200 nV/rtHz, ff (ss not measured in this run, 137 by a later `signoff sim`) | missed |
-| current into INP over two frames after READY, mean and peak (report only) | | -0.03 nA, 0.99 uA | 0.056 nA, ff; -1.88 uA, ff_rhigh | reported |
+| input noise at 100 Hz, phase 2 (stretch, .noise estimate) | at most 60 nV/rtHz | 32.4 nV/rtHz | 39.6 nV/rtHz, ff_rhigh | met |
+| input noise, phase 2 with auto-zero folding, from the model (stretch) | at most 60 nV/rtHz | 173 nV/rtHz | 211 nV/rtHz, ff | missed |
+| current into INP over two frames after READY, mean and peak (report only) | | -0.002 nA, -0.37 uA | 0.027 nA, ff_rhigh; -0.67 uA, ff_rhigh | reported |
 
 The tt column is filled where the run printed it. The held noise rows are .noise estimates with
 the switches held, so they omit auto-zero folding; in phase 2 the held estimate is the null
 amplifier's own noise, which the resizing of doc/notes/noise-phase2.md brought from 372 to 410
-down to 27 to 39 nV/rtHz. The folded figure is the model's, fed with the null amplifier's .noise
-spectrum. The tracking error at tt rose from 0.078 to 0.418 mV with the resizing, within its
-0.5 mV limit; it was not analysed further, and the wider NP switch, whose charge pulls INP by up to
-1.9 uA through the 1.5 kOhm bridge at each PH2 edge, is the likely source of the glitches it
-includes.
+down to 28 to 40 nV/rtHz. The folded figure is the model's, fed with the null amplifier's .noise
+spectrum.
 
 ### The model beside the transistors
 
@@ -101,8 +96,8 @@ The model bench (scripts/model.py) takes every parameter of the real-number mode
 (rtl/narcaz_model.sv) from block runs at the same corner and mismatch sample, checks that the
 threshold of every MOS of the IP is drawn alike in its block runs and in its own offset run, and
 runs both. Settled offset in uV, from the sign-off run at 34df611, before the null amplifier's
-resizing (the run at 67748a0 gives -1.65 to -0.23 uV in the model against -1.79 to -0.42 uV in the
-transistors over the same 12 runs):
+resizing (the fresh-clone run at 2b12fd3 gives model_offset and model_transistor_offset over the
+same 12 runs in spec/values.csv, within 0.27 uV of each other):
 
 | Sample | tt model | tt transistors | ss model | ss transistors | ff model | ff transistors |
 |---|---|---|---|---|---|---|
@@ -122,9 +117,8 @@ ff_rhigh, 1.62 V). `make montecarlo` ran 300 mismatch samples of the offset at 1
 Neither was rerun on the resized and redrawn core; its noise, loop and headroom benches at the
 crossings ran on its schematic (doc/notes/noise-phase2.md).
 
-The spec check of the whole sign-off run at 67748a0 took 2292 s (38 minutes) on 8 cores shared
-with other simulations, over the 30 minutes planned for CI, mostly in 105 offset runs and 22
-model bench runs.
+The spec check of the fresh-clone run at 2b12fd3 took 2252 s (38 minutes) on 8 cores, over the
+30 minutes planned for CI, mostly in 105 offset runs and 22 model bench runs.
 
 The full characteristics, with plots, are in doc/datasheet.md.
 
@@ -135,13 +129,14 @@ The full characteristics, with plots, are in doc/datasheet.md.
 null_core is drawn by layout/null_core.py (gdstk): both input pairs in common centroid with
 dummies and guard rings, the fold sources and their reference in one common-centroid row beside
 the main pair, the cascodes, mirror and switch row, and the four MIM capacitors each beside its
-twin. NO and the two twin nodes are drawn from one template and carry 22.1, 22.5 and 22.4 fF of
+twin. NO and the two twin nodes are drawn from one template and carry 21.8, 22.2 and 22.2 fF of
 wiring. The link from VCN to the aux gate NAUX is drawn in the cell as the mirror of the VCNR
-riser, and the naux pin sits beside the vcn pin, so VCN with its link carries 271.9 fF against
-272.0 fF on VCNR. The script takes every position from the schematic's sizes, so a resize redraws
+riser, and the naux pin sits beside the vcn pin, so VCN with its link carries 270.13 fF against
+270.14 fF on VCNR. The script takes every position from the schematic's sizes, so a resize redraws
 the cell. `signoff run signoff/null_core.toml` ends in SIGNOFF PASS: no error in Magic's full
-rules or the kit's KLayout deck, an LVS match, and A_null of the core alone at least 88.3 dB. The
-cell is 190.2 by 294.0 um, about 12 percent over the 200 by 250 um of the plan, most of it taken
+rules or the kit's KLayout deck, an LVS match, and A_null of the core alone at least 87.5 dB (the
+fresh-clone run at 2b12fd3, as the wiring figures). The cell is 189.4 by 287.5 um, about 9 percent
+over the 200 by 250 um of the plan, most of it taken
 by the 16.2 pF storage pair. Antenna rules are not checked by either deck and were not run
 (doc/notes/null-core-layout.md).
 

@@ -240,7 +240,7 @@ A_null was 81.4 dB (ff, 1.62 V, 125 C, low R and C) and the least phase-2 unity-
 
 ![null_core layout](null_core_layout.png)
 
-Only null_core is drawn (layout/null_core.py, 189.4 by 294.0 um), with both input pairs in common
+Only null_core is drawn (layout/null_core.py, 189.4 by 287.5 um), with both input pairs in common
 centroid, dummies and guard rings, and each storage capacitor beside its twin. Its DRC, LVS and
 extracted gain are judged by `signoff run signoff/null_core.toml`. The view above is rendered
 from build/gds/null_core.gds by `make datasheet` (or `make layout-plot`). bias and main_amp are

@@ -13,8 +13,9 @@ The plot is drawn by `make layout-plot` from the layout of commit 24abcef.
 
 ## Floorplan
 
-The cell is 190.2 by 294.0 um. From the bottom, it holds the input pairs, the fold row and the
-mirror sinks (0 to 85 um), the cascode band (85 to 112 um), the row of low-voltage cascodes
+The cell is 189.4 by 287.5 um (190.2 by 294.0 um at 24abcef, before the fold reference took two
+fingers and the NP switches narrowed to W = 1.5 um). From the bottom, it holds the input pairs,
+the fold row and the mirror sinks (0 to 85 um), the cascode band (85 to 112 um), the row of low-voltage cascodes
 (112 to 123 um), the switch row (123 to 146 um), the storage rows and, from 156 um up, the four
 capacitors.
 
@@ -33,8 +34,9 @@ room allows, the script lets it stick out on the right and jogs its drains in th
 
 The fold row stands left of the main pair, under the cascodes of the mirror and no columns. It
 holds the two fold sources and their reference in common centroid, in two rows of two-finger
-islands with the drain in the middle (P N R N P over N P D P N, with R the reference and D a
-dummy on avdd). The lower row stands 0.6 um to the right, so that the strips of the two rows never
+islands with the drain in the middle (P N R N P over N P R P N, with R a finger of the
+reference; at 24abcef the reference had one finger and the lower row a dummy on avdd in its
+place). The lower row stands 0.6 um to the right, so that the strips of the two rows never
 meet in the shared channel. n-taps stand between all islands, since a 24 um finger is out of reach
 of the strips above and below. The fold_p and fold_n tracks of the channel run straight on into
 the main pair's drains on its left. The cascodes drop onto them from above, and the aux drains
