@@ -23,28 +23,45 @@ END = "<!-- characteristics end -->"
 MODEL_BENCHES = {"model", "model_stress", "fold"}
 SETTING_UNITS = {"vdd": "V", "temp": "C"}
 
-# rows of the datasheet, in order: (sign-off row, parameter)
-ROWS = [
-    ("offset", "Input offset voltage, before trim"),
-    ("offset_crossings", "Input offset voltage, before trim, crossing corners"),
-    ("track_typical", "Tracking error, 0.2 Vpp 1 kHz sine, unity gain"),
-    ("track_corners", "Tracking error, 0.2 Vpp 1 kHz sine, unity gain"),
-    ("ugf_phase2", "Unity-gain frequency, phase 2"),
-    ("ugf_crossings", "Unity-gain frequency, phase 2"),
-    ("pm_phase1", "Phase margin, phase 1"),
-    ("pm_phase2", "Phase margin, phase 2"),
-    ("pm_null_phase1", "Phase margin, null amplifier self-loop, phase 1"),
-    ("doublet_min", "Null path doublet frequency, phase 2"),
-    ("wake", "Wake time, PD falling to READY with offset within 100 uV"),
-    ("startup", "Bias start-up after PD falls or a supply ramp"),
-    ("active_current", "Analog supply current, running"),
-    ("pd_current", "Analog supply current, power-down"),
-    ("noise_phase1", "Input noise density at 100 Hz, phase 1, switches held"),
-    ("noise_phase2", "Input noise density at 100 Hz, phase 2, switches held"),
-    ("noise_fold_phase2", "Input noise density, phase 2 with folding, 100 Hz to 1 kHz"),
-    ("ripple", "Clock ripple referred to the input"),
-]
+# the reference of the tracking rows, and the condition under which the power-down figure holds
+TRACK = ("largest \\|OUT - source\\| after READY, glitches included, the source being the bridge's voltage "
+         "behind its 1.5 kOhm")
+SETTLED = ("settled, from an operating point with PD high; higher for a time after the supply ramp or after "
+           "PD rises")
 
+
+class Row:
+    """A row of the datasheet: the sign-off row, its parameter in words, a condition written before
+    the run's corners, and the row whose upper limit the values are counted against, for a row that
+    reports a figure beside another row's limit."""
+
+    def __init__(self, name, parameter, condition="", against=None):
+        self.name, self.parameter, self.condition, self.against = name, parameter, condition, against
+
+
+# rows of the datasheet, in order
+ROWS = [
+    Row("offset", "Input offset voltage, before trim"),
+    Row("offset_crossings", "Input offset voltage, before trim, crossing corners"),
+    Row("track_typical", "Tracking error, 0.2 Vpp 1 kHz sine, unity gain", TRACK),
+    Row("track_corners", "Tracking error, 0.2 Vpp 1 kHz sine, unity gain", TRACK),
+    Row("ugf_phase2", "Unity-gain frequency, phase 2"),
+    Row("ugf_crossings", "Unity-gain frequency, phase 2"),
+    Row("pm_phase1", "Phase margin, phase 1"),
+    Row("pm_phase2", "Phase margin, phase 2"),
+    Row("pm_null_phase1", "Phase margin, null amplifier self-loop, phase 1"),
+    Row("doublet_min", "Null path doublet frequency, phase 2"),
+    Row("wake", "Wake time, PD falling to READY with offset within 100 uV"),
+    Row("startup", "Bias start-up after PD falls or a supply ramp"),
+    Row("active_current", "Analog supply current, running"),
+    Row("pd_current", "Analog supply current, power-down", SETTLED),
+    Row("noise_phase1", "Input noise density at 100 Hz, phase 1, switches held"),
+    Row("noise_phase2", "Input noise density at 100 Hz, phase 2, switches held"),
+    Row("noise_fold_phase2", "Input noise density, phase 2 with folding, 100 Hz to 1 kHz"),
+    Row("ripple", "Clock ripple referred to the input, from the model, which holds no switch feedthrough"),
+    Row("model_transistor_ripple", "Clock ripple, OUT minus source over two frames after READY, unfiltered, "
+        "with the switch feedthrough at every phase edge", "", "ripple"),
+]
 
 class DatasheetError(RuntimeError):
     pass
@@ -236,8 +253,9 @@ def conditions(wheres, all_corners):
 
 
 def source(spec, netlists, drawn):
-    bench = spec["figure"].split(".")[0]
-    if bench in MODEL_BENCHES:
+    bench, _, figure = spec["figure"].partition(".")
+    # the model bench also runs the transistors, and names their figures transistor_*
+    if bench in MODEL_BENCHES and not figure.startswith("transistor_"):
         return "model"
     if bench == "wiring":
         return "extracted " + ", ".join(drawn)
@@ -246,9 +264,27 @@ def source(spec, netlists, drawn):
     return "transistors" if drawn else "schematic"
 
 
+def as_row(entry):
+    """A Row, or a (name, parameter) pair made into one."""
+    return entry if isinstance(entry, Row) else Row(*entry)
+
+
+def against_limit(row, numbers, unit, specs):
+    """Where a row reports a figure beside another row's upper limit: how many of its runs exceed it."""
+    other = specs.get(row.against)
+    if other is None or other.get("max") is None:
+        raise DatasheetError(f"row {row.name} is counted against {row.against}, which has no upper limit")
+    if other.get("unit") != unit:
+        raise DatasheetError(f"row {row.name} is in {unit} and {row.against} in {other.get('unit')}")
+    above = sum(value > other["max"] for value in numbers)
+    if above:
+        return f"misses {other['max']:g} {unit} in {above} of {len(numbers)} runs"
+    return f"within {other['max']:g} {unit} in every run"
+
+
 def others_not_met(report, rows):
     """A sentence on the binding rows of the run outside the table that are not met."""
-    shown = {row for row, _ in rows}
+    shown = {as_row(entry).name for entry in rows}
     found = {}
     for item in report["checks"]["spec"]["items"]:
         if item.get("name") not in shown and item.get("status") != "pass":
@@ -263,7 +299,9 @@ def characteristics(report, values, specs, all_corners, drawn, rows):
     """The table lines of the given rows, with min, typ (tt nominal) and max over every run."""
     lines = ["| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for row, parameter in rows:
+    for entry in rows:
+        entry = as_row(entry)
+        row, parameter = entry.name, entry.parameter
         if row not in specs:
             raise DatasheetError(f"row {row} is not in the configuration")
         spec = specs[row]
@@ -272,16 +310,24 @@ def characteristics(report, values, specs, all_corners, drawn, rows):
         if not runs:
             if state.startswith(("met", "missed", "measured")):
                 raise DatasheetError(f"row {row} is {state} in the report but has no value")
-            lines.append(f"| {parameter} | | | | | {limit(spec)} | {spec.get('unit', '')} | {source(spec, [], drawn)} | {state} |")
+            lines.append(f"| {parameter} |{f' {entry.condition} ' if entry.condition else ' '}| | | | {limit(spec)} "
+                         f"| {spec.get('unit', '')} "
+                         f"| {source(spec, [], drawn)} | {state} |")
             continue
         numbers = [value for _, value, _, _ in runs]
         units = {unit for _, _, unit, _ in runs}
         if len(units) != 1:
             raise DatasheetError(f"row {row} has values in {', '.join(sorted(units))}")
+        unit = units.pop()
+        if entry.against:
+            state = f"{state}; {against_limit(entry, numbers, unit, specs)}"
         typical = [value for where, value, _, _ in runs if where == "tt"]
-        lines.append(f"| {parameter} | {conditions([where for where, _, _, _ in runs], all_corners)} "
+        where = conditions([where for where, _, _, _ in runs], all_corners)
+        if entry.condition:
+            where = f"{entry.condition}; {where}"
+        lines.append(f"| {parameter} | {where} "
                      f"| {number(min(numbers))} | {number(typical[0]) if typical else ''} | {number(max(numbers))} "
-                     f"| {limit(spec)} | {units.pop()} | {source(spec, [n for _, _, _, n in runs], drawn)} | {state} |")
+                     f"| {limit(spec)} | {unit} | {source(spec, [n for _, _, _, n in runs], drawn)} | {state} |")
     return lines
 
 

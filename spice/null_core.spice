@@ -21,7 +21,7 @@ xsmr twin_m vcmr ph2_buf ph2_bar avdd avss null_core_tgate
 * the twins reach vref through 150 kOhm so that, during the switching edge, their outer node is
 * a few fF like no. fed straight from vref they take a different share of the channel charge.
 xtwn vref twin_n avss sky130_fd_pr__res_high_po_0p35 l=150 $ 150 kOhm, 0.5 us refresh of vcnr
-xtwm vref twin_m avss sky130_fd_pr__res_high_po_0p35 l=150 $ 150 kOhm, 0.8 us refresh of vcmr
+xtwm vref twin_m avss sky130_fd_pr__res_high_po_0p35 l=150 $ 150 kOhm, 2.4 us refresh of vcmr
 
 * dummy drains, so that each twin node carries the device loading of no
 * (the output cascode, the mirror cascode and the other phase's switch, held off)

@@ -46,6 +46,30 @@ def test_known_table():
     assert lines[0] == datasheet.BEGIN and lines[-1] == datasheet.END
 
 
+def test_condition_and_count_against_another_rows_limit():
+    rows = [datasheet.Row("pd_current", "Power-down current", "settled"),
+            datasheet.Row("logic_bench", "Logic bench failures", "held"),
+            datasheet.Row("model_transistor_ripple", "Ripple on transistors", "", "ripple")]
+    lines = datasheet.block(str(CASE), CONFIG, commit="abc1234", rows=rows).split("\n")
+    assert "| Power-down current | settled; ss | 612 |  | 612 | ≤ 500 | nA | transistors | failed |" in lines
+    assert "| Logic bench failures | held | | | | ≤ 0 |  | transistors | pending |" in lines
+    assert ("| Ripple on transistors | every corner (3 runs) | 62.5 | 142 | 240 | none (stretch) | uVpp | transistors "
+            "| measured (stretch); misses 100 uVpp in 2 of 3 runs |") in lines
+
+
+def test_count_against_another_rows_limit():
+    row = datasheet.Row("model_transistor_ripple", "Ripple", "", "ripple")
+    specs = {"ripple": {"max": 100, "unit": "uVpp"}, "noise_phase2": {"max": 60, "unit": "nV/rtHz"},
+             "model_transistor_ripple": {"unit": "uVpp"}}
+    assert datasheet.against_limit(row, [50, 99.9], "uVpp", specs) == "within 100 uVpp in every run"
+    assert datasheet.against_limit(row, [100.1, 50], "uVpp", specs) == "misses 100 uVpp in 1 of 2 runs"
+    assert datasheet.against_limit(row, [50, 100.1], "uVpp", specs) == "misses 100 uVpp in 1 of 2 runs"
+    for against in ("model_transistor_ripple", "absent", "noise_phase2"):
+        with pytest.raises(DatasheetError):
+            datasheet.against_limit(datasheet.Row("model_transistor_ripple", "Ripple", "", against),
+                                    [50], "uVpp", specs)
+
+
 def test_error_row_in_table():
     lines = datasheet.block(str(CASE), CONFIG, commit="abc1234", rows=ROWS + [("model_agreement", "Model")]).split("\n")
     assert "| Model | | | | | -20 to 20 | uV | model | error |" in lines

@@ -22,6 +22,12 @@ max = 100
 stretch = true
 unit = "uVpp"
 
+[[spec]]
+name = "model_transistor_ripple"
+figure = "model.transistor_ripple_uvpp"
+stretch = true
+unit = "uVpp"
+
 [[cell]]
 name = "null_core"
 layout = "build/gds/null_core.gds"

@@ -61,10 +61,10 @@ commit brought up to date with that run's figures. Five corners:
 | step of vcn - vcnr as PH1 falls (project row) | within 60 uV | 3.31 uV | 4.88 uV, ff | met |
 | step of vcm - vcmr as PH2 falls (project row) | within 60 uV | 2.57 uV | 4.94 uV, ff | met |
 | wake to READY, offset within 100 uV, 8 samples | at most 100 us at ss | | 59.0 us, ss | met |
-| power-down analog current | at most 500 nA at ff | | 118 nA, ff | met |
+| power-down analog current, settled, from an operating point with PD high; higher for a time after the supply ramp or after PD rises | at most 500 nA at ff | | 118 nA, ff | met |
 | active analog current | at most 220 uA at tt | 194.5 uA | | met |
-| tracking error, 0.2 Vpp 1 kHz, typical | at most 0.5 mV at tt | 0.154 mV | | met |
-| tracking error, 0.2 Vpp 1 kHz, every corner | at most 1 mV | 0.154 mV | 0.195 mV, ff_rhigh | met |
+| tracking error, 0.2 Vpp 1 kHz, typical: largest \|OUT - source\| after READY, glitches included, the source being the bridge's voltage behind its 1.5 kOhm | at most 0.5 mV at tt | 0.154 mV | | met |
+| tracking error, 0.2 Vpp 1 kHz, every corner: largest \|OUT - source\| after READY, glitches included, the source being the bridge's voltage behind its 1.5 kOhm | at most 1 mV | 0.154 mV | 0.195 mV, ff_rhigh | met |
 | bias start-up after PD falls or a supply ramp | at most 10 us | 1.18 us | 2.02 us, ss | met |
 | model minus transistors, settled offset, 4 samples at tt, ss, ff | within 20 uV | | 0.27 uV, ff sample 2 | met |
 | model minus transistors, VCN - VCNR and VCM - VCMR at the end of the run (project rows) | within 3 percent | | 0.58 percent, VCN, ss sample 2 | met |
@@ -73,7 +73,7 @@ commit brought up to date with that run's figures. Five corners:
 | model minus transistors, step of VCM - VCMR at PH2's fall in those frames (project row) | within 1 uV | | 0.80 uV, ss sample 1 | met |
 | model minus transistors, step of VCN - VCNR at PH1's fall in those frames (project row) | within 1 uV | | -1.45 uV, ss sample 2 | missed, pending |
 | model minus transistors, low-passed ripple over those frames (project row) | within 10 percent or 20 uV | | -1.25 of the band, ff sample 2 | missed, pending |
-| clock ripple at the input, from the model (stretch) | at most 100 uVpp | 58.3 uVpp | 95.4 uVpp, ss_rlow | met |
+| clock ripple at the input, from the model, which holds no switch feedthrough (stretch) | at most 100 uVpp | 58.3 uVpp | 95.4 uVpp, ss_rlow | met |
 | failed checks of the sequencer's cocotb bench around the model | 0 | 0 | | met |
 | unknown outputs in the Icarus reset test | 0 | 0 | | met |
 | routed sequencer, worst slack at the slow corner, 5 percent derate | at least 0 ns | | 0.641 ns | met |

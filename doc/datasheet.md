@@ -37,7 +37,7 @@ state.
  sequencer ── CLK, PD in; PH1 PH2 CLEAR HOLD out to null_core, READY out
 ```
 
-Cn and Cnr are 3.07 pF, Cm and Cmr 5.03 pF. VREF is 0.57 AVDD.
+Cn and Cnr are 3.55 pF, Cm and Cmr 16.2 pF. VREF is 0.57 AVDD.
 
 ## Pins
 
@@ -95,9 +95,9 @@ counter and cannot overlap from any state.
 | gap | both on INN | open, every storage node held | held correction on Cm |
 | PH2 | INP and INN | integrates the main amplifier's input error onto Cm | correction refreshed |
 
-The null path adds a pole-zero doublet to the phase-2 loop. It is reported in the electrical
-characteristics, and it must stay at or above 100 kHz for the correction to settle to 1 percent
-within one phase 2.
+The null path adds a pole-zero doublet to the phase-2 loop, which is reported in the electrical
+characteristics. At 125 C the correction takes more than one frame to settle, because VCMR is
+refreshed through its twin's 150 kOhm in phase 2 alone.
 
 ### Power-down and wake
 
@@ -134,9 +134,8 @@ high with every later frame average within 100 uV.
 ### PD at power-up
 
 PD must be high while the supplies ramp, as the chip's power-on reset keeps it. PD is the
-sequencer's only reset. If the supplies ramp with PD low, READY can start high, HOLD low, and both
-phases high for a half-period, which joins Cn to Cm through the null amplifier's output (design
-review, R7). The bias alone starts within the limit of the row startup both after PD falls and
+sequencer's only reset. If the supplies ramp with PD low, READY can start high and HOLD low. The
+bias alone starts within the limit of the row startup both after PD falls and
 after a 10 us supply ramp.
 
 ### READY and a stopped clock
@@ -196,6 +195,18 @@ Every other binding row of the run is met.
 
 <!-- characteristics end -->
 
+The tracking error is taken against the source, the bridge's voltage behind its 1.5 kOhm. Taken
+against the INP pin, where the input switches' charge adds short pulses, the error misses both
+limits.
+
+The clock ripple row is judged on the real-number model, which holds no switch feedthrough. The
+row below it gives the transistors' OUT minus the source unfiltered, with the pulses that the
+switches put on OUT at every phase edge, counted against the ripple row's 100 uVpp.
+
+The power-down current is taken 20 to 50 us into a transient that starts from an operating point
+solved with PD high, so every internal node starts settled. After a supply ramp with PD high, or
+after PD rises from running, it is higher for a time while floating internal nodes discharge.
+
 The noise rows are .noise estimates on transistors with the switches held, because ngspice has
 no periodic noise analysis. They omit auto-zero folding. In phase 2 the held estimate is the null
 amplifier's own flicker noise (design review, R14), and the row noise_fold_phase2 gives the
@@ -209,7 +220,8 @@ folders of the sign-off run named under Electrical characteristics.
 ![offset histogram](offset_histogram.png)
 
 Offset over 300 mismatch samples at 1.62 V (200 at tt, 50 at ss and 50 at ff), from
-`make montecarlo` on commit 34df611 with null_core extracted. The worst sample is 5.8 uV and the
+`make montecarlo` on commit 34df611 with null_core extracted, on the null core before its
+resizing; it was not rerun on the resized and redrawn core. The worst sample is 5.8 uV and the
 largest sigma 2.0 uV, at ff. The plot is made by that target and not by `make datasheet`.
 
 ![loop gain at tt](loop_tt.png)
@@ -231,10 +243,11 @@ sign-off run.
 Input noise per corner from the sign-off run's values: the held .noise estimates of both phases
 at 100 Hz and the model's folded phase-2 estimate, averaged over 100 Hz to 1 kHz.
 
-Outside CI, `make crossings` on commit 76218b3 ran each block's shortest bench at five more
-crossings of the ranges and at ff_rhigh with a 1.62 V supply. Every binding figure held. The least
-A_null was 81.4 dB (ff, 1.62 V, 125 C, low R and C) and the least phase-2 unity-gain frequency
-2.70 MHz (ff_rhigh at 1.62 V).
+Outside CI, `make crossings` on commit 76218b3, on the null core before its resizing, ran each
+block's shortest bench at five more crossings of the ranges and at ff_rhigh with a 1.62 V supply.
+Every binding figure held. The least A_null was 81.4 dB (ff, 1.62 V, 125 C, low R and C) and the
+least phase-2 unity-gain frequency 2.70 MHz (ff_rhigh at 1.62 V). It was not rerun on the resized
+and redrawn core.
 
 ## Layout
 
