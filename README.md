@@ -30,10 +30,10 @@ to 1.98 V and -40 to 125 C with a 200 kHz clock, and powers down between measure
 The whole circuit is simulated at transistor level: bias and main_amp as schematics, null_core as
 the netlist extracted from its drawn layout (capacitance only), the sequencer as RTL in d_cosim
 with sky130_fd_sc_hd output buffers. signoff marks these figures "on the schematic" because two of
-the three blocks are. The figures are from the whole sign-off run of `.ci/run` on a fresh clone at commit 2b12fd3
-(`signoff run signoff/narcaz.toml`, spec/table.md under build/signoff/narcaz/). Its spec check met
-36 of 38 items. The two missed model rows below are listed in signoff/pending, which the next
-commit brought up to date with that run's figures. Five corners:
+the three blocks are. The figures are from the whole sign-off run of `.ci/run` on a fresh clone
+at commit 83dac30 (`signoff run signoff/narcaz.toml`, spec/table.md under build/signoff/narcaz/).
+Its spec check met 36 of 38 items; the two missed model rows below are listed in signoff/pending.
+Five corners:
 
 | Corner | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -74,6 +74,7 @@ commit brought up to date with that run's figures. Five corners:
 | model minus transistors, step of VCN - VCNR at PH1's fall in those frames (project row) | within 1 uV | | -1.45 uV, ss sample 2 | missed, pending |
 | model minus transistors, low-passed ripple over those frames (project row) | within 10 percent or 20 uV | | -1.25 of the band, ff sample 2 | missed, pending |
 | clock ripple at the input, from the model, which holds no switch feedthrough (stretch) | at most 100 uVpp | 58.3 uVpp | 95.4 uVpp, ss_rlow | met |
+| clock ripple, the transistors' OUT minus source over two frames after READY, unfiltered, with the switch feedthrough at every phase edge, 4 samples at tt, ss, ff (project row, report only) | the ripple row's 100 uVpp | | 244 uVpp, ff sample 1 (least 136 uVpp, ss) | misses 100 uVpp in all 12 runs |
 | failed checks of the sequencer's cocotb bench around the model | 0 | 0 | | met |
 | unknown outputs in the Icarus reset test | 0 | 0 | | met |
 | routed sequencer, worst slack at the slow corner, 5 percent derate | at least 0 ns | | 0.641 ns | met |
@@ -96,7 +97,7 @@ The model bench (scripts/model.py) takes every parameter of the real-number mode
 (rtl/narcaz_model.sv) from block runs at the same corner and mismatch sample, checks that the
 threshold of every MOS of the IP is drawn alike in its block runs and in its own offset run, and
 runs both. Settled offset in uV, from the sign-off run at 34df611, before the null amplifier's
-resizing (the fresh-clone run at 2b12fd3 gives model_offset and model_transistor_offset over the
+resizing (the fresh-clone run at 83dac30 gives model_offset and model_transistor_offset over the
 same 12 runs in spec/values.csv, within 0.27 uV of each other):
 
 | Sample | tt model | tt transistors | ss model | ss transistors | ff model | ff transistors |
@@ -117,7 +118,7 @@ ff_rhigh, 1.62 V). `make montecarlo` ran 300 mismatch samples of the offset at 1
 Neither was rerun on the resized and redrawn core; its noise, loop and headroom benches at the
 crossings ran on its schematic (doc/notes/noise-phase2.md).
 
-The spec check of the fresh-clone run at 2b12fd3 took 2252 s (38 minutes) on 8 cores, over the
+The spec check of the fresh-clone run at 83dac30 took 2441 s (41 minutes) on 8 cores, over the
 30 minutes planned for CI, mostly in 105 offset runs and 22 model bench runs.
 
 The full characteristics, with plots, are in doc/datasheet.md.
@@ -135,7 +136,7 @@ riser, and the naux pin sits beside the vcn pin, so VCN with its link carries 27
 270.14 fF on VCNR. The script takes every position from the schematic's sizes, so a resize redraws
 the cell. `signoff run signoff/null_core.toml` ends in SIGNOFF PASS: no error in Magic's full
 rules or the kit's KLayout deck, an LVS match, and A_null of the core alone at least 87.5 dB (the
-fresh-clone run at 2b12fd3, as the wiring figures). The cell is 189.4 by 287.5 um, about 9 percent
+fresh-clone run at 83dac30, as the wiring figures). The cell is 189.4 by 287.5 um, about 9 percent
 over the 200 by 250 um of the plan, most of it taken
 by the 16.2 pF storage pair. Antenna rules are not checked by either deck and were not run
 (doc/notes/null-core-layout.md).
