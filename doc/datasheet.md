@@ -135,8 +135,8 @@ high with every later frame average within 100 uV.
 
 PD must be high while the supplies ramp, as the chip's power-on reset keeps it. PD is the
 sequencer's only reset. If the supplies ramp with PD low, READY can start high and HOLD low. The
-bias alone starts within the limit of the row startup both after PD falls and
-after a 10 us supply ramp.
+bias alone starts within the limit of the row startup both after PD falls and after a 10 us supply
+ramp.
 
 ### READY and a stopped clock
 
