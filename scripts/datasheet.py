@@ -15,6 +15,7 @@ import subprocess
 import sys
 import textwrap
 import tomllib
+from typing import NamedTuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,13 +31,13 @@ SETTLED = ("settled, from an operating point with PD high; higher for a time aft
            "PD rises")
 
 
-class Row:
+class Row(NamedTuple):
     """A row of the datasheet: the sign-off row, its parameter in words, a condition written before
-    the run's corners, and the row whose upper limit the values are counted against, for a row that
-    reports a figure beside another row's limit."""
-
-    def __init__(self, name, parameter, condition="", against=None):
-        self.name, self.parameter, self.condition, self.against = name, parameter, condition, against
+    the run's corners, and, for a row that reports a figure beside another row's limit, that row."""
+    name: str
+    parameter: str
+    condition: str = ""
+    against: str | None = None
 
 
 # rows of the datasheet, in order
@@ -60,8 +61,9 @@ ROWS = [
     Row("noise_fold_phase2", "Input noise density, phase 2 with folding, 100 Hz to 1 kHz"),
     Row("ripple", "Clock ripple referred to the input, from the model, which holds no switch feedthrough"),
     Row("model_transistor_ripple", "Clock ripple, OUT minus source over two frames after READY, unfiltered, "
-        "with the switch feedthrough at every phase edge", "", "ripple"),
+        "with the switch feedthrough at every phase edge", against="ripple"),
 ]
+
 
 class DatasheetError(RuntimeError):
     pass
@@ -264,11 +266,6 @@ def source(spec, netlists, drawn):
     return "transistors" if drawn else "schematic"
 
 
-def as_row(entry):
-    """A Row, or a (name, parameter) pair made into one."""
-    return entry if isinstance(entry, Row) else Row(*entry)
-
-
 def against_limit(row, numbers, unit, specs):
     """Where a row reports a figure beside another row's upper limit: how many of its runs exceed it."""
     other = specs.get(row.against)
@@ -284,7 +281,7 @@ def against_limit(row, numbers, unit, specs):
 
 def others_not_met(report, rows):
     """A sentence on the binding rows of the run outside the table that are not met."""
-    shown = {as_row(entry).name for entry in rows}
+    shown = {entry.name for entry in rows}
     found = {}
     for item in report["checks"]["spec"]["items"]:
         if item.get("name") not in shown and item.get("status") != "pass":
@@ -300,8 +297,7 @@ def characteristics(report, values, specs, all_corners, drawn, rows):
     lines = ["| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |",
              "|---|---|---|---|---|---|---|---|---|"]
     for entry in rows:
-        entry = as_row(entry)
-        row, parameter = entry.name, entry.parameter
+        row = entry.name
         if row not in specs:
             raise DatasheetError(f"row {row} is not in the configuration")
         spec = specs[row]
@@ -310,9 +306,8 @@ def characteristics(report, values, specs, all_corners, drawn, rows):
         if not runs:
             if state.startswith(("met", "missed", "measured")):
                 raise DatasheetError(f"row {row} is {state} in the report but has no value")
-            lines.append(f"| {parameter} |{f' {entry.condition} ' if entry.condition else ' '}| | | | {limit(spec)} "
-                         f"| {spec.get('unit', '')} "
-                         f"| {source(spec, [], drawn)} | {state} |")
+            lines.append(cells(entry.parameter, entry.condition, "", "", "", limit(spec), spec.get("unit", ""),
+                               source(spec, [], drawn), state))
             continue
         numbers = [value for _, value, _, _ in runs]
         units = {unit for _, _, unit, _ in runs}
@@ -323,12 +318,14 @@ def characteristics(report, values, specs, all_corners, drawn, rows):
             state = f"{state}; {against_limit(entry, numbers, unit, specs)}"
         typical = [value for where, value, _, _ in runs if where == "tt"]
         where = conditions([where for where, _, _, _ in runs], all_corners)
-        if entry.condition:
-            where = f"{entry.condition}; {where}"
-        lines.append(f"| {parameter} | {where} "
-                     f"| {number(min(numbers))} | {number(typical[0]) if typical else ''} | {number(max(numbers))} "
-                     f"| {limit(spec)} | {unit} | {source(spec, [n for _, _, _, n in runs], drawn)} | {state} |")
+        lines.append(cells(entry.parameter, "; ".join(filter(None, [entry.condition, where])), number(min(numbers)),
+                           number(typical[0]) if typical else "", number(max(numbers)), limit(spec), unit,
+                           source(spec, [n for _, _, _, n in runs], drawn), state))
     return lines
+
+
+def cells(*texts):
+    return "| " + " | ".join(texts) + " |"
 
 
 # the generated block

@@ -11,8 +11,9 @@ from datasheet import DatasheetError
 ROOT = Path(__file__).resolve().parent.parent
 CASE = Path("tests/cases/datasheet")
 CONFIG = str(CASE / "narcaz.toml")
-ROWS = [("offset", "Input offset"), ("pm_phase1", "Phase margin, phase 1"), ("pd_current", "Power-down current"),
-        ("logic_bench", "Logic bench failures"), ("noise_phase2", "Noise, phase 2"), ("ripple", "Ripple")]
+ROWS = [datasheet.Row(*row) for row in [
+    ("offset", "Input offset"), ("pm_phase1", "Phase margin, phase 1"), ("pd_current", "Power-down current"),
+    ("logic_bench", "Logic bench failures"), ("noise_phase2", "Noise, phase 2"), ("ripple", "Ripple")]]
 
 
 @pytest.fixture(autouse=True)
@@ -35,9 +36,9 @@ def test_known_table():
     assert "| Input offset | tt, ss; vdd 1.62 and 1.98 V; 2 samples (8 runs) | -3.25 |  | 4.75 | -60 to 60 | uV | transistors | met |" in lines
     assert "| Phase margin, phase 1 | every corner (3 runs) | 63.6 | 70.2 | 84.4 | ≥ 55 | deg | transistors | met |" in lines
     assert "| Power-down current | ss | 612 |  | 612 | ≤ 500 | nA | transistors | failed |" in lines
-    assert "| Logic bench failures | | | | | ≤ 0 |  | transistors | pending |" in lines
+    assert "| Logic bench failures |  |  |  |  | ≤ 0 |  | transistors | pending |" in lines
     assert "| Noise, phase 2 | every corner (3 runs) | 372 | 387 | 410 | ≤ 60 (stretch) | nV/rtHz | transistors | missed (stretch) |" in lines
-    assert "| Ripple | | | | | ≤ 100 (stretch) | uVpp | model | not measured (stretch) |" in lines
+    assert "| Ripple |  |  |  |  | ≤ 100 (stretch) | uVpp | model | not measured (stretch) |" in lines
     assert "Other rows of the run that are not met: model_agreement (error)." in lines
     assert "| ss_rlow | ss | 1.62 V | -40 C | low |" in lines
     text = " ".join(" ".join(lines).split())
@@ -49,10 +50,10 @@ def test_known_table():
 def test_condition_and_count_against_another_rows_limit():
     rows = [datasheet.Row("pd_current", "Power-down current", "settled"),
             datasheet.Row("logic_bench", "Logic bench failures", "held"),
-            datasheet.Row("model_transistor_ripple", "Ripple on transistors", "", "ripple")]
+            datasheet.Row("model_transistor_ripple", "Ripple on transistors", against="ripple")]
     lines = datasheet.block(str(CASE), CONFIG, commit="abc1234", rows=rows).split("\n")
     assert "| Power-down current | settled; ss | 612 |  | 612 | ≤ 500 | nA | transistors | failed |" in lines
-    assert "| Logic bench failures | held | | | | ≤ 0 |  | transistors | pending |" in lines
+    assert "| Logic bench failures | held |  |  |  | ≤ 0 |  | transistors | pending |" in lines
     assert ("| Ripple on transistors | every corner (3 runs) | 62.5 | 142 | 240 | none (stretch) | uVpp | transistors "
             "| measured (stretch); misses 100 uVpp in 2 of 3 runs |") in lines
 
@@ -71,8 +72,8 @@ def test_count_against_another_rows_limit():
 
 
 def test_error_row_in_table():
-    lines = datasheet.block(str(CASE), CONFIG, commit="abc1234", rows=ROWS + [("model_agreement", "Model")]).split("\n")
-    assert "| Model | | | | | -20 to 20 | uV | model | error |" in lines
+    lines = datasheet.block(str(CASE), CONFIG, commit="abc1234", rows=ROWS + [datasheet.Row("model_agreement", "Model")]).split("\n")
+    assert "| Model |  |  |  |  | -20 to 20 | uV | model | error |" in lines
     assert "Every other binding row of the run is met." in lines
 
 
