@@ -18,10 +18,10 @@ xsnr twin_n vcnr ph1_buf ph1_bar avdd avss null_core_tgate
 xsm no vcm ph2_buf ph2_bar avdd avss null_core_tgate
 xsmr twin_m vcmr ph2_buf ph2_bar avdd avss null_core_tgate
 
-* the twins reach vref through 150 kOhm so that, during the switching edge, their outer node is
+* the twins reach vref through about 170 kOhm so that, during the switching edge, their outer node is
 * a few fF like no. fed straight from vref they take a different share of the channel charge.
-xtwn vref twin_n avss sky130_fd_pr__res_high_po_0p35 l=150 $ 150 kOhm, 0.5 us refresh of vcnr
-xtwm vref twin_m avss sky130_fd_pr__res_high_po_0p35 l=150 $ 150 kOhm, 2.4 us refresh of vcmr
+xtwn vref twin_n avss sky130_fd_pr__res_high_po_0p35 l=150 $ 167 kOhm at tt, 27 C (178 at 125 C): 0.6 us refresh of vcnr
+xtwm vref twin_m avss sky130_fd_pr__res_high_po_0p35 l=150 $ 167 kOhm at tt, 27 C (178 at 125 C): 2.7 us refresh of vcmr
 
 * dummy drains, so that each twin node carries the device loading of no
 * (the output cascode, the mirror cascode and the other phase's switch, held off)

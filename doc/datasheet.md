@@ -97,7 +97,9 @@ counter and cannot overlap from any state.
 
 The null path adds a pole-zero doublet to the phase-2 loop, which is reported in the electrical
 characteristics. At 125 C the correction takes more than one frame to settle, because VCMR is
-refreshed through its twin's 150 kOhm in phase 2 alone.
+refreshed through its twin's 167 kOhm (tt, 27 C) in phase 2 alone. In the offset bench of the
+fresh-clone CI run at 83dac30, VCM - VCMR moves by 356, 99 and 23 uV from one PH2 end to the next
+at ff_rhigh, and by 139, 14 and 1 uV at ff, while at tt the first such step is 3.5 uV.
 
 ### Power-down and wake
 
@@ -195,17 +197,11 @@ Other rows of the run that are not met: model_step_null, model_startup_ripple (p
 
 <!-- characteristics end -->
 
-The tracking error is taken against the source, the bridge's voltage behind its 1.5 kOhm. Taken
-against the INP pin, where the input switches' charge adds short pulses, the error misses both
-limits.
-
-The clock ripple row is judged on the real-number model, which holds no switch feedthrough. The
-row below it gives the transistors' OUT minus the source unfiltered, with the pulses that the
-switches put on OUT at every phase edge, counted against the ripple row's 100 uVpp.
+Taken against the INP pin, where the input switches' charge adds short pulses, the tracking error
+misses both limits.
 
 The power-down current is taken 20 to 50 us into a transient that starts from an operating point
-solved with PD high, so every internal node starts settled. After a supply ramp with PD high, or
-after PD rises from running, it is higher for a time while floating internal nodes discharge.
+solved with PD high, so every internal node starts settled.
 
 The noise rows are .noise estimates on transistors with the switches held, because ngspice has
 no periodic noise analysis. They omit auto-zero folding. In phase 2 the held estimate is the null

@@ -49,7 +49,7 @@ sweep reaches (no_low and no_high, -0.99 and +0.67 V from VREF at tt). model_ste
 ## Twins refreshed at once
 
 The model set each twin to VREF the moment its phase began. The twins reach VREF through their
-150 kOhm resistors, and at ff the leakage of the dummy drains holds them 2.1 mV above it. In the
+resistors of 167 kOhm (tt, 27 C), and at ff the leakage of the dummy drains holds them 2.1 mV above it. In the
 first phase 2, where VCMR leaves HOLD at VREF, VCM - VCMR then ran 0.7 mV beyond its final level
 for about 1 us, and OUT dipped by up to 60 uV (ff sample 2, 1 us into phase 2). The model, without
 it, was 7 uV high on the first frame's mean (model_frame1 at 0.30 to 0.35 of its band) and missed

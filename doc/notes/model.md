@@ -234,7 +234,7 @@ VREF is the model's ground. VREF jumps at the switch edges (by 1.2 mV at tt wher
 together) and is back within 0.3 us. It reaches a storage node and its twin alike, and only the
 difference of each pair drives an aux pair, so the model's levels agree within 0.65 percent, and
 each step is read after the kick has passed. While PH1 and PH2 are high the twins sit above VREF,
-held there by the leakage of the twin nodes' dummy drains through the 150 kOhm resistors (2.1 mV at
+held there by the leakage of the twin nodes' dummy drains through the 167 kOhm (tt, 27 C) resistors (2.1 mV at
 ff, about a microvolt at tt and ss); the model takes that level and the resistor's time constant.
 
 At OUT the model holds the kicks that outlast the main amplifier's pole (doc/notes/model-first-frames.md).

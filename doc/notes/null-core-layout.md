@@ -53,8 +53,8 @@ column stands left of no. Each column repeats one template: a met2 trunk from th
 terminals down through the row of low-voltage cascodes (xmcn, xdcn_n or xdcm_n) to the drains of
 the PMOS cascode (xcasn, xdcn_p or xdcm_p), and a met2 stub at the top of the cascode to the
 resistor head. The stub is drawn on no as well, without a resistor. Each cascode is two stacked
-units of four 12 um fingers, between n-tap strips above and below. The 150 kOhm resistors are
-eight segments of 18.75 um beside each twin cascode. Every track of the row of low-voltage
+units of four 12 um fingers, between n-tap strips above and below. The twin resistors (167 kOhm
+at tt, 27 C) are eight segments of 18.75 um beside each twin cascode. Every track of the row of low-voltage
 cascodes either crosses all three trunks or none.
 
 The switch row holds, in each column, the two switches of that node at the same slots, and the
